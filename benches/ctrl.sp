@@ -1,0 +1,93 @@
+dryad_ctrl power-up search on its sg13g2 cells
+* rst_n released at 12.5 ns, g = 00; cmp = 1 0 1 0 at the four strobes -> code 0101, sat 0
+* strobes at 70, 105, 140, 175 ns (edges 12, 19, 26, 33 after release), done at the 180 ns edge
+
+.param tclk = 5n
+.param tedge = 100p
+
+vsup vddd 0 {vdd}
+
+* clock and inputs through 100 ohm, 100 ps edges
+vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 12.45n 0 12.55n {vdd})
+rrst rst_src rst_n 100
+* cmp flips midway between strobes
+vcmp cmp_src 0 pwl(0 {vdd} 92.45n {vdd} 92.55n 0 127.45n 0 127.55n {vdd} 162.45n {vdd} 162.55n 0)
+rcmp cmp_src cmp 100
+vlow low_src 0 0
+rg1 low_src g1 100
+rg0 low_src g0 100
+rovr low_src trim_ovr 100
+rin3 low_src trim_in3 100
+rin2 low_src trim_in2 100
+rin1 low_src trim_in1 100
+rin0 low_src trim_in0 100
+
+xctrl clk rst_n cmp g1 g0 trim_ovr trim_in3 trim_in2 trim_in1 trim_in0 trim3 trim2 trim1 trim0
++ sh2 sh1 sh0 det_en det_en_b cmp_clk done sat vddd 0 dryad_ctrl
+
+* loads
+csh2 sh2 0 1p
+csh1 sh1 0 1p
+csh0 sh0 0 1p
+ccmp cmp_clk 0 50f
+ctrim3 trim3 0 10f
+ctrim2 trim2 0 10f
+ctrim1 trim1 0 10f
+ctrim0 trim0 0 10f
+cdet det_en 0 20f
+cdetb det_en_b 0 20f
+cdone done 0 5f
+csat sat 0 5f
+
+.control
+save v(vddd) v(clk) v(rst_n) v(cmp_clk) v(done) v(sat) v(det_en) v(det_en_b)
++ v(trim3) v(trim2) v(trim1) v(trim0) v(sh2) v(sh1) v(sh0)
+tran 20p 215n
+meas tran supply find v(vddd) at=210n
+let half = supply / 2
+let low = supply / 10
+let high = supply * 9 / 10
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_edge1 when v(clk)=$&half rise=1 td=$&t_release
+meas tran t_done when v(done)=$&half rise=1
+let ctrl_done_cycles = floor((t_done - t_edge1) / 5n) + 1
+* first strobe: width and edge
+meas tran t_strobe when v(cmp_clk)=$&half rise=1
+meas tran t_strobe_end when v(cmp_clk)=$&half fall=1
+let ctrl_strobe_ns = (t_strobe_end - t_strobe) * 1e9
+let ctrl_strobe1_cycles = floor((t_strobe - t_edge1) / 5n) + 1
+* code and status two cycles after done
+meas tran trim3_end find v(trim3) at=210n
+meas tran trim2_end find v(trim2) at=210n
+meas tran trim1_end find v(trim1) at=210n
+meas tran trim0_end find v(trim0) at=210n
+meas tran sat_end find v(sat) at=210n
+meas tran det_en_end find v(det_en) at=210n
+let ctrl_code = 8 * (trim3_end gt half) + 4 * (trim2_end gt half) + 2 * (trim1_end gt half) + (trim0_end gt half)
+let ctrl_sat = sat_end gt half
+let ctrl_det_en_end = det_en_end gt half
+* sh: 111 in the search, decode(00) = 000 after done, 1 pF each
+meas tran sh2_search find v(sh2) at=100n
+meas tran sh1_search find v(sh1) at=100n
+meas tran sh0_search find v(sh0) at=100n
+meas tran sh2_end find v(sh2) at=210n
+meas tran sh1_end find v(sh1) at=210n
+meas tran sh0_end find v(sh0) at=210n
+let ctrl_sh_search = 4 * (sh2_search gt half) + 2 * (sh1_search gt half) + (sh0_search gt half)
+let ctrl_sh_end = 4 * (sh2_end gt half) + 2 * (sh1_end gt half) + (sh0_end gt half)
+meas tran t_sh_high when v(sh0)=$&high fall=1
+meas tran t_sh_low when v(sh0)=$&low fall=1
+let ctrl_sh_fall_ns = (t_sh_low - t_sh_high) * 1e9
+echo "ctrl_done_cycles = $&ctrl_done_cycles"
+echo "ctrl_code = $&ctrl_code"
+echo "ctrl_sat = $&ctrl_sat"
+echo "ctrl_det_en_end = $&ctrl_det_en_end"
+echo "ctrl_strobe_ns = $&ctrl_strobe_ns"
+echo "ctrl_strobe1_cycles = $&ctrl_strobe1_cycles"
+echo "ctrl_sh_search = $&ctrl_sh_search"
+echo "ctrl_sh_end = $&ctrl_sh_end"
+echo "ctrl_sh_fall_ns = $&ctrl_sh_fall_ns"
+.endc
+.end

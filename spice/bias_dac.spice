@@ -1,0 +1,44 @@
+* bias_dac: iref mirror, base leg plus 4-bit binary trim legs, stage bias diodes, detector current
+.subckt bias_dac iref t3 t2 t1 t0 det_en vb1 vb2 vcas idet vdd gnd
+
+* reference diode, 25 units of 2u/1u: 50 uA, gm/ID 12, 1 uA/um (nmos_l1)
+xmr iref iref gnd gnd sg13_lv_nmos w=2u l=1u m=25
+xcr iref gnd cap_cmim w=20u l=20u
+
+* base leg B = 25 units, 50 uA
+xmb pg iref gnd gnd sg13_lv_nmos w=2u l=1u m=25
+
+* binary legs 0.08 B per code: 2, 4, 8, 16 units, each behind a switch
+xm0 s0 iref gnd gnd sg13_lv_nmos w=2u l=1u m=2
+xm1 s1 iref gnd gnd sg13_lv_nmos w=2u l=1u m=4
+xm2 s2 iref gnd gnd sg13_lv_nmos w=2u l=1u m=8
+xm3 s3 iref gnd gnd sg13_lv_nmos w=2u l=1u m=16
+* switches: Ron < 1 kOhm, under 30 mV at 32 uA
+xs0 pg t0 s0 gnd sg13_lv_nmos w=1u l=0.13u
+xs1 pg t1 s1 gnd sg13_lv_nmos w=2u l=0.13u
+xs2 pg t2 s2 gnd sg13_lv_nmos w=4u l=0.13u
+xs3 pg t3 s3 gnd sg13_lv_nmos w=8u l=0.13u
+
+* PMOS diode takes B (1 + 0.08 code); 16 units of 4u/0.5u, gm/ID 9 at 4.6 uA/um (pmos_l0.5)
+xmpd pg pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
+xcpg pg vdd cap_cmim w=20u l=20u
+
+* stage 1: 8 units (half the diode) into one unit of the input device; 3 mA per side at code 6
+xmp1 vb1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=8
+xmd1 vb1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xcb1 vb1 gnd cap_cmim w=26u l=26u
+
+* stage 2: 16 units into one unit of the stage-2 device ... 2.4 mA per side at code 6 (30 units)
+xmp2 vb2 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
+xmd2 vb2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xcb2 vb2 gnd cap_cmim w=26u l=26u
+
+* cascode gates at vdd through 1 kOhm, decoupled in the stages
+xrc vdd vcas gnd rppd w=2u l=7u
+
+* detector current, 20 uA only while det_en: NMOS leg (10 units) into a PMOS mirror
+xmdn sd iref gnd gnd sg13_lv_nmos w=2u l=1u m=10
+xsdn pdet det_en sd gnd sg13_lv_nmos w=1u l=0.13u
+xmdp pdet pdet vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+xmdo idet pdet vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+.ends bias_dac

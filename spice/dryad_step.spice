@@ -1,0 +1,52 @@
+* dryad_step: differential variable-gain LNA with power-up bias trim
+.subckt dryad_step rfin_p rfin_n rfout_p rfout_n vdda vddd gnd iref vref clk rst_n g1 g0
++ trim_ovr t3 t2 t1 t0 done sat q3 q2 q1 q0
+
+* input: bondwire Lg, DC block Cb
+* Lg 2 nH (R = 5.7 ohm, 0.5 dB of NF) and Ls 0.3 nH resonate Cgs ~0.5 pF near 4.5 GHz
+xlgp rfin_p gap ind_q10 l=2n
+xlgn rfin_n gan ind_q10 l=2n
+* Cb 5 pF: 7 ohm at 4.5 GHz
+xcbp gap gp cap_cmim w=58u l=58u
+xcbn gan gn cap_cmim w=58u l=58u
+
+* stage 1
+xin gp gn sp sn d1p d1n vb1 vcas vdda gnd lna_in
+xlsp sp gnd ind_q10 l=0.3n
+xlsn sn gnd ind_q10 l=0.3n
+* Ld1 3.5 nH tunes ~0.35 pF at 4.5 GHz; 450 ohm across it flattens the band
+xld1p vdda d1p ind_q10 l=3.5n
+xld1n vdda d1n ind_q10 l=3.5n
+xrq1p vdda d1p gnd rppd w=2u l=3.4u
+xrq1n vdda d1n gnd rppd w=2u l=3.4u
+* Cc 1 pF, 5x stage 2's Cgs
+xccp d1p g2p cap_cmim w=26u l=26u
+xccn d1n g2n cap_cmim w=26u l=26u
+
+* stage 2 with the shunt legs
+xvga g2p g2n d2p d2n vb2 vcas sh2 sh1 sh0 vdda gnd lna_vga
+* Ld2 2 nH with series Co 0.6 pF: L-match of the 50 ohm load up to ~150 ohm at the drain
+xld2p vdda d2p ind_q10 l=2n
+xld2n vdda d2n ind_q10 l=2n
+xcop d2p rfout_p cap_cmim w=20u l=20u
+xcon d2n rfout_n cap_cmim w=20u l=20u
+
+* bias and trim DAC
+xbias iref q3 q2 q1 q0 det_en vb1 vb2 vcas idet vdda gnd bias_dac
+
+* calibration: detector on the outputs, comparator
+xdet rfout_p rfout_n vref idet det_en det_en_b det rep vdda gnd peak_det
+xcmp det rep cmp_clk cmp vdda gnd strongarm
+
+* control logic, standard cells on vddd
+xctrl clk rst_n cmp g1 g0 trim_ovr t3 t2 t1 t0 q3 q2 q1 q0 sh2 sh1 sh0 det_en det_en_b
++ cmp_clk done sat vddd gnd dryad_ctrl
+
+* estimated wire loads
+xwsh2 sh2 gnd cparasitic c=30f
+xwsh1 sh1 gnd cparasitic c=30f
+xwsh0 sh0 gnd cparasitic c=30f
+xwdet det gnd cparasitic c=10f
+xwrep rep gnd cparasitic c=10f
+xwcmp cmp gnd cparasitic c=10f
+.ends dryad_step

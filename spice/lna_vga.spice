@@ -1,0 +1,67 @@
+* lna_vga: differential cascode; gain steps by shunting signal current off the cascode node x
+.subckt lna_vga ip in dp dn vb vcas sh2 sh1 sh0 vdd gnd
+
+* transconductors, 30 units of 4u/0.13u per side
+* gm/ID 10, 20 uA/um at 2.4 mA (nmos_l0.13)
+xm3p xp ip gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=30 rfmode=1
+xm3n xn in gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=30 rfmode=1
+
+* cascodes, 48 um: 50 uA/um, gm/ID 7 (nmos_l0.13); gm_cas ~16 mS, little capacitance at x
+xm4p dp vcas xp gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=12 rfmode=1
+xm4n dn vcas xn gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=12 rfmode=1
+
+* gate bias, 1.6 kOhm into Cc + Cgs
+xrbp vb ip gnd rppd w=1u l=6u
+xrbn vb in gnd rppd w=1u l=6u
+
+* shunt legs, thermometer: each on with its sh low
+* leg conductances ~0.6, 0.9, 1.4 x gm_cas for 4 dB steps, with the Cs and off-leg loading
+xlp0 xp vdd sh0 vdd gnd shunt_leg_0
+xln0 xn vdd sh0 vdd gnd shunt_leg_0
+xlp1 xp vdd sh1 vdd gnd shunt_leg_1
+xln1 xn vdd sh1 vdd gnd shunt_leg_1
+xlp2 xp vdd sh2 vdd gnd shunt_leg_2
+xln2 xn vdd sh2 vdd gnd shunt_leg_2
+
+* cascode gate decoupling, 4 pF
+xcc vcas gnd cap_cmim w=51u l=51u
+
+* estimated wire loads
+xwxp xp gnd cparasitic c=20f
+xwxn xn gnd cparasitic c=20f
+xwdp dp gnd cparasitic c=20f
+xwdn dn gnd cparasitic c=20f
+.ends lna_vga
+
+* Each leg: x - Cs - Rleg - PMOS - vdd. It carries no DC, so the cascode's current is the
+* same at every level. Cs is 4 pF (9 ohm at 4.5 GHz). The PMOS Ron at |Vgs| = 1.2 V is
+* about 2 kOhm um at L = 0.13 um (pmos_l0.13); a switch small enough to keep the off
+* legs' drain capacitance off x takes 40..60% of each leg, more than the 20% planned.
+
+.subckt shunt_leg_0 x top gate vdd gnd
+xcs x mid cap_cmim w=52u l=52u
+* 24 ohm: 0.075 square of rppd plus contacts
+xr mid inner gnd rppd w=8u l=0.6u
+* Ron ~28 ohm
+xsw inner gate top vdd sg13_lv_pmos w=70u l=0.13u ng=14
+* keeps the off leg's inner nodes at vdd
+xhold inner top gnd rhigh w=0.5u l=20u
+.ends shunt_leg_0
+
+.subckt shunt_leg_1 x top gate vdd gnd
+xcs x mid cap_cmim w=52u l=52u
+* 17 ohm
+xr mid inner gnd rppd w=8u l=0.4u
+* Ron ~18 ohm
+xsw inner gate top vdd sg13_lv_pmos w=110u l=0.13u ng=22
+xhold inner top gnd rhigh w=0.5u l=20u
+.ends shunt_leg_1
+
+.subckt shunt_leg_2 x top gate vdd gnd
+xcs x mid cap_cmim w=52u l=52u
+* 17 ohm
+xr mid inner gnd rppd w=8u l=0.4u
+* Ron ~9 ohm
+xsw inner gate top vdd sg13_lv_pmos w=220u l=0.13u ng=44
+xhold inner top gnd rhigh w=0.5u l=20u
+.ends shunt_leg_2
