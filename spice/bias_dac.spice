@@ -23,15 +23,14 @@ xs3 pg t3 s3 gnd sg13_lv_nmos w=8u l=0.13u
 xmpd pg pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
 xcpg pg vdd cap_cmim w=20u l=20u
 
-* stage 1: 8 units (half the diode) into one unit of the input device; 3 mA per side at code 6
-xmp1 vb1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=8
-xmd1 vb1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
-xcb1 vb1 gnd cap_cmim w=26u l=26u
+* stage 1: 4 x B (1 + 0.08 code) into 8 units of the input device (80 per side)
+* 300 uA keeps 1/gm near 0.3 kOhm against the ~8 pF of both gates' DC blocks: tau 2.5 ns
+xmp1 vb1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=64
+xmd1 vb1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 
-* stage 2: 16 units into one unit of the stage-2 device ... 2.4 mA per side at code 6 (30 units)
-xmp2 vb2 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=16
-xmd2 vb2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
-xcb2 vb2 gnd cap_cmim w=26u l=26u
+* stage 2: 2 x B (1 + 0.08 code) into 2 units of the stage-2 device (30 per side)
+xmp2 vb2 pg vdd vdd sg13_lv_pmos w=4u l=0.5u m=32
+xmd2 vb2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 
 * cascode gates at vdd through 1 kOhm, decoupled in the stages
 xrc vdd vcas gnd rppd w=2u l=7u

@@ -6,9 +6,9 @@
 * Lg 2 nH (R = 5.7 ohm, 0.5 dB of NF) and Ls 0.3 nH resonate Cgs ~0.5 pF near 4.5 GHz
 xlgp rfin_p gap ind_q10 l=2n
 xlgn rfin_n gan ind_q10 l=2n
-* Cb 5 pF: 7 ohm at 4.5 GHz
-xcbp gap gp cap_cmim w=58u l=58u
-xcbn gan gn cap_cmim w=58u l=58u
+* Cb 3.5 pF: 10 ohm at 4.5 GHz, small enough for the bias to settle in 6 cycles
+xcbp gap gp cap_cmim w=48u l=48u
+xcbn gan gn cap_cmim w=48u l=48u
 
 * stage 1
 xin gp gn sp sn d1p d1n vb1 vcas vdda gnd lna_in
@@ -30,6 +30,9 @@ xld2p vdda d2p ind_q10 l=2n
 xld2n vdda d2n ind_q10 l=2n
 xcop d2p rfout_p cap_cmim w=20u l=20u
 xcon d2n rfout_n cap_cmim w=20u l=20u
+* 1.5 kOhm to ground: |S22| below 1 where Co blocks (mu 1.03 at 0.5 GHz), 0.15 dB of gain
+xrop rfout_p gnd gnd rppd w=1u l=5.6u
+xron rfout_n gnd gnd rppd w=1u l=5.6u
 
 * bias and trim DAC
 xbias iref q3 q2 q1 q0 det_en vb1 vb2 vcas idet vdda gnd bias_dac

@@ -11,9 +11,9 @@ xm1n xn gn sn gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=80 rfmode=1
 xm2p dp vcas xp gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=40 rfmode=1
 xm2n dn vcas xn gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=40 rfmode=1
 
-* gate bias, 1.6 kOhm (6 squares rppd) into ~2.3 pF (Cb + Cgs): tau 4 ns
-xrbp vb gp gnd rppd w=1u l=6u
-xrbn vb gn gnd rppd w=1u l=6u
+* gate bias, 0.8 kOhm (3 squares rppd) into Cb + Cgs ~4 pF: tau 3.2 ns
+xrbp vb gp gnd rppd w=1u l=3u
+xrbn vb gn gnd rppd w=1u l=3u
 
 * cascode gate decoupling, 4 pF
 xcc vcas gnd cap_cmim w=51u l=51u

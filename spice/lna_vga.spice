@@ -61,7 +61,7 @@ xhold inner top gnd rhigh w=0.5u l=20u
 xcs x mid cap_cmim w=52u l=52u
 * 17 ohm
 xr mid inner gnd rppd w=8u l=0.4u
-* Ron ~9 ohm
-xsw inner gate top vdd sg13_lv_pmos w=220u l=0.13u ng=44
+* Ron ~7 ohm
+xsw inner gate top vdd sg13_lv_pmos w=300u l=0.13u ng=60
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_2

@@ -1,0 +1,54 @@
+# dryad-step: make demo (rf bench at typical), make check (tests and sign-off)
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/dryad_step.toml
+LOGIC := build/logic/dryad_ctrl.spice
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+export TMPDIR ?= /tmp
+
+.PHONY: all venv logic gmid demo blocks test signoff check clean
+
+all: logic
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+logic: $(LOGIC)
+
+build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv logic/dryad_ctrl_drive.v scripts/synth_ctrl.tcl
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+
+$(LOGIC): build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
+	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+gmid: venv
+	$(PYTHON) scripts/gmid.py
+
+demo: logic venv
+	signoff sim $(CONFIG) rf --corner tt --samples 0
+
+blocks: logic venv
+	for bench in lna_vga bias_dac peak_det strongarm ctrl; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+test: logic venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic venv
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build
