@@ -42,6 +42,8 @@ rp4 rfout_n e4 50 noisy=0
 vp3 e3 0 dc 0 ac 0
 vp4 e4 0 dc 0 ac 0
 
+.include $ROOT/spice/dryad_step.spice
+
 xdut rfin_p rfin_n rfout_p rfout_n vdda vddd 0 iref vref clk rst_n g1 g0 trim_ovr t3 t2 t1 t0
 + done sat q3 q2 q1 q0 dryad_step
 
