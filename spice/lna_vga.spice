@@ -43,7 +43,7 @@ xcs x mid cap_cmim w=52u l=52u
 * 24 ohm: 0.075 square of rppd plus contacts
 xr mid inner gnd rppd w=8u l=0.6u
 * Ron ~28 ohm
-xsw inner gate top vdd sg13_lv_pmos w=70u l=0.13u ng=14
+xsw inner gate top vdd sg13_lv_pmos w=120u l=0.13u ng=24
 * keeps the off leg's inner nodes at vdd
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_0
@@ -51,17 +51,17 @@ xhold inner top gnd rhigh w=0.5u l=20u
 .subckt shunt_leg_1 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
 * 17 ohm
-xr mid inner gnd rppd w=8u l=0.4u
+xr mid inner gnd rppd w=8u l=0.3u
 * Ron ~18 ohm
-xsw inner gate top vdd sg13_lv_pmos w=110u l=0.13u ng=22
+xsw inner gate top vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_1
 
 .subckt shunt_leg_2 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
 * 17 ohm
-xr mid inner gnd rppd w=8u l=0.4u
+xr mid inner gnd rppd w=8u l=0.3u
 * Ron ~7 ohm
-xsw inner gate top vdd sg13_lv_pmos w=300u l=0.13u ng=60
+xsw inner gate top vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_2
