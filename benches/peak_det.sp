@@ -3,7 +3,7 @@ peak_det bench: wake-up, detection law at -20/27/85 C, 1 dB steps, ripple, slope
 * emf is set so the node amplitude at inp is 71 mV at tt, 27 C (the detector loads it).
 * det_en rises at 10 ns; 1 dB up at 110 ns, 1 dB down at 190 ns, both on zero crossings.
 
-.param emf=74.6m vrefv=0.71 idetv=20u ten=10n up=1.12202
+.param emf=73.1m vrefv=0.752 idetv=20u ten=10n up=1.12202
 
 vsup vdd 0 {vdd}
 vvref vref_s 0 {vrefv}
@@ -24,6 +24,9 @@ rsp tp inp 25
 rsn tn inn 25
 
 xdut inp inn vref idet en enb det rep vdd 0 peak_det
+* comparator input at rest (0.23 pF) and wire
+cld det 0 0.25p
+clr rep 0 0.25p
 
 .control
 save v(det) v(rep) v(inp) i(vsup)
