@@ -7,10 +7,25 @@ Xckn clkb clk gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
 
 * preamp tail: current-limiting switch, 0.72 mA at tt while integrating
 Xtail tail clkb vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4
-* preamp pair: gm/ID 10.5 at 2.25 uA/um (pmos_l0.5); 80 um2 each: 0.35 mV
+* preamp pair: gm/ID 10.5 at 2.25 uA/um (pmos_l0.5); 80 um2 a side: 0.35 mV
 * integrates on dn/dp: gain ~6 (gm/ID x 0.55 V) ahead of the latch
-Xpin dn inp tail vdd sg13_lv_pmos w=160u l=0.5u ng=32
-Xpip dp inn tail vdd sg13_lv_pmos w=160u l=0.5u ng=32
+* eight segments a side: the kit draws one 2 nm L error per instance (0.46 mV)
+Xpin1 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin2 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin3 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin4 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin5 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin6 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin7 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpin8 dn inp tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip1 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip2 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip3 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip4 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip5 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip6 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip7 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
+Xpip8 dp inn tail vdd sg13_lv_pmos w=20u l=0.5u ng=4
 * resets: dn/dp and the tail's charge gone within 1 ns of clk falling
 Xrsn dn clkb gnd gnd sg13_lv_nmos w=2u l=0.13u
 Xrsp dp clkb gnd gnd sg13_lv_nmos w=2u l=0.13u
@@ -18,12 +33,18 @@ Xrsp dp clkb gnd gnd sg13_lv_nmos w=2u l=0.13u
 * latch tail: no path to gnd while clk is low
 Xlt s2 clk gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
 * latch inputs: gm/ID 9 at 13 uA/um (nmos_l0.5) as they fire
-* 8 um2 each: 1.95 mV, over the preamp's gain of 6
-Xli1 x1 dp s2 gnd sg13_lv_nmos w=16u l=0.5u ng=4
-Xli2 x2 dn s2 gnd sg13_lv_nmos w=16u l=0.5u ng=4
-* cross-coupled NMOS, referred by a gain above 12
-Xlx1 on op x1 gnd sg13_lv_nmos w=4u l=0.3u
-Xlx2 op on x2 gnd sg13_lv_nmos w=4u l=0.3u
+* 8 um2 a side: 1.95 mV, over the preamp's gain of 6; four segments a side
+Xli11 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli12 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli13 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli14 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli21 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli22 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli23 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
+Xli24 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
+* cross-coupled NMOS, 4 um2: 2.8 mV over a gain of 19
+Xlx1 on op x1 gnd sg13_lv_nmos w=8u l=0.5u ng=2
+Xlx2 op on x2 gnd sg13_lv_nmos w=8u l=0.5u ng=2
 * cross-coupled PMOS, fast restore; referred by a gain above 20
 Xlp1 on op vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 Xlp2 op on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2

@@ -37,7 +37,29 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/dryad_step.toml` on 2026-12-23 (the rf
+bench: the whole circuit with its logic on transistors, schematic netlists with estimated
+wire loads, no layout). The tt column is the typical corner; the last column is the worst
+over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
+
+| row (specification) | limit | tt | worst of five corners |
+|---|---|---|---|
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 20.21 dB (code 6) | 19.08 dB (ff_cold, code 2) to 21.05 dB (ss_hot, code 14) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.16 dB | 17.88 dB (ff_cold) |
+| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.19 to 4.32 dB | 2.95 dB (ss_hot) to 5.03 dB (ff_cold) |
+| Sdd11 over the band, four levels | at most -7 dB | -10.77 dB | -10.67 dB (ff_cold) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.85 dB | 3.23 dB (ff_hot) |
+| mu, 0.5 to 20 GHz, four levels | above 1 | 1.094 | 1.088 (ss_hot) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 18.11 mW | (tt only) |
+| clock cycles from reset release to done | at most 40 | 34 | 34 |
+| Sdd21 before trim (reset code 1000), stretch | printed | 21.44 dB | 18.64 dB (ss_hot) to 23.22 dB (ff_cold) |
+| noise figure at tt, stretch | at most 3.5 dB | 2.85 dB | |
+
+Sdd21 at 4.5 GHz at the four levels at tt after trim: 20.21, 16.24, 12.33 and 9.07 dB.
+One tt run of the rf bench takes about 12.5 minutes on one core; the whole `signoff run`
+takes about 50 minutes on 8 cores (35 for the five corners and eight mismatch seeds of rf,
+14 for the planted fault). Over the eight mismatch seeds at tt every trimmed Sdd21 was
+within 18.5 to 21.5 dB.
 
 Every figure above is from the schematic (no block is drawn yet), in ngspice with the kit's
 models. What is not met yet, and every part not built yet, is listed in signoff/pending,

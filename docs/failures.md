@@ -37,3 +37,40 @@ TNOM (317 K), so the figure read 0.1 dB high at 27 C. The bench's port resistors
 noiseless and the measurement adds the source's 4 k T0 R at 290 K; the pad reads
 1 + (L - 1) T/290 within 0.05 dB at 27 C and 85 C. The two tests that show the ngspice
 behaviour stay in as expected failures.
+
+## Trim range too narrow for the corners
+With binary legs of 0.08 B per code, an AC check of the RF path gave 19.5 dB at code 15 at
+ss_hot and 18.2 dB at code 0 at ff_cold, so the slow corner could not reach 20 dB. The legs
+are now 0.12 B per code (3, 6, 12 and 24 units on a base of 25): 21.1 dB at code 15 at
+ss_hot, with the typical corner trimming near code 6. The spread at one code (about 6 dB
+from ss_hot to ff_cold) is beyond the plan's +/-2.1 dB, and a wider LSB was chosen over a
+segmented DAC; the LSB is 0.4 to 0.7 dB.
+
+## Gain steps of 2.44 dB at ss_hot
+The first full `signoff run` gave step_min 2.44 dB at ss_hot and 2.70 dB at ss_cold. The
+slow corner trims to code 15, where gm_cas is largest, and its PMOS switches are weakest;
+the smallest step was the first one. The first leg got a larger switch (120 um) and the
+second a larger switch and shorter resistor; the lna_vga bench then gave 3.10 to 4.28 dB at
+ss_hot and 2.80 to 5.06 dB at ff_cold over codes 0 and 15.
+
+## Calibration threshold and mismatch of the first detector
+The first detector and comparator were small (4u/0.3u followers, 16u/0.5u comparator pair).
+At tt the search ended 1.1 dB above 20 dB because the threshold was set from an estimate,
+and over 8 mismatch seeds the trimmed gain spread from 17.2 to 23.2 dB: about 5 mV of
+offset sigma against a detection slope of 2.6 mV/dB. The detector now has 75 um2 followers
+in weak inversion, 35 um2 sinks and a replica at 1.58 times the followers' current density,
+and the comparator an integrating preamplifier with 80 um2 input devices ahead of the latch
+(docs/blocks).
+
+## Bench and tool traps met on the way
+- In an ngspice control block `>` is an output redirection, so `let b = v(q3)[n] > 0.6`
+  wrote a file and left the vector empty: `gt` is used.
+- Vectors made with `let` belong to the current plot and are gone after the next analysis;
+  the benches carry values between analyses in `set` variables.
+- `tran 5p {tstop}` in a control block is not evaluated: the stop time is written out.
+- Icarus 13's `$isunknown` reported X on known one-bit nets; the logic bench tests with
+  `(^{...}) === 1'bx`.
+- A testbench whose rst_n starts at 0 gives the RTL's flops no negative edge, so they came
+  up X; rst_n now starts X and falls at 0.05 ns.
+- In the yosys Tcl script `yosys -import` made `rename` clash with Tcl's own; every command
+  is prefixed with `yosys`.
