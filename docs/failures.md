@@ -59,8 +59,7 @@ At tt the search ended 1.1 dB above 20 dB because the threshold was set from an 
 and over 8 mismatch seeds the trimmed gain spread from 17.2 to 23.2 dB: about 5 mV of
 offset sigma against a detection slope of 2.6 mV/dB. The detector now has 75 um2 followers
 in weak inversion, 35 um2 sinks and a replica at 1.58 times the followers' current density,
-and the comparator an integrating preamplifier with 80 um2 input devices ahead of the latch
-(docs/blocks).
+and the comparator an integrating preamplifier with 80 um2 input devices ahead of the latch. With them all eight seeds trimmed within 18.5 to 21.5 dB.
 
 ## Bench and tool traps met on the way
 - In an ngspice control block `>` is an output redirection, so `let b = v(q3)[n] > 0.6`
