@@ -73,3 +73,19 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   up X; rst_n now starts X and falls at 0.05 ns.
 - In the yosys Tcl script `yosys -import` made `rename` clash with Tcl's own; every command
   is prefixed with `yosys`.
+
+## Comparator and detector, found on their block benches
+- A plain PMOS-input StrongARM at 0.3 V common mode had 2 to 3 mV of offset sigma: the
+  input pair falls into triode during evaluation, so latch mismatch is divided by a gain of
+  only 1.5 to 4. The comparator is now a PMOS integrating preamplifier into an NMOS StrongARM.
+- A double-tail comparator followed its previous decision (over 10 mV of hysteresis), from
+  feedthrough of the rising preamplifier outputs. It was dropped.
+- Preamplifier resets of 0.5 to 1 um left dn and dp charged at the next strobe (crowbar
+  current, memory). An NMOS latch tail on clk and 2 um resets fixed it.
+- The kit draws one length error per instance whatever the width, 0.46 mV a preamplifier
+  device; the pair is split into 8 segments a side and the latch inputs into 4.
+- The detector first woke 61 mV off at 45 ns: channel charge of the released followers and
+  the header's drain step kicked the follower gates, and the replica gate had no matching
+  network. A scaled replica gate network and a low-impedance divider brought it under 0.4 mV.
+- A divider of one long resistor against one unit gave k = 0.923 instead of 15/16, because
+  of contact resistance; the divider is now built from equal units.
