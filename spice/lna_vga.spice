@@ -36,13 +36,13 @@ xwdn dn gnd cparasitic c=20f
 * Each leg: x - Cs - Rleg - PMOS - vdd. It carries no DC, so the cascode's current is the
 * same at every level. Cs is 4 pF (9 ohm at 4.5 GHz). The PMOS Ron at |Vgs| = 1.2 V is
 * about 2 kOhm um at L = 0.13 um (pmos_l0.13); a switch small enough to keep the off
-* legs' drain capacitance off x takes 40..60% of each leg, more than the 20% planned.
+* legs' drain capacitance off x takes 25..50% of each leg, more than the 20% planned.
 
 .subckt shunt_leg_0 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
 * 24 ohm: 0.075 square of rppd plus contacts
 xr mid inner gnd rppd w=8u l=0.6u
-* Ron ~28 ohm
+* Ron ~17 ohm, 40% of the leg
 xsw inner gate top vdd sg13_lv_pmos w=120u l=0.13u ng=24
 * keeps the off leg's inner nodes at vdd
 xhold inner top gnd rhigh w=0.5u l=20u
@@ -50,18 +50,18 @@ xhold inner top gnd rhigh w=0.5u l=20u
 
 .subckt shunt_leg_1 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 17 ohm
+* 14 ohm: 0.04 square of rppd plus contacts
 xr mid inner gnd rppd w=8u l=0.3u
-* Ron ~18 ohm
+* Ron ~13 ohm, 47% of the leg
 xsw inner gate top vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_1
 
 .subckt shunt_leg_2 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 17 ohm
+* 14 ohm
 xr mid inner gnd rppd w=8u l=0.3u
-* Ron ~7 ohm
+* Ron ~5 ohm, 26% of the leg
 xsw inner gate top vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_2

@@ -14,8 +14,9 @@ The first shunt legs took the rppd length for ohms at the wrong width, about 850
 against the 30 to 80 ohm needed. With the resistance corrected the steps were still 2.4 to
 3.7 dB, because the PMOS switches' on-resistance was most of each leg. Larger switches
 then load the cascode node when off and cost top gain (1 dB at 680 um a side). The legs
-now use 70, 110 and 300 um switches with short wide rppd resistors, so the switch is 40 to
-60% of each leg rather than the 20% of the plan. Steps at tt: 3.0 to 4.3 dB over the band
+first used 70, 110 and 300 um switches with short wide rppd resistors, so the switch was 40
+to 60% of each leg rather than the 20% of the plan (see the ss_hot entry below for the sizes
+that landed). With those first sizes the steps at tt were 3.0 to 4.3 dB over the band
 at trim codes 0 and 15 (lna_vga bench).
 
 ## Bias not settled within six cycles
@@ -49,8 +50,8 @@ segmented DAC; the LSB is 0.4 to 0.7 dB.
 ## Gain steps of 2.44 dB at ss_hot
 The first full `signoff run` gave step_min 2.44 dB at ss_hot and 2.70 dB at ss_cold. The
 slow corner trims to code 15, where gm_cas is largest, and its PMOS switches are weakest;
-the smallest step was the first one. The first leg got a larger switch (120 um) and the
-second a larger switch and shorter resistor; the lna_vga bench then gave 3.10 to 4.28 dB at
+the smallest step was the first one. The switches are now 120, 160 and 400 um (25 to 50% of each leg)
+and the second and third resistors shorter; the lna_vga bench then gave 3.10 to 4.28 dB at
 ss_hot and 2.80 to 5.06 dB at ff_cold over codes 0 and 15.
 
 ## Calibration threshold and mismatch of the first detector
