@@ -23,7 +23,7 @@ $(VENV)/.done: requirements.txt
 
 logic: $(LOGIC)
 
-build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv logic/dryad_ctrl_drive.v scripts/synth_ctrl.tcl
+build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv rtl/dryad_ctrl_drive.v scripts/synth_ctrl.tcl
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 

@@ -15,7 +15,7 @@ foreach cell $avoid { lappend dont_use -dont_use $cell }
 yosys read_liberty -lib $lib
 yosys read_slang rtl/dryad_ctrl.sv --top dryad_ctrl
 yosys rename dryad_ctrl dryad_ctrl_core
-yosys read_verilog logic/dryad_ctrl_drive.v
+yosys read_verilog rtl/dryad_ctrl_drive.v
 yosys hierarchy -check -top dryad_ctrl_drive
 
 yosys synth -top dryad_ctrl_drive -flatten

@@ -54,11 +54,11 @@ Xrn vdf grn rep gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=19 rfmode=1
 Xch det gnd cap_cmim w=38.3u l=38.3u
 Xcr rep gnd cap_cmim w=38.3u l=38.3u
 
-* mirror: 5 uA per 2.2u/4u unit, gm/ID 8 (nmos_l2 at equal J L)
-* 35 um2 a sink: 0.19 mV of det - rep
-Xmd idet idet gnd gnd sg13_lv_nmos w=8.8u l=4u ng=4
-Xsd det idet gnd gnd sg13_lv_nmos w=8.8u l=4u ng=4
-Xsr rep idet gnd gnd sg13_lv_nmos w=8.8u l=4u ng=4
+* mirror: 5 uA per 3.1u/5.6u unit, gm/ID 8 (nmos_l2 at equal J L)
+* 69 um2 a sink: 0.16 mV of det - rep
+Xmd idet idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
+Xsd det idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
+Xsr rep idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
 * mirror held off
 Xmoff idet det_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
 

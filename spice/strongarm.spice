@@ -42,9 +42,9 @@ Xli21 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
 Xli22 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
 Xli23 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
 Xli24 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
-* cross-coupled NMOS, 4 um2: 2.8 mV over a gain of 19
-Xlx1 on op x1 gnd sg13_lv_nmos w=8u l=0.5u ng=2
-Xlx2 op on x2 gnd sg13_lv_nmos w=8u l=0.5u ng=2
+* cross-coupled NMOS, 1.2 um2: 5 mV over a gain of 19
+Xlx1 on op x1 gnd sg13_lv_nmos w=4u l=0.3u
+Xlx2 op on x2 gnd sg13_lv_nmos w=4u l=0.3u
 * cross-coupled PMOS, fast restore; referred by a gain above 20
 Xlp1 on op vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 Xlp2 op on vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
