@@ -1,4 +1,4 @@
-"""RF figures of the rf bench: gain, gain steps, input match, mu and noise figure."""
+"""RF figures of the rf bench: gain, gain steps, match, mu, common mode and noise figure."""
 import numpy as np
 
 from dryad_step.noise import noise_figure_db
@@ -52,6 +52,18 @@ def gain_figures(frequency, sdd):
         "step_max_db": steps.max(),
         "s11_max_db": max(db(sdd[level][band, 0, 0]).max() for level in LEVELS),
         "mu_min": min(mu(sdd[level][stability_span]).min() for level in LEVELS),
+    }
+
+
+def output_figures(frequency, sdd, scc):
+    """Output match of the differential two-ports and the common-mode two-ports scc[state]."""
+    centre = point(frequency, CENTRE_HZ, "S-parameters")
+    band = span(frequency, *BAND_HZ, "S-parameters")
+    stability_span = span(frequency, *MU_SPAN_HZ, "S-parameters")
+    return {
+        "s22_max_db": max(db(sdd[level][band, 1, 1]).max() for level in LEVELS),
+        "scc21_db": db(scc["l3"][centre, 1, 0]),
+        "mu_cc_min": min(mu(scc[level][stability_span]).min() for level in LEVELS),
     }
 
 

@@ -3,24 +3,24 @@ import pathlib
 import sys
 
 from dryad_step import sparams, transient, wrdata
-from dryad_step.figures import gain_figures, noise_figures
+from dryad_step.figures import gain_figures, noise_figures, output_figures
 from dryad_step.wrdata import MeasurementError
 
 STATES = ("pre", "l3", "l2", "l1", "l0")
 
 
-def read_sdd(folder):
-    """Frequency grid and Sdd (n, 2, 2) of every state; all states on one grid."""
+def read_modes(folder):
+    """Frequency grid, Sdd and Scc (n, 2, 2) of every state; all states on one grid."""
     frequency = None
-    sdd = {}
+    sdd, scc = {}, {}
     for state in STATES:
         grid, s = sparams.read_state(folder, state)
         if frequency is None:
             frequency = grid
         elif grid.shape != frequency.shape or (abs(grid - frequency) > 1e3).any():
             raise MeasurementError(f"{folder}: sp_{state} has another frequency grid than sp_{STATES[0]}")
-        sdd[state], _ = sparams.mixed_mode(grid, s)
-    return frequency, sdd
+        sdd[state], scc[state] = sparams.mixed_mode(grid, s)
+    return frequency, sdd, scc
 
 
 def supply(environ, name):
@@ -36,8 +36,8 @@ def measure(folder, environ):
     """Yields (group, figures or the error that stopped it)."""
     folder = pathlib.Path(folder)
     try:
-        frequency, sdd = read_sdd(folder)
-        yield "sp", gain_figures(frequency, sdd)
+        frequency, sdd, scc = read_modes(folder)
+        yield "sp", {**gain_figures(frequency, sdd), **output_figures(frequency, sdd, scc)}
     except MeasurementError as error:
         yield "sp", error
     try:

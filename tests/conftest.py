@@ -50,6 +50,7 @@ RF_EXPECTED = {
     "s21_pre_db": 17.0, "s21_cal_db": 20.0, "s21_l2_db": 16.0, "s21_l1_db": 12.5, "s21_l0_db": 8.0,
     "s21_min_db": 19.5, "step_min_db": 3.5, "step_max_db": 4.5, "s11_max_db": 20 * np.log10(0.25),
     "mu_min": 2.5, "nf_max_db": 3.4,
+    "s22_max_db": 20 * np.log10(0.4), "scc21_db": 20 * np.log10(abs(0.2 + 0.1j)), "mu_cc_min": 2.4594113,
     "settle_cycles": 12, "code": 11, "sat": 0, "power_mw": 14.2, "det_rep_first_mv": 3.0,
 }
 LEVEL_OFFSET_DB = {"pre": -3.0, "l3": 0.0, "l2": -4.0, "l1": -7.5, "l0": -12.0}

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import NOISE_GRID, SP_GRID, onoise_for
 from dryad_step import MeasurementError
-from dryad_step.figures import gain_figures, noise_figures
+from dryad_step.figures import gain_figures, noise_figures, output_figures
 
 
 def flat(s21_db, s11=0.1, s22=0.2, frequency=SP_GRID):
@@ -87,6 +87,64 @@ def test_least_mu_in_first_or_last_level(first, last):
 def test_grid_that_misses_the_band(grid, message):
     with pytest.raises(MeasurementError, match=message):
         gain_figures(grid, levels(grid))
+
+
+def common(frequency=SP_GRID):
+    """Unilateral common-mode two-ports: Scc21 0.5 (-6.02 dB), Scc22 0.8 (mu 1.25); pre far off."""
+    scc = {}
+    for state in ("pre", "l3", "l2", "l1", "l0"):
+        scc[state] = np.zeros((len(frequency), 2, 2), dtype=complex)
+        scc[state][:, 1, 0] = 3.0 if state == "pre" else 0.5
+        scc[state][:, 1, 1] = 2.0 if state == "pre" else 0.8
+    return scc
+
+
+def test_output_and_common_mode_of_flat_levels():
+    figures = output_figures(SP_GRID, levels(), common())
+    expected = {"s22_max_db": 20 * np.log10(0.2), "scc21_db": 20 * np.log10(0.5), "mu_cc_min": 1.25}
+    assert figures == pytest.approx(expected)
+
+
+def test_common_mode_gain_of_the_top_level_at_the_centre():
+    scc = common()
+    scc["l3"][at(4.5e9), 1, 0] = 0.25
+    scc["l2"][at(4.5e9), 1, 0] = 1.0
+    scc["l3"][at(4.55e9), 1, 0] = 1.0
+    assert output_figures(SP_GRID, levels(), scc)["scc21_db"] == pytest.approx(20 * np.log10(0.25))
+
+
+def test_output_match_read_from_the_differential_mode():
+    # a large Scc22 must not reach s22_max_db, nor a large Sdd22 reach mu_cc_min
+    sdd, scc = levels(), common()
+    scc["l3"][at(4.5e9), 1, 1] = 0.95
+    sdd["l3"][at(4.5e9), 1, 1] = 0.9
+    figures = output_figures(SP_GRID, sdd, scc)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.9))
+    assert figures["mu_cc_min"] == pytest.approx(1 / 0.95)
+
+
+@pytest.mark.parametrize("first, last", [(0.6, 0.5), (0.5, 0.6)])
+def test_worst_output_match_in_first_or_last_level(first, last):
+    sdd = levels()
+    sdd["l3"][at(4.2e9), 1, 1] = first
+    sdd["l0"][at(4.8e9), 1, 1] = last
+    sdd["pre"][at(4.5e9), 1, 1] = 0.99
+    sdd["l2"][at(4.15e9), 1, 1] = 0.99
+    assert output_figures(SP_GRID, sdd, common())["s22_max_db"] == pytest.approx(20 * np.log10(0.6))
+
+
+@pytest.mark.parametrize("first, last", [(1.25, 1.1), (1.1, 1.25)])
+def test_least_common_mode_mu_in_first_or_last_level(first, last):
+    scc = common()
+    scc["l3"][at(0.5e9), 1, 1] = first
+    scc["l0"][at(20e9), 1, 1] = last
+    assert output_figures(SP_GRID, levels(), scc)["mu_cc_min"] == pytest.approx(0.8)
+
+
+def test_common_mode_grid_that_stops_short():
+    grid = SP_GRID[SP_GRID <= 10e9]
+    with pytest.raises(MeasurementError, match="no point at 20 GHz"):
+        output_figures(grid, levels(grid), common(grid))
 
 
 def top_level_at_noise_points():

@@ -37,7 +37,7 @@ def test_missing_sp_file(rf_folder, name, noise_left):
     result, figures = run_post(rf_folder)
     assert result.returncode != 0
     assert f"{name}: missing" in result.stderr
-    assert not any(figure.startswith(("s21", "step", "s11", "mu")) for figure in figures)
+    assert not any(figure.startswith(("s21", "step", "s11", "s22", "scc", "mu")) for figure in figures)
     assert ("nf_max_db" in figures) == noise_left
     assert figures["settle_cycles"] == 12
 
@@ -49,7 +49,7 @@ def test_sweep_stopping_short_of_the_band(rf_folder):
     result, figures = run_post(rf_folder)
     assert result.returncode != 0
     assert "no point at 4.5 GHz" in result.stderr
-    assert not any(figure.startswith(("s21", "step", "s11", "mu")) for figure in figures)
+    assert not any(figure.startswith(("s21", "step", "s11", "s22", "scc", "mu")) for figure in figures)
 
 
 def test_garbled_noise_file(rf_folder):
