@@ -43,10 +43,23 @@ blocks: logic venv
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic venv
+# every configuration at once: the top takes six cores, each drawn block one
+signoff: logic venv layout
+	@mkdir -p build/logs
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); cores=1; \
+	  [ $$name = dryad_step ] && cores=6; \
+	  ( signoff run -j $$cores $$config > build/logs/signoff-$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	failed=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 check: test signoff
 
