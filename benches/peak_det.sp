@@ -3,9 +3,10 @@ peak_det bench: wake-up, detection law at -20/27/85 C, 1 dB steps, ripple, slope
 * emf is set so the node amplitude at inp is 71 mV at tt, 27 C (the detector loads it).
 * det_en rises at 10 ns; 1 dB up at 110 ns, 1 dB down at 190 ns, both on zero crossings.
 
-.param emf=73.1m vrefv=0.752 idetv=20u ten=10n up=1.12202
+.param emf=73.1m vrefv=0.608 idetv=20u ten=10n up=1.12202
 
 vsup vdd 0 {vdd}
+* vref source 0.608 V through 1 kOhm: 0.606 V at the pin (2 uA into the divider)
 vvref vref_s 0 {vrefv}
 rvref vref_s vref 1k
 
@@ -61,6 +62,24 @@ let pd_ripple_mv = det_pp * 1e3
 let pd_law_corner_mv = (dr_set + (dr_upset - dr_set) * 20 * log10(71m / (sqrt(2) * inp_rms))) * 1e3
 print pd_idle_ua pd_wake_err_mv pd_amp_mv pd_slope_mv_per_db
 print pd_step_up_pct pd_step_down_pct pd_step_err_pct pd_ripple_mv pd_law_corner_mv
+set pd_slopev = "$&pd_slope_mv_per_db"
+
+* --- threshold against the vref pin's source: 0 and 2 kOhm, at the corner's temperature
+alter rvref = 1m
+tran 5p 110n 0 5p
+let dr = v(det) - v(rep)
+meas tran r0_dr avg dr from=90n to=110n
+set r0_drv = "$&r0_dr"
+alter rvref = 2k
+tran 5p 110n 0 5p
+let dr = v(det) - v(rep)
+meas tran r2k_dr avg dr from=90n to=110n
+let pd_vref_r0_mv = $r0_drv * 1e3
+let pd_vref_r2k_mv = r2k_dr * 1e3
+let pd_vref_diff_mv = pd_vref_r2k_mv - pd_vref_r0_mv
+let pd_vref_diff_db = -pd_vref_diff_mv / $pd_slopev
+print pd_vref_r0_mv pd_vref_r2k_mv pd_vref_diff_mv pd_vref_diff_db
+alter rvref = 1k
 
 * --- detection law: det - rep referred to a 71 mV node amplitude, at -20, 27, 85 C
 option temp=-20
@@ -104,5 +123,6 @@ let pd_law_85_db = -($p85_lawv - $p27_lawv) / $p85_slopev
 let pd_slope_m20_mv_per_db = $m20_slopev * 1e3
 let pd_slope_85_mv_per_db = $p85_slopev * 1e3
 print pd_law_27_mv pd_law_m20_db pd_law_85_db pd_slope_m20_mv_per_db pd_slope_85_mv_per_db
+
 .endc
 .end

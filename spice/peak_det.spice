@@ -9,27 +9,31 @@ Xrbp gp vdb gnd rppd w=1u l=7.5u
 Xrbn gn vdb gnd rppd w=1u l=7.5u
 
 * det - rep = f(A) - (1 - k) vref + Ut ln(1.58), k = 14/15
-* 15 equal rppd units of 277 ohm: k holds whatever the sheet resistance;
-* low impedance so the enable kick drains within 45 ns
-Xdt vref vdb gnd rppd w=4u l=4u
-Xdb1 vdb d1 gnd rppd w=4u l=4u
-Xdb2 d1 d2 gnd rppd w=4u l=4u
-Xdb3 d2 d3 gnd rppd w=4u l=4u
-Xdb4 d3 d4 gnd rppd w=4u l=4u
-Xdb5 d4 d5 gnd rppd w=4u l=4u
-Xdb6 d5 d6 gnd rppd w=4u l=4u
-Xdb7 d6 d7 gnd rppd w=4u l=4u
-Xdb8 d7 d8 gnd rppd w=4u l=4u
-Xdb9 d8 d9 gnd rppd w=4u l=4u
-Xdb10 d9 d10 gnd rppd w=4u l=4u
-Xdb11 d10 d11 gnd rppd w=4u l=4u
-Xdb12 d11 d12 gnd rppd w=4u l=4u
-Xdb13 d12 d13 gnd rppd w=4u l=4u
-Xdb14 d13 gnd gnd rppd w=4u l=4u
+* 15 equal rppd units of 19.7 kOhm: k holds whatever the sheet resistance;
+* 2 uA from the pin, so a 2 kOhm source moves vref by 0.7%
+Xdt vref vdb gnd rppd w=1u l=76u
+Xdb1 vdb d1 gnd rppd w=1u l=76u
+Xdb2 d1 d2 gnd rppd w=1u l=76u
+Xdb3 d2 d3 gnd rppd w=1u l=76u
+Xdb4 d3 d4 gnd rppd w=1u l=76u
+Xdb5 d4 d5 gnd rppd w=1u l=76u
+Xdb6 d5 d6 gnd rppd w=1u l=76u
+Xdb7 d6 d7 gnd rppd w=1u l=76u
+Xdb8 d7 d8 gnd rppd w=1u l=76u
+Xdb9 d8 d9 gnd rppd w=1u l=76u
+Xdb10 d9 d10 gnd rppd w=1u l=76u
+Xdb11 d10 d11 gnd rppd w=1u l=76u
+Xdb12 d11 d12 gnd rppd w=1u l=76u
+Xdb13 d12 d13 gnd rppd w=1u l=76u
+Xdb14 d13 gnd gnd rppd w=1u l=76u
+* vdb decoupling 10 pF: takes the enable kick (drain step on Cgd)
+Xcvdb vdb gnd cap_cmim w=81.6u l=81.6u
 
-* replica gate network: the followers' scaled by 19/30 (tap unit, Rb, Cd),
-* so both sides take the same enable kick and settle together
-Xds vref vr2 gnd rppd w=4u l=4u
+* replica gate network: the followers' scaled by 19/30 (decoupling, Rb, Cd),
+* so both sides take the same enable kick and settle together;
+* 17.4 kOhm tap: the divider's 18.4 kOhm at vdb less a 1 kOhm source
+Xds vref vr2 gnd rppd w=1u l=67u
+Xcvr2 vr2 gnd cap_cmim w=65u l=65u
 Xrbr1 grp vr2 gnd rppd w=1u l=11.84u
 Xrbr2 grn vr2 gnd rppd w=1u l=11.84u
 Xcrp grp gnd cap_cmim w=30.2u l=30.2u
@@ -62,8 +66,15 @@ Xsr rep idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
 * mirror held off
 Xmoff idet det_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
 
-* clamps: det and rep wake from below
-Xkd det det_en_b gnd gnd sg13_lv_nmos w=1u l=0.3u
-Xkr rep det_en_b gnd gnd sg13_lv_nmos w=1u l=0.3u
+* off: det and rep held at vdb, follower Vgs = 0: the same gate load
+* as while on; both at one level, so no current through the shared drain
+Xkd det det_en_b vdb gnd sg13_lv_nmos w=1u l=0.3u
+Xkr rep det_en_b vdb gnd sg13_lv_nmos w=1u l=0.3u
+* wake from below: det_en's edge through 0.3 pF into 26 kOhm,
+* an 8 ns pulse on two clamps to gnd (pulls det below its level at ss_cold)
+Xck det_en wk cap_cmim w=14.1u l=14.1u
+Xrk wk gnd gnd rppd w=1u l=100u
+Xwd det wk gnd gnd sg13_lv_nmos w=4u l=0.13u
+Xwr rep wk gnd gnd sg13_lv_nmos w=4u l=0.13u
 
 .ends peak_det
