@@ -90,3 +90,17 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   network. A scaled replica gate network and a low-impedance divider brought it under 0.4 mV.
 - A divider of one long resistor against one unit gave k = 0.923 instead of 15/16, because
   of contact resistance; the divider is now built from equal units.
+
+## Detector: vref pin, load while off, wake (high-impedance divider)
+- A 300 kOhm divider with its ideal decoupling cap in a scratch deck read 2 m for a width:
+  `w={wwk}u` with wwk=2 gives metres, and a 2 m clamp leaked 26 uA. Sizes now pass with units.
+- Holding det at vdb and rep at vr2 while off let current run from vr2 through the replica,
+  the shared drain node and the followers into vdb: 3 mV on vr2 - vdb at ff_hot. Both are
+  now held at vdb.
+- A one-shot of 5 ns on 2 um clamps left det at 0.42 V at ss_cold, above its 0.29 V working
+  level: it woke from above, 4.4 mV off at 45 ns. 8 ns on 4 um clamps.
+- The drain node's step at enable kicks the gates through Cgd; on the 10 pF vdb and 6.3 pF
+  vr2 decoupling the kick relaxes with tau about 180 ns. det drifts 0.3 mV while the 1 dB step
+  is measured, so pd_step_err_pct on det reads 6.8% at tt (R7 asks 1%); in det - rep about
+  1.7%. 20 pF halves it in a scratch run; removing the kick (drain held high while off, or a
+  buffered vref) is the fix still to make.

@@ -20,14 +20,25 @@ replica therefore runs at 1.58 times the followers' current density (19 against 
 temperature at +39 uV/K. The threshold (1 - k) vref - Ut ln 1.58 then tracks the law
 without a second resistor kind.
 
+The divider is 15 equal rppd units of 19.7 kOhm (296 kOhm, 2 uA from the pin). The pin
+sees a high impedance, so the threshold does not depend on what drives vref: a 2 kOhm source
+moves the pin by 0.7% and det - rep by (1 - k) of that. vdb is decoupled by 10 pF; the
+replica's gate node vr2 is fed from the pin through a 17.4 kOhm tap (about the divider's
+Thevenin resistance at vdb less a 1 kOhm source) and decoupled by 19/30 of 10 pF, so both
+gate nodes relax alike.
+
 While det_en = 0: a PMOS header cuts the followers' drains, the mirror gate is held at gnd,
-and det and rep are clamped to gnd. No current flows from vdd (4 nA at ff_hot, leakage). On
-enable, det and rep charge upward through their followers. Then the channel charge of the
-released followers lifts their gates by about 0.1 V. This is the "enable kick". It drains
-through Rb and the divider. The replica gates have a scaled copy of the followers' gate
-network (the same tap resistance, Rb x 30/19, Cd x 19/30 to gnd), so both sides take the
-same kick and settle together. The divider is built of low-value units (277 ohm) so that
-the kick has drained within 45 ns.
+and det and rep are held at vdb. The followers then sit at Vgs = 0 with their gates at vdb,
+which gives the same gate load as while they work in weak inversion (0.22 pF in series with
+Cd, see the det_load bench), and no current flows (rep at vdb too, so nothing passes through
+the shared drain node). The gates never move between the two states.
+
+On enable, det_en's rising edge passes through 0.3 pF into 26 kOhm: an 8 ns pulse on two
+NMOS clamps that pull det and rep below their working levels (to 0.1 to 0.3 V), and then
+det and rep charge upward through their followers, as in R3. The drain node's step to vdd
+lifts the gates through Cgd (the "enable kick"); it drains through Rb into the vdb and vr2
+decoupling, scaled alike on both sides. What is left is a slow relaxation of vdb and vr2
+(tau about 180 ns, a few mV, mostly common to det and rep).
 
 ## Sizes and why
 
@@ -37,17 +48,20 @@ the kick has drained within 45 ns.
 | replica Xrp/Xrn | 19 x 5u/0.5u | 1.58x density for the temperature slope, 47.5 um2 each |
 | Cd | 2.17 pF (38 um square MIM) | 9.2x the follower's 0.235 pF Cgg at its operating point |
 | Rb | 2.0 kOhm rppd | Rb Cd 4.5 ns; 0.5 mS of the 0.64 mS input conductance |
-| divider | 15 x 277 ohm rppd (w=l=4u), k = 14/15 | ratio from equal units; 0.36% unit mismatch is 0.13 mV on vdb |
+| divider | 15 x 19.7 kOhm rppd (w=1u l=76u), k = 14/15 | ratio from equal units; 2 uA from the pin: a 2 kOhm source moves det - rep by 0.18 mV |
+| vdb, vr2 decoupling | 10 pF (81.6 um square MIM), 6.34 pF (65 um, 19/30) | take the enable kick; equal relaxation on both sides |
+| replica tap | 17.4 kOhm rppd (w=1u l=67u) | the divider's 18.4 kOhm at vdb less a 1 kOhm source |
+| one-shot | 0.3 pF MIM into 26 kOhm rppd, clamps NMOS 4u/0.13u | 8 ns pulse; 2u clamps left det above its level at ss_cold |
 | hold caps | 2.2 pF each (2.5 pF with the comparator input) | 20 uA: 8 uA/pF, tau 3.3 ns, ripple 0.3 mV; equal, so the comparator's kick is common mode |
 | mirror | diode, det sink and rep sink each 4 x 3.1u/5.6u | 5 uA a unit, gm/ID 8 (nmos_l2 at equal J L); 69 um2 a sink |
 | header | PMOS 10u/0.3u | 18 mV drop at 40 uA |
-| clamps, mirror-off | NMOS 1u/0.3u, 1u/0.13u | only discharge nodes; leakage far below 20 uA |
+| off-state holds (det, rep to vdb), mirror-off | NMOS 1u/0.3u, 1u/0.13u | hold DC only; leakage far below 20 uA |
 
-Interface values: **vref = 0.752 V** through 1 kOhm (0.606 V at the pin; the divider draws
-150 uA from vref, none from vdd). **idet = 20 uA**. det sits at 0.30 (ss_cold) to 0.46 V
-(ff_hot). The load on each output node is **0.21 pF in parallel with 1.57 kOhm** at
-4.5 GHz (about 0.4 dB at a 25 ohm node). det_en is not used inside: every switch takes
-det_en_b.
+Interface values: **vref = 0.608 V through 1 kOhm** (0.606 V at the pin, the level the
+previous divider gave from 0.752 V; any source up to 2 kOhm). **idet = 20 uA**. det sits at
+0.30 (ss_cold) to 0.47 V (ff_hot). The load on each output node is **0.22 pF in parallel
+with about 1.4 kOhm** at 4.5 GHz, on and off alike. det_en drives only the one-shot; every
+other switch takes det_en_b.
 
 ## Bench results
 
@@ -55,32 +69,34 @@ benches/peak_det.sp: the tone goes through 25 ohm, with an EMF of 73.1 mV so tha
 amplitude is 71.0 mV at tt. det_en rises at 10 ns, the tone steps 1 dB up at 110 ns and 1 dB
 down at 190 ns, and 0.25 pF on det and rep stands for the comparator input. The law runs
 again at -20, 27 and 85 C and is referred to a 71 mV node amplitude by the measured slope.
-Run: `signoff sim signoff/dryad_step.toml peak_det --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`
-(schematic, final netlist).
+Then the settled det - rep with the vref source at 0 and at 2 kOhm, at the corner's
+temperature. Runs (schematic, this netlist):
+`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-det-pd-C`.
 
-| figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| pd_wake_err_mv | 0.5 | 0.32 | 0.29 | 0.30 | 0.19 | 0.30 |
-| pd_step_err_pct (worse of up/down) | 1 | 0.36 | 0.51 | 0.40 | 0.25 | 0.25 |
-| pd_ripple_mv (p-p) | 1 | 0.32 | 0.38 | 0.36 | 0.35 | 0.28 |
-| pd_slope_mv_per_db | (~6 assumed) | 4.80 | 5.20 | 4.45 | 5.06 | 4.33 |
-| pd_amp_mv (node) | 71 | 71.04 | 71.14 | 71.07 | 71.03 | 70.98 |
-| pd_law_corner_mv (det - rep at 71 mV, corner temperature) | | -0.04 | +0.38 | -0.55 | +0.73 | -0.01 |
-| pd_law_27_mv (process at 27 C) | 0 | -0.04 | -0.23 | -0.23 | +0.21 | +0.21 |
-| pd_law_m20_db (vs 27 C) | +-0.6 | -0.11 | -0.12 | -0.12 | -0.10 | -0.10 |
-| pd_law_85_db (vs 27 C) | +-0.6 | +0.06 | +0.07 | +0.07 | +0.05 | +0.05 |
-| pd_idle_ua | 0 | 6e-5 | 6e-6 | 3e-4 | 3e-5 | 4e-3 |
+RESULTS_TABLE
 
-The law figures at ss_cold and ss_hot are equal because the deck sets the three
-temperatures itself: both corners are the ss process at 1.08 V. Taken as gain error, the
-whole law (process, supply and temperature at each corner) moves the trim by -0.15 to
-+0.12 dB. The slope is 4.3 to 5.2 mV/dB, not the 6 mV/dB of the budget. The gate swing is
-divided by n (body effect) and by the Cd/Cgg divider.
+pd_step_err_pct is measured on det alone. It is over 1% because det still follows the slow
+relaxation of vdb after the enable kick (det_up30 above det_up at tt: det drifts down by
+about 0.3 mV between 140 and 180 ns). In det - rep, which the comparator sees, most of it
+cancels; a scratch run at tt gave 5.16 mV at 140 ns against 5.25 mV at 185 ns (1.7% of the
+step, 0.02 dB). This does not meet R7 as written; see docs/failures.md.
 
-Mismatch, tt, 8 seeds (`signoff sim ... peak_det --corner tt --samples 8 -j 1`): det - rep
-at 71 mV spread from -0.93 to +1.12 mV, sigma 0.66 mV, and pd_wake_err_mv from 0.22 to
-0.37 mV. A per-group Monte Carlo in a scratch copy (8 seeds a group) gave these sigmas:
-followers and replica 0.41 mV, sinks 0.30 mV (before they were enlarged to 69 um2; 0.16 mV
-by sensitivity now), resistors 0.07 mV. The kit's per-instance 2 nm L error adds 0.03 mV a
-device. Per mV of threshold shift, a follower or replica moves det - rep by 0.41 mV (1/n/2)
-and a sink by 0.25 mV. The budget shared with the comparator is in docs/blocks/strongarm.md.
+det_load bench (benches/det_load.sp: the RF path of the top without its logic, trim code
+0110, top level, .ac at 4.5 GHz with det_en = 1 and with det_en = 0):
+`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-det-C`.
+
+| corner | Sdd21, detector on | Sdd21, detector off | off - on |
+|---|---|---|---|
+| tt | 20.008 dB | 20.013 dB | +0.005 dB |
+| ss_hot | 16.865 dB | 16.866 dB | +0.001 dB |
+| ff_cold | 22.315 dB | 22.326 dB | +0.011 dB |
+
+With the previous off state (det clamped to gnd, gates at vdb, followers in triode) a scratch
+.ac of the detector alone gave 0.67 pF and 1.46 mS at its input while off against 0.22 pF
+and 0.72 mS while on.
+
+The previous version (low-impedance divider, det and rep clamped to gnd) had, on
+`signoff sim ... peak_det --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`: pd_wake_err_mv 0.19 to
+0.32, pd_step_err_pct 0.25 to 0.51, ripple 0.28 to 0.38 mV, slope 4.33 to 5.20 mV/dB,
+law at -20 / 85 C -0.12 / +0.07 dB; mismatch at tt over 8 seeds: det - rep sigma 0.66 mV.
+The mismatch figures have not been run again on this version.
