@@ -73,7 +73,26 @@ Then the settled det - rep with the vref source at 0 and at 2 kOhm, at the corne
 temperature. Runs (schematic, this netlist):
 `signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-det-pd-C`.
 
-RESULTS_TABLE
+| figure | budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pd_wake_err_mv (R3) | 0.5 | -0.13 | 0.04 | -0.32 |
+| pd_step_err_pct, on det (R7; worse of up/down) | 1 | 6.8 | 3.1 | 12.0 |
+| pd_ripple_mv (p-p) | 1 | 0.37 | 0.30 | 0.49 |
+| pd_slope_mv_per_db | (~6 assumed) | 5.06 | 4.66 | 5.37 |
+| pd_amp_mv (node) | 71 | 71.04 | 71.07 | 71.03 |
+| pd_law_corner_mv (det - rep at 71 mV, corner temperature) | | +0.20 | +0.02 | +0.53 |
+| pd_law_27_mv (process at 27 C) | | +0.20 | +0.47 | -0.06 |
+| pd_law_m20_db (vs 27 C, R6) | +-0.6 | -0.10 | -0.11 | -0.11 |
+| pd_law_85_db (vs 27 C, R6) | +-0.6 | +0.13 | +0.10 | +0.20 |
+| pd_vref_r0_mv (det - rep, vref source 0 ohm) | | 0.135 | -0.031 | 0.480 |
+| pd_vref_r2k_mv (det - rep, vref source 2 kOhm) | | 0.311 | 0.153 | 0.628 |
+| pd_vref_diff_mv / pd_vref_diff_db | | 0.18 mV / -0.035 dB | 0.18 mV / -0.039 dB | 0.15 mV / -0.028 dB |
+| pd_idle_ua | 0 | 5e-5 | 3e-4 | 2e-5 |
+
+ss_cold and ff_hot were not run on this bench with this netlist. Scratch runs of the wake
+alone gave 0.00 mV at ss_cold and -0.52 mV at ff_hot (over the 0.5 mV of R3). With the
+previous divider (about 4.2 kOhm on the pin) a 2 kOhm source moved the pin from 0.75 V
+to 0.51 V, about 16 mV of det - rep (about 3 dB).
 
 pd_step_err_pct is measured on det alone. It is over 1% because det still follows the slow
 relaxation of vdb after the enable kick (det_up30 above det_up at tt: det drifts down by
