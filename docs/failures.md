@@ -101,6 +101,7 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   level: it woke from above, 4.4 mV off at 45 ns. 8 ns on 4 um clamps.
 - The drain node's step at enable kicks the gates through Cgd; on the 10 pF vdb and 6.3 pF
   vr2 decoupling the kick relaxes with tau about 180 ns. det drifts 0.3 mV while the 1 dB step
-  is measured, so pd_step_err_pct on det reads 6.8% at tt (R7 asks 1%); in det - rep about
+  is measured, so pd_step_err_pct on det reads 6.8% at tt, 3.1% at ss_hot and 12.0% at
+  ff_cold (R7 asks 1%); in det - rep about
   1.7%. 20 pF halves it in a scratch run; removing the kick (drain held high while off, or a
   buffered vref) is the fix still to make.
