@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic gmid demo blocks test signoff check clean
+.PHONY: all venv logic layout layout-png gmid demo blocks test signoff check clean
 
 all: logic
 
@@ -30,6 +30,14 @@ build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv rtl/dryad_ctrl_drive.v scripts/sy
 $(LOGIC): build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# lna_in and lna_vga drawn (build/gds/*.gds, never committed)
+layout: venv
+	$(PYTHON) layout/draw.py
+
+# the layout pictures in docs/
+layout-png: venv
+	$(PYTHON) layout/draw.py --png
+
 gmid: venv
 	$(PYTHON) scripts/gmid.py
 
@@ -43,7 +51,7 @@ blocks: logic venv
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic venv
+signoff: logic venv layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done

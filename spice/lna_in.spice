@@ -18,9 +18,4 @@ xrbn vb gn gnd rppd w=1u l=3u
 * cascode gate decoupling, 4 pF
 xcc vcas gnd cap_cmim w=51u l=51u
 
-* estimated wire loads
-xwxp xp gnd cparasitic c=15f
-xwxn xn gnd cparasitic c=15f
-xwdp dp gnd cparasitic c=20f
-xwdn dn gnd cparasitic c=20f
 .ends lna_in
