@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout layout-png gmid demo blocks test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks test signoff check clean
 
 all: logic
 
@@ -34,6 +34,12 @@ $(LOGIC): build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
 layout: venv
 	$(PYTHON) layout/draw.py
 
+# extracted netlists with parallel fingers merged (m=), which the top's benches simulate
+extracted: layout
+	for cell in lna_in; do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_m.spice || exit 1; done
+
 # the layout pictures in docs/
 layout-png: venv
 	$(PYTHON) layout/draw.py --png
@@ -41,7 +47,7 @@ layout-png: venv
 gmid: venv
 	$(PYTHON) scripts/gmid.py
 
-demo: logic venv
+demo: logic venv extracted
 	signoff sim $(CONFIG) rf --corner tt --samples 0
 
 blocks: logic venv
@@ -51,7 +57,7 @@ blocks: logic venv
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic venv layout
+signoff: logic venv extracted
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done

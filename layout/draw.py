@@ -141,10 +141,10 @@ def gate_line(y0, side):
     return (y0 + 2.18, y0 + 2.58) if side == "top" else (y0 - 0.58, y0 - 0.18)
 
 
-def strap(c, cx, y0, band):
+def strap(c, cx, y0, band, h=2.0):
     """source or drain strip up or down on Metal2 to a Metal3 bus band (lo, hi)"""
     lo, hi = band
-    a, b = (y0 + 1.13, y0 + 1.9) if lo > y0 else (y0 + 0.1, y0 + 0.87)  # vias at the far end
+    a, b = (y0 + h - 0.87, y0 + h - 0.1) if lo > y0 else (y0 + 0.1, y0 + 0.87)  # vias at the far end
     rect(c, "m1", cx - 0.13, a, cx + 0.13, b)
     vias(c, 0, cx - 0.13, a, cx + 0.13, b, ex=0.035)
     rect(c, "m2", cx - 0.13, min(a, lo), cx + 0.13, max(b, hi))

@@ -50,8 +50,8 @@ xhold inner top gnd rhigh w=0.5u l=20u
 
 .subckt shunt_leg_1 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 14 ohm: 0.04 square of rppd plus contacts
-xr mid inner gnd rppd w=8u l=0.3u
+* 0.0375 square of rppd plus contacts; l 0.5u, the kit's least, w scaled from 8u/0.3u
+xr mid inner gnd rppd w=13.33u l=0.5u
 * Ron ~13 ohm, 47% of the leg
 xsw inner gate top vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xhold inner top gnd rhigh w=0.5u l=20u
@@ -59,8 +59,8 @@ xhold inner top gnd rhigh w=0.5u l=20u
 
 .subckt shunt_leg_2 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 14 ohm
-xr mid inner gnd rppd w=8u l=0.3u
+* 0.0375 square, as in leg 1
+xr mid inner gnd rppd w=13.33u l=0.5u
 * Ron ~5 ohm, 26% of the leg
 xsw inner gate top vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xhold inner top gnd rhigh w=0.5u l=20u

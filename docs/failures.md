@@ -90,3 +90,17 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   network. A scaled replica gate network and a low-impedance divider brought it under 0.4 mV.
 - A divider of one long resistor against one unit gave k = 0.923 instead of 15/16, because
   of contact resistance; the divider is now built from equal units.
+
+## Layout of lna_in (layout/draw.py)
+- First cut had the p and n source and cascode-node bands 0.4 to 0.6 um apart and p and n
+  units side by side at 0.32 um: extraction gave 94 fF sp-sn and 70 fF xp-xn, which count
+  twice for the differential signal. Bands 1.8 um apart and 0.5 um more between p and n
+  units brought them to 43 and 31 fF.
+- Source and drain straps ran on Metal2 over the whole finger; they now start at the via at
+  the far end of the finger, which cut the drain-to-cascode-node coupling.
+- The rf bench on Magic's netlist of lna_in (each of 480 fingers a device) had not finished
+  its transient after 30 minutes (it takes 12.5 on the schematic). scripts/merge_parallel.py
+  merges parallel fingers into m; the top's benches simulate that netlist (`extracted`).
+- The lna_in bench first took its bias from bias_dac and coils from ind_q10, schematic
+  cells that have no layout, so its row counted as met on the schematic only; it now has an
+  ideal bias servo (3 mA a side) and ideal Cb and Ls.
