@@ -3,9 +3,9 @@
 
 Device geometry is the kit's KLayout PCells (library SG13_dev), one static cell for each
 size, made by this same file run inside KLayout (the `pcells` branch at the bottom).
-    python layout/draw.py          build/gds/lna_in.gds, build/gds/lna_vga.gds,
-                                   build/gds/lna_vga_legs.txt (the legs' wire resistance)
-    python layout/draw.py --png    also generates docs/layout_lna_in.png, docs/layout_lna_vga.png
+    python layout/draw.py          build/gds/lna_in.gds
+    python layout/draw.py --png    also generates docs/layout_lna_in.png
+lna_vga is not drawn yet: its PCells (switches, leg resistors, MIMs) are made, not placed.
 """
 import os
 import subprocess
