@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic gmid demo blocks test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks test signoff check clean
 
 all: logic
 
@@ -30,10 +30,24 @@ build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv rtl/dryad_ctrl_drive.v scripts/sy
 $(LOGIC): build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
 	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# lna_in and lna_vga drawn (build/gds/*.gds, never committed)
+layout: venv
+	$(PYTHON) layout/draw.py
+
+# extracted netlists with parallel fingers merged (m=), which the top's benches simulate
+extracted: layout
+	for cell in lna_in; do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_m.spice || exit 1; done
+
+# the layout pictures in docs/
+layout-png: venv
+	$(PYTHON) layout/draw.py --png
+
 gmid: venv
 	$(PYTHON) scripts/gmid.py
 
-demo: logic venv
+demo: logic venv extracted
 	signoff sim $(CONFIG) rf --corner tt --samples 0
 
 blocks: logic venv
@@ -43,13 +57,13 @@ blocks: logic venv
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once: the top takes six cores, each drawn block one
-signoff: logic venv layout
+# every configuration at once: the top takes seven cores, each drawn block one
+signoff: logic venv extracted
 	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); cores=1; \
-	  [ $$name = dryad_step ] && cores=6; \
+	  [ $$name = dryad_step ] && cores=7; \
 	  ( signoff run -j $$cores $$config > build/logs/signoff-$$name.log 2>&1; \
 	    echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; \
