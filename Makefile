@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic gmid demo blocks test signoff check clean
+.PHONY: all venv logic gmid demo blocks range test signoff check clean
 
 all: logic
 
@@ -39,6 +39,11 @@ demo: logic venv
 blocks: logic venv
 	for bench in lna_vga bias_dac peak_det strongarm ctrl; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# Sdd21 at 4.5 GHz at every trim code (codes 0, 1, 14, 15 for the review) at the extremes
+range: logic venv
+	signoff sim $(CONFIG) range --corner ss_hot --samples 0
+	signoff sim $(CONFIG) range --corner ff_cold --samples 0
 
 test: logic venv
 	$(PYTHON) -m pytest -q tests
