@@ -24,7 +24,7 @@ xccp d1p g2p cap_cmim w=26u l=26u
 xccn d1n g2n cap_cmim w=26u l=26u
 
 * stage 2 with the shunt legs
-xvga g2p g2n d2p d2n vb2 vcas sh2 sh1 sh0 vdda gnd lna_vga
+xvga g2p g2n d2p d2n vb2 vcas sha2 sha1 sha0 vdda gnd lna_vga
 * Ld2 2 nH with series Co 0.6 pF: L-match of the 50 ohm load up to ~150 ohm at the drain
 xld2p vdda d2p ind_q10 l=2n
 xld2n vdda d2n ind_q10 l=2n
@@ -45,10 +45,16 @@ xcmp det rep cmp_clk cmp vdda gnd strongarm
 xctrl clk rst_n cmp g1 g0 trim_ovr t3 t2 t1 t0 q3 q2 q1 q0 sh2 sh1 sh0 det_en det_en_b
 + cmp_clk done sat vddd gnd dryad_ctrl
 
-* estimated wire loads
-xwsh2 sh2 gnd cparasitic c=30f
-xwsh1 sh1 gnd cparasitic c=30f
-xwsh0 sh0 gnd cparasitic c=30f
+* switch gates driven from vdda: the switches' sources are on vdda, the logic on vddd
+xshb sh2 sh1 sh0 sha2 sha1 sha0 vdda gnd sh_buf
+
+* estimated wire loads: logic to buffers short, buffers to the switches long
+xwsh2 sh2 gnd cparasitic c=5f
+xwsh1 sh1 gnd cparasitic c=5f
+xwsh0 sh0 gnd cparasitic c=5f
+xwsa2 sha2 gnd cparasitic c=30f
+xwsa1 sha1 gnd cparasitic c=30f
+xwsa0 sha0 gnd cparasitic c=30f
 xwdet det gnd cparasitic c=10f
 xwrep rep gnd cparasitic c=10f
 xwcmp cmp gnd cparasitic c=10f
