@@ -90,3 +90,21 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   network. A scaled replica gate network and a low-impedance divider brought it under 0.4 mV.
 - A divider of one long resistor against one unit gave k = 0.923 instead of 15/16, because
   of contact resistance; the divider is now built from equal units.
+
+## Trim range, stage bias and switch gates
+- The stage currents followed vdd: each bias diode sat at Vds = Vgs (~0.59 V) while the
+  input pairs sat at vdd - Vgs(cascode) (0.40 V at 1.08 V, 0.60 V at 1.32 V), and the
+  short devices' output conductance turned that into 25% of current and 3.2 dB of gain at
+  one code (ss_hot at 1.08 against 1.32 V). Replica cascodes on the bias diodes, a cascode
+  gate from two diodes in place of vdd, and longer mirror devices (2u/2u legs, 8u/1u PMOS)
+  left about 0.8 dB between ss_hot and ff_cold at equal vdd.
+- A linear trim DAC wide enough for the corners stepped 0.9 to 1.2 dB at its low codes
+  (gain goes as current to about 1.2 there), over the 0.6 dB that the quantisation budget
+  allows. The DAC now keeps steps of 4 to 6% of current: three binary legs on a larger
+  base, and an MSB that changes the PMOS diode's size.
+- A leg of 25u width mirrored 2.7 times the current of 25 units of 2u from the same gate
+  (narrow-width effect): every leg is now built of the reference's unit.
+- An NMOS switch passing the pg node (~0.7 V) did not turn on (body effect); the MSB
+  switch is a PMOS from the vdd side on a vdda-level copy of t3.
+- A chain of three switched mirror stages multiplied each stage's output-conductance
+  error and tracked vdd again; it was dropped for the two-stage form.
