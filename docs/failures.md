@@ -108,3 +108,6 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   switch is a PMOS from the vdd side on a vdda-level copy of t3.
 - A chain of three switched mirror stages multiplied each stage's output-conductance
   error and tracked vdd again; it was dropped for the two-stage form.
+- With these changes, rf at ff_cold and ss_cold hit the bench's 30-minute limit (one
+  core each, about 7 of 8 cores busy); ss_hot took 26 minutes. Whether the vdda buffers'
+  edges or the load made the transient slower is not measured yet.
