@@ -50,12 +50,12 @@ gmid: venv
 demo: logic venv extracted
 	signoff sim $(CONFIG) rf --corner tt --samples 0
 
-blocks: logic venv
+blocks: logic venv extracted
 	for bench in lna_vga bias_dac peak_det strongarm ctrl; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # Sdd21 at 4.5 GHz at every trim code (codes 0, 1, 14, 15 for the review) at the extremes
-range: logic venv
+range: logic venv extracted
 	signoff sim $(CONFIG) range --corner ss_hot --samples 0
 	signoff sim $(CONFIG) range --corner ff_cold --samples 0
 

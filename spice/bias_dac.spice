@@ -36,17 +36,19 @@ xit3q t3a t3b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xit3m t3a t3b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xcpg pg vdd cap_cmim w=20u l=20u
 
-* stage 1: pg x 151/41 (x 151/28 from code 8), 250 to 520 uA, into 8 units of the input
+* stage 1: pg x 128/41 (x 128/28 from code 8), 212 to 440 uA, into 8 units of the input
 * device (80 per side)
-* 250 uA keeps 1/gm near 0.3 kOhm against the ~8 pF of both gates' DC blocks: tau 2.5 ns
+* 128 rather than 151: the drawn lna_in gives 1.6 dB more gain at one code than its
+* schematic, so the mirrors sit 15% lower to keep the corners' codes mid-range
+* 212 uA keeps 1/gm near 0.33 kOhm against the ~8 pF of both gates' DC blocks: tau 2.7 ns
 * replica cascode, 4 units as 40 per 80: the unit's drain sits where the input pair's does
-xmp1 vb1 pg vdd vdd sg13_lv_pmos w=8u l=1u m=151
+xmp1 vb1 pg vdd vdd sg13_lv_pmos w=8u l=1u m=128
 xmc1 vb1 vcas x1 gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 xmd1 x1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 
 * stage 2: half of stage 1's, into 2 units of the stage-2 device (30 per side)
 * replica cascode, 12 per 30 of 8 um
-xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=1u m=75
+xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=1u m=64
 xmc2 vb2 vcas x2 gnd sg13_lv_nmos w=3.2u l=0.13u ng=2
 xmd2 x2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 
