@@ -26,11 +26,12 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 | block | file | what it is |
 |---|---|---|
-| lna_in | spice/lna_in.spice | inductively degenerated pseudo-differential cascode; Lg, Ls and Ld1 outside |
+| lna_in | spice/lna_in.spice, layout/draw.py | inductively degenerated pseudo-differential cascode; Lg, Ls and Ld1 outside; drawn |
 | lna_vga | spice/lna_vga.spice | differential cascode with three AC-coupled PMOS shunt legs a side at the cascode node |
-| bias_dac | spice/bias_dac.spice | iref mirror, base leg plus 4-bit binary trim legs, stage bias diodes, detector current |
+| bias_dac | spice/bias_dac.spice | iref mirror, 4-bit trim (three binary legs and an MSB that scales the mirror), replica-cascode stage bias, cascode gate bias, detector current |
 | peak_det | spice/peak_det.spice | source-follower peak detector with a matched replica follower at vref |
 | strongarm | spice/strongarm.spice | StrongARM latch with an SR output latch |
+| sh_buf | spice/sh_buf.spice | the shunt switches' gate drivers on vdda |
 | ind_q10 | spice/ind_q10.spice | lumped coil model, Q = 10 at 4.5 GHz |
 | dryad_ctrl | rtl/dryad_ctrl.sv | reset synchroniser, SAR search, gain decoder, trim override, status |
 | dryad_step | spice/dryad_step.spice | the top: blocks, coils, MIM capacitors and the logic's cell netlist |
@@ -73,7 +74,7 @@ which CI prints.
 | rfout_p, rfout_n | out | RF output, 50 ohm each side |
 | vdda, vddd, gnd | supply | analog and logic supplies (equal), ground |
 | iref | in | 50 uA reference current into the pin |
-| vref | in | detector reference, 0.75 V through 1 kOhm |
+| vref | in | detector reference, 0.608 V (the pin draws 2 uA, so its source impedance hardly matters) |
 | clk | in | 200 MHz clock |
 | rst_n | in | reset, low active; the search starts when it is released |
 | g1, g0 | in | gain level: 11 top (20 dB), 10, 01, 00 (about 8 dB) |

@@ -140,3 +140,21 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
 - With these changes, rf at ff_cold and ss_cold hit the bench's 30-minute limit (one
   core each, about 7 of 8 cores busy); ss_hot took 26 minutes. Whether the vdda buffers'
   edges or the load made the transient slower is not measured yet.
+
+## Drawn lna_in shifted the trim three codes
+With the extracted lna_in in the rf bench, Sdd21 before trim at tt rose from 21.4 to
+23.0 dB (lower gate resistance of the fingers and less drain loading than the estimate), so
+the search ended at code 3 instead of 6 and the fast corners would have run out of range.
+The stage mirrors in bias_dac are now 15% smaller (128 and 64 units), which brings the
+corners' codes back to the middle.
+
+## rf transient time
+One tt rf run took 12.6 minutes. Counting shows the logic's cells are 902 of the about
+1,000 MOS in the transient, and 85% of the run is device evaluation. The 8 ps step limit
+does not bind: at reltol 1e-4 the step control takes 45,000 time points (10,000 rejected)
+for 195 ns. A 16 ps limit gave the same count and the same strobe voltages. reltol 1e-3
+halved the points but moved det - rep at the strobes by up to 1 mV (0.2 dB) and turned one
+decision round, and 16 ps with reltol 1e-3 ended at another code; trapezoidal integration
+at 16 ps rejected 7,400 points. The bench keeps gear, reltol 1e-4 and 8 ps. The comparator
+fault now aims at the short strobe bench instead of the whole rf bench at tt, and the
+configurations run side by side.
