@@ -38,33 +38,44 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures come from one `signoff run signoff/dryad_step.toml` on 2026-12-23 (the rf
-bench: the whole circuit with its logic on transistors, schematic netlists with estimated
-wire loads, no layout). The tt column is the typical corner; the last column is the worst
-over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
+The figures come from five `signoff sim signoff/dryad_step.toml rf --corner C --samples 0`
+runs on 2026-12-23, one for each corner, all started together. In them lna_in is its
+extracted layout (Magic, capacitance only, parallel fingers merged by `make extracted`) and
+every other block is its schematic with estimated wire loads; the logic is its sg13g2 cells
+on transistors. The tt column is the typical corner; the last column is the range over the
+five corners (tt, ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
 
-| row (specification) | limit | tt | worst of five corners |
+| row (specification) | limit | tt | over five corners |
 |---|---|---|---|
-| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 20.21 dB (code 6) | 19.08 dB (ff_cold, code 2) to 21.05 dB (ss_hot, code 14) |
-| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.16 dB | 17.88 dB (ff_cold) |
-| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.19 to 4.32 dB | 2.95 dB (ss_hot) to 5.03 dB (ff_cold) |
-| Sdd11 over the band, four levels | at most -7 dB | -10.77 dB | -10.67 dB (ff_cold) |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.85 dB | 3.23 dB (ff_hot) |
-| mu, 0.5 to 20 GHz, four levels | above 1 | 1.094 | 1.088 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 18.11 mW | (tt only) |
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.75 dB (code 5) | 19.40 dB (ff_cold, code 2) to 20.31 dB (ff_hot, code 8) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.12 dB | 18.58 dB (ff_cold) |
+| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.50 to 4.52 dB | 3.00 dB (ss_hot) to 5.04 dB (ff_cold) |
+| Sdd11 over the band, four levels | at most -7 dB | -9.38 dB | -9.38 dB (ss_hot) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.72 dB | 3.01 dB (ff_hot) |
+| mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 15.33 mW | (tt only) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
-| Sdd21 before trim (reset code 1000), stretch | printed | 21.44 dB | 18.64 dB (ss_hot) to 23.22 dB (ff_cold) |
-| noise figure at tt, stretch | at most 3.5 dB | 2.85 dB | |
+| Sdd21 before trim (reset code 1000), stretch | printed | 21.21 dB | 19.39 dB (ss_hot) to 22.38 dB (ff_cold) |
+| noise figure at tt, stretch | at most 3.5 dB | 2.72 dB | |
+| common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
+| Sdd22 over the band, four levels (printed) | | -2.78 dB | -2.43 dB (ff_cold) |
+| Scc21 at 4.5 GHz, top level (printed) | | 20.15 dB | 19.69 (ff_cold) to 20.61 dB (ff_hot) |
 
-Sdd21 at 4.5 GHz at the four levels at tt after trim: 20.21, 16.24, 12.33 and 9.07 dB.
-One tt run of the rf bench takes about 12.5 minutes on one core; the whole `signoff run`
-takes about 50 minutes on 8 cores (35 for the five corners and eight mismatch seeds of rf,
-14 for the planted fault). Over the eight mismatch seeds at tt every trimmed Sdd21 was
-within 18.5 to 21.5 dB.
+Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.75, 15.79, 11.46 and 7.89 dB. The
+stages are pseudo-differential, so the common-mode gain equals the differential gain and
+the output is matched only by Co and Ld2 (Sdd22 about -2.5 dB); a receiver behind the LNA
+sees that. The trim codes over the corners are 2 (ff_cold), 4 (ss_cold), 5 (tt), 8 (ff_hot)
+and 9 (ss_hot), inside codes 2 to 13.
 
-Every figure above is from the schematic (no block is drawn yet), in ngspice with the kit's
-models. What is not met yet, and every part not built yet, is listed in signoff/pending,
-which CI prints.
+Each of these rf runs took 28 to 35 minutes beside the other runs (one tt run took 12.6
+minutes before lna_in was drawn). The strobe bench at tt (the search's first two decisions)
+gave sense 1. The eight mismatch seeds and the planted faults run in `signoff run`, whose
+figures are in build/signoff/dryad_step/ after `make check`.
+
+lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
+transconductance row at five corners, the crossed-drain fault caught). lna_vga is not drawn
+yet. What is not met yet, and every part not built yet, is listed in signoff/pending, which
+CI prints.
 
 ## Ports
 
@@ -90,11 +101,14 @@ the pinned Python packages of requirements.txt, and the logic's cell netlist):
     make demo     # the rf bench at typical: power-up search, S-parameters, noise, its figures
     make check    # build, pytest, then `signoff run` on every configuration in signoff/
 
-`make blocks` runs each block's bench at typical and `make gmid` writes the gm/ID tables
-used for sizing to build/gmid/.
+`make blocks` runs each block's bench at typical, `make gmid` writes the gm/ID tables
+used for sizing to build/gmid/, `make layout` draws lna_in into build/gds/ (and
+`make layout-png` its picture in docs/), and `make range` runs Sdd21 at every trim code at
+ss_hot and ff_cold.
 
 The project needs these tools of the machine: `signoff` (the project's sign-off command;
 only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all
-that failed is listed in signoff/pending), ngspice, yosys, Icarus Verilog, and the IHP
+that failed is listed in signoff/pending), ngspice, yosys, Icarus Verilog, KLayout (the kit's
+PCells for layout/draw.py), and the IHP
 SG13G2 kit under $PDK_ROOT. The Python packages (numpy, scipy, scikit-rf, gdstk, pytest,
 cocotb, matplotlib) come from PyPI at the versions pinned in requirements.txt.
