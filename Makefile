@@ -62,13 +62,14 @@ range: logic venv extracted
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration at once: the top takes seven cores, each drawn block one
+# every configuration at once: the top takes all eight cores, each drawn block one more
+# (the drawn blocks finish in minutes, then the top has the machine)
 signoff: logic venv extracted
 	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); cores=1; \
-	  [ $$name = dryad_step ] && cores=7; \
+	  [ $$name = dryad_step ] && cores=8; \
 	  ( signoff run -j $$cores $$config > build/logs/signoff-$$name.log 2>&1; \
 	    echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; \

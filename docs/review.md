@@ -30,5 +30,5 @@ and L11 belong to the model and logic work and are not covered yet.
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | 2 kOhm minus 0 ohm: 0.18 mV (-0.035 dB) at tt, 0.18 mV (-0.039 dB) at ss_hot, 0.15 mV (-0.028 dB) at ff_cold; the divider now draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
 | L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | off minus on: +0.005 dB (tt), +0.001 dB (ss_hot), +0.011 dB (ff_cold), within 0.2 dB (schematic lna_in) |
 | L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga bench with the legs at l = 0.5 um | legs redrawn at w = 13.33 um, l = 0.5 um (same squares); lna_vga bench at tt: steps 3.24 to 4.73 dB. lna_vga is not drawn, so its DRC and the steps with the estimated wire resistance are not run (signoff/pending, layout-lna_vga) |
-| L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; range bench with vddd 1.08 V under vdda 1.32 V (ff_cold) and vddd 1.32 V over vdda 1.08 V (ss_hot) | top-level Sdd21 at every code within 0.2 dB of the equal-supply values (schematic lna_in, before the mirrors were trimmed); the lower levels' steps with the supplies apart are not run (signoff/pending, review-L10-steps) |
+| L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | adjacent-level steps with the supplies apart: 3.208 to 5.053 dB at ff_cold (equal: 3.201 to 5.045), 2.831 to 4.351 dB at ss_hot (equal: 2.839 to 4.355), so no step moved by more than 0.02 dB; Sdd21 at 4.5 GHz moved by at most 0.17 dB (code 13, lowest level, ff_cold). Runs of 2026-12-23 with lna_in extracted and lna_vga its schematic |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
