@@ -1,4 +1,4 @@
-peak_det bench: wake-up, detection law at -20/27/85 C, 1 dB steps, ripple, slope, idle current
+peak_det bench: wake-up, detection law at -20/27/85 C, 1 dB steps (det and det - rep), ripple, slope, idle current
 * Tone per side through 25 ohm (the 50 ohm load in parallel with the output network);
 * emf is set so the node amplitude at inp is 71 mV at tt, 27 C (the detector loads it).
 * det_en rises at 10 ns; 1 dB up at 110 ns, 1 dB down at 190 ns, both on zero crossings.
@@ -44,6 +44,9 @@ meas tran det_up30 avg v(det) from=139.889n to=140.111n
 meas tran det_up avg v(det) from=170n to=190n
 meas tran det_dn30 avg v(det) from=219.889n to=220.111n
 meas tran det_dn avg v(det) from=250n to=270n
+meas tran dr_up30 avg dr from=139.889n to=140.111n
+meas tran dr_dn30 avg dr from=219.889n to=220.111n
+meas tran dr_dnset avg dr from=250n to=270n
 meas tran det_pp pp v(det) from=100n to=110n
 meas tran inp_rms rms v(inp) from=90n to=110n
 let pd_idle_ua = -i_idle * 1e6
@@ -58,10 +61,14 @@ let pd_step_err_pct = pd_step_up_pct
 if pd_step_down_pct > pd_step_up_pct
   let pd_step_err_pct = pd_step_down_pct
 end
+* the same on det - rep, which the comparator reads
+let pd_step_dr_up_pct = abs(100 * (dr_upset - dr_up30) / (dr_upset - dr_set))
+let pd_step_dr_down_pct = abs(100 * (dr_dnset - dr_dn30) / (dr_dnset - dr_upset))
 let pd_ripple_mv = det_pp * 1e3
 let pd_law_corner_mv = (dr_set + (dr_upset - dr_set) * 20 * log10(71m / (sqrt(2) * inp_rms))) * 1e3
 print pd_idle_ua pd_wake_err_mv pd_amp_mv pd_slope_mv_per_db
 print pd_step_up_pct pd_step_down_pct pd_step_err_pct pd_ripple_mv pd_law_corner_mv
+print pd_step_dr_up_pct pd_step_dr_down_pct
 set pd_slopev = "$&pd_slope_mv_per_db"
 
 * --- threshold against the vref pin's source: 0 and 2 kOhm, at the corner's temperature

@@ -29,6 +29,23 @@ Xdb14 d13 gnd gnd rppd w=1u l=76u
 * vdb decoupling 10 pF: takes the enable kick (drain step on Cgd)
 Xcvdb vdb gnd cap_cmim w=81.6u l=81.6u
 
+* enable kick cancel: at enable vdf rises by vdd - vdb on the followers' drain Cgd
+* (+3.7 mV on vdb at tt, relaxing with the divider's 180 ns); dummies of the followers'
+* unit, source = drain = vax, step vax down from vdd to vref at the same edge. Overlap
+* against overlap, and vdd - vref against vdd - vdb, so the two track over process and vdd.
+* 24 units on vdb against the followers' 60 drains (each dummy has two overlaps; the
+* sources' fall and the clamps' release take back 1/5); 18 on vr2 against the replica's 38
+* drains, set by the replica's own net kick (scratch runs at five corners).
+* Off: vax = vdd, Vgs -0.5 V, no channel; on: vax = vref, Vgs -40 mV (det) and 0 (rep):
+* no DC path, the vref pin only charges vax (0.15 pF) once at each edge.
+Xdmy vax vdb vax gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=24 rfmode=1
+Xdmr vax vr2 vax gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=18 rfmode=1
+* vax to vdd while off; a transmission gate to vref while on: an NMOS alone (Vgs 0.48 V
+* at ss_hot) left vax 0.2 V high 90 ns later, which is a slow kick of its own
+Xaxp vax det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xaxn vax det_en vref gnd sg13_lv_nmos w=2u l=0.13u
+Xaxq vax det_en_b vref vdd sg13_lv_pmos w=4u l=0.13u
+
 * replica gate network: the followers' scaled by 19/30 (decoupling, Rb, Cd),
 * so both sides take the same enable kick and settle together;
 * 17.4 kOhm tap: the divider's 18.4 kOhm at vdb less a 1 kOhm source
