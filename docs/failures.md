@@ -106,6 +106,30 @@ and the comparator an integrating preamplifier with 80 um2 input devices ahead o
   1.7%. 20 pF halves it in a scratch run; removing the kick (drain held high while off, or a
   buffered vref) is the fix still to make.
 
+## Detector's 1 dB step: the enable kick on vdb (review R7)
+The step error on det came from the charge the followers' gates take at enable: vdf
+rises by vdd - vdb on 60 drain overlaps (+), det falls by its Vgs on the source overlaps
+(-), net about +3.7 mV on vdb at tt, which the 2 uA divider (18.4 kOhm, 14 pF with Cd)
+lets go with tau 180 ns. Three attempts, in scratch decks of the step alone and then the
+peak_det bench (`--corner C --samples 0`), det / det - rep, worse of up and down:
+- Drain held at vdd (header always on): the kick turns negative, 2.2% / 1.3% at tt, but
+  the followers leak at Vgs = 0 and Vds = 0.7 V into vdb through the clamps while off:
+  +0.6 mV on vdb at tt and +21 mV at ff_hot, 151% / 161% at ff_hot. Dropped.
+- Dummies of the follower unit on vdb and vr2, source = drain = vax stepped from vdd to
+  vref by an NMOS: at ss_hot the NMOS (Vgs 0.48 V) left vax 0.2 V high 90 ns later, a
+  slow kick of its own: 7.8% on det at ss_hot.
+- The same with a transmission gate (kept): 24 units on vdb, 18 on vr2. tt 0.07% / 0.17%,
+  ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%.
+  20 units on vr2 moved det - rep to -1.25% at tt and +1.77% at ff_hot; 25 on vdb gave
+  +1.48% at ss_cold and -0.68% at ff_cold. The rest follows the source step (the
+  followers' Vgs over corners) and the replica's own kick at ff_hot, which one count
+  cannot match at all five corners.
+What is left: the overlap cancel brings det within about 1.3% and det - rep within 1% but at
+ff_hot. A scratch deck with an ideal low-impedance drive of vdb (k vref) and vr2 (vref)
+through 1 kOhm while det_en = 1 gave 0.41% / 0.38% at tt (3 kOhm: 3.9%), so a real
+buffer of vref (zero pin current, its offset entering det - rep only as offset / 15)
+would need about 1 mS of output conductance into 14 pF, or less decoupling.
+
 ## Layout of lna_in (layout/draw.py)
 - First cut had the p and n source and cascode-node bands 0.4 to 0.6 um apart and p and n
   units side by side at 0.32 um: extraction gave 94 fF sp-sn and 70 fF xp-xn, which count
