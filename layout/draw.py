@@ -3,9 +3,9 @@
 
 Device geometry is the kit's KLayout PCells (library SG13_dev), one static cell for each
 size, made by this same file run inside KLayout (the `pcells` branch at the bottom).
-    python layout/draw.py          build/gds/lna_in.gds
-    python layout/draw.py --png    also generates docs/layout_lna_in.png
-lna_vga is not drawn yet: its PCells (switches, leg resistors, MIMs) are made, not placed.
+    python layout/draw.py          build/gds/lna_in.gds, build/gds/lna_vga.gds
+    python layout/draw.py --png    also generates docs/layout_lna_in.png, docs/layout_lna_vga.png
+and prints the estimated series metal resistance of lna_vga's shunt legs.
 """
 import os
 import subprocess
@@ -141,10 +141,10 @@ def gate_line(y0, side):
     return (y0 + 2.18, y0 + 2.58) if side == "top" else (y0 - 0.58, y0 - 0.18)
 
 
-def strap(c, cx, y0, band, h=2.0):
+def strap(c, cx, y0, band, h=2.0, pad=0.77):
     """source or drain strip up or down on Metal2 to a Metal3 bus band (lo, hi)"""
     lo, hi = band
-    a, b = (y0 + h - 0.87, y0 + h - 0.1) if lo > y0 else (y0 + 0.1, y0 + 0.87)  # vias at the far end
+    a, b = (y0 + h - 0.1 - pad, y0 + h - 0.1) if lo > y0 else (y0 + 0.1, y0 + 0.1 + pad)  # vias at the far end
     rect(c, "m1", cx - 0.13, a, cx + 0.13, b)
     vias(c, 0, cx - 0.13, a, cx + 0.13, b, ex=0.035)
     rect(c, "m2", cx - 0.13, min(a, lo), cx + 0.13, max(b, hi))
@@ -174,10 +174,10 @@ def unit_x(x0, pattern, gap=0.5):
     return xs
 
 
-def unit_row(c, unit, x0, y0, pattern, gates, bands, ring_x):
+def unit_row(c, unit, x0, y0, pattern, gates, bands, ring_x, xs=None):
     """pattern: D (dummy) or a side letter each unit; gates: letter -> 'top' or 'bot';
-    bands: (letter, 's' or 'd') -> Metal3 band (lo, hi)"""
-    xs = unit_x(x0, pattern)
+    bands: (letter, 's' or 'd') -> Metal3 band (lo, hi); xs: the units' places, if given"""
+    xs = xs or unit_x(x0, pattern)
     for i, (x, ch) in enumerate(zip(xs, pattern)):
         c.add(gdstk.Reference(unit, (x, y0)))
         if ch == "D":
@@ -291,6 +291,236 @@ def lna_in(lib, cells):
     return c
 
 
+# --- lna_vga ------------------------------------------------------------------------------
+# (PCell, width of active or body, rppd PCell, rppd w, rppd l, fingers) for legs 0, 1, 2
+LEGS = (("p120", 12.54, "rl0", 8.0, 0.6, 24), ("p160", 16.62, "rl1", 13.33, 0.5, 32),
+        ("p400", 41.10, "rl1", 13.33, 0.5, 80))
+ROW_Y0 = (29.0, -29.0, -87.0)  # leg rows 0, 1, 2 (each 58 um: a 52 um MIM and its leg)
+
+
+def vias_n(k, w, h, ex=0.05, ey=0.05):
+    """number of vias that vias() puts between METAL[k] and METAL[k+1] in a w x h rectangle"""
+    name, s, sp = VIA[k]
+    if k == 4:
+        ex = ey = 0.45
+    return int((w - 2 * ex + sp + 1e-6) // (s + sp)) * int((h - 2 * ey + sp + 1e-6) // (s + sp))
+
+
+def leg_side(c, cells, s, RX1, bus_y):
+    """one side's three shunt legs (s = +1: n side, right; s = -1: p side, left, mirrored);
+    returns each leg's estimated series metal resistance (ohm) and the side's outer x"""
+    def R(layer, x0, y0, x1, y1):
+        rect(c, layer, s * x0, y0, s * x1, y1)
+
+    def ST(lo, hi, x0, y0, x1, y1):
+        a, b = sorted((s * x0, s * x1))
+        stack(c, lo, hi, a, y0, b, y1)
+
+    def V(k, x0, y0, x1, y1):
+        a, b = sorted((s * x0, s * x1))
+        vias(c, k, a, y0, b, y1)
+
+    def REF(name, x, y):
+        if s > 0:
+            c.add(gdstk.Reference(cells[name], (x, y)))
+        else:  # mirror image about the pair's axis
+            c.add(gdstk.Reference(cells[name], (-x, y), rotation=3.141592653589793, x_reflection=True))
+
+    def RING(x0, y0, x1, y1, kind):
+        a, b = sorted((s * x0, s * x1))
+        ring(c, a, y0, b, y1, w=1.0, kind=kind)
+
+    TX0, TX1 = RX1 + 2.0, RX1 + 6.0          # x: pad from the Metal3 band and TopMetal1 trunk
+    XM = RX1 + 7.5                           # the legs' MIMs (Cs), one column
+    XO = XM + 52.6 + 3.0                     # resistors, switches, holds
+    XT0, XT1 = XO + 50.0, XO + 56.0          # vdd trunk, TopMetal1
+    XC = [XO + 62.0, XO + 60.0, XO + 58.0]   # sh0, sh1, sh2 columns (Metal4, 1 um)
+    XP1 = XO + 64.5                          # substrate ring's outer edge
+    ST(2, 5, TX0, -0.5, TX1, 10.1)
+    tabs = [y0 + 3.0 + 20.0 for y0 in ROW_Y0] + [y0 + 3.0 + 32.0 for y0 in ROW_Y0]
+    R("tm1", TX0, min(tabs), TX1, max(tabs))
+    est = []
+    for k, ((pc, wp, rc, wr, lr, ng), y0) in enumerate(zip(LEGS, ROW_Y0)):
+        # Cs: top plate (TopMetal1) on x through a tab from the trunk; bottom plate (Metal5) mid
+        REF("c52", XM, y0 + 3.0)
+        R("tm1", TX0, y0 + 23.0, XM + 10.0, y0 + 35.0)
+        # switch in its n-well ring (vdd)
+        py, px = y0 + 9.0, XO + 3.0
+        REF(pc, px, py)
+        RING(XO, py - 2.4, px + wp + 3.0, py + 8.6, "n")
+        vdd_band = (y0 + 0.5, py - 1.4)
+        inner_band = (py + 6.2, py + 11.0)
+        for i in range(ng + 1):
+            cx = s * (px + 0.15 + 0.51 * i)
+            strap(c, cx, py, vdd_band if i % 2 == 0 else (py + 6.2, py + 8.4), h=5.0, pad=2.3)
+        ST(0, 1, XO, py - 2.4, px + wp + 0.3, py - 1.4)       # ring side under the band
+        ST(2, 4, XO, vdd_band[0], XT0 - 0.3, py - 2.6)         # band: Metal3..5 to the trunk
+        R("m3", XO, vdd_band[0], XT1, vdd_band[1])
+        ST(2, 5, XT0, vdd_band[0], XT1, py - 2.6)
+        # gate: poly bar with contacts, Metal1 line, pad, Metal4 out to its sh column
+        R("poly", px + 0.34, py + 5.18, px + wp + 1.4, py + 5.62)
+        n = int((wp + 1.4 - 0.42 - 0.16 - 0.07) // 0.36) + 1
+        for j in range(n):
+            x = px + 0.42 + j * 0.36
+            R("cont", x, py + 5.38, x + 0.16, py + 5.54)
+        R("m1", px + 0.3, py + 5.3, px + wp + 1.4, py + 5.62)
+        R("m1", px + wp + 0.4, py + 3.0, px + wp + 1.4, py + 5.62)
+        ST(0, 3, px + wp + 0.4, py + 3.0, px + wp + 1.4, py + 4.8)
+        R("m4", px + wp + 0.4, py + 3.0, XC[k] + 1.0, py + 4.8)
+        R("m4", XC[k], bus_y[k][0], XC[k] + 1.0, py + 4.8)
+        V(2, XC[k], bus_y[k][0], XC[k] + 1.0, bus_y[k][1])
+        # leg resistor (rppd): bottom contact inner, top contact mid
+        xr, ry = XO + 3.0, py + 13.0
+        REF(rc, xr, ry)
+        R("m1", xr + 0.02, ry - 3.4, xr + wr - 0.02, ry - 0.13)
+        ST(0, 2, xr + 0.02, ry - 3.4, xr + wr - 0.02, ry - 0.6)
+        R("m1", xr + 0.02, ry + lr + 0.13, xr + wr - 0.02, ry + lr + 4.4)
+        ST(0, 4, xr + 0.02, ry + lr + 0.6, xr + wr - 0.02, ry + lr + 4.4)
+        R("m5", XM + 52.0, ry + lr + 0.6, xr + wr - 0.02, ry + lr + 10.0)
+        # hold (rhigh): bottom contact inner, top contact vdd
+        xh, yh = xr + wr + 3.0, py + 13.0
+        REF("rh", xh, yh)
+        R("m1", xh - 0.2, yh - 2.0, xh + 0.7, yh - 0.15)
+        ST(0, 2, xh - 0.2, yh - 2.0, xh + 0.7, yh - 0.6)
+        R("m1", xh - 0.2, yh + 20.15, xh + 0.7, yh + 22.0)
+        ST(0, 2, xh - 0.2, yh + 20.6, xh + 0.7, yh + 22.0)
+        R("m3", xh - 0.2, yh + 20.6, XT1, yh + 22.0)
+        ST(2, 5, XT0, yh + 20.6, XT1, yh + 22.0)
+        # inner: one Metal3 plate from the drain straps to both resistors' pads
+        R("m3", px - 0.5, inner_band[0], max(px + wp + 0.3, xh + 0.7), inner_band[1])
+        R("m3", xr + 0.02, inner_band[0], xr + wr - 0.02, ry - 0.6)
+        R("m3", xh - 0.2, inner_band[0], xh + 0.7, yh - 0.6)
+        if k == 0 and s > 0:
+            label(c, "vdd", "m3", XT0 - 2.0, sum(vdd_band) / 2)
+
+        # series metal resistance of this leg (sheet and via values of SHEET and RVIA)
+        sq = lambda layer, length, width: SHEET[layer] * length / width  # noqa: E731
+        ystrip = (ng // 2)  # drain straps (odd strips); sources are ng // 2 + 1
+        r = {}
+        r["x trunk+tab (TopMetal1)"] = sq("tm1", abs(y0 + 29.0 - 4.8), 4.0) + sq("tm1", XM + 10 - TX0, 12.0)
+        r["mid tab (Metal5)"] = sq("m5", xr + wr / 2 - (XM + 52.0), 9.4)
+        r["mid vias M5..M1"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 3.8) for j in range(4))
+        r["inner vias M1..M3"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 2.8) for j in range(2))
+        r["inner plate (Metal3)"] = sq("m3", max(wp / 2 - wr / 2, 1.0), 4.8) / 2
+        r["drain straps"] = (RVIA[0] / 5 + sq("m2", 2.0, 0.26) + RVIA[1] / 10) / ystrip
+        r["source straps"] = (RVIA[0] / 5 + sq("m2", 4.0, 0.26) + RVIA[1] / 12) / (ystrip + 1)
+        r["vdd band (Metal3..5)"] = sq("m3", XT0 - (px + wp / 2), py - 1.4 - vdd_band[0]) / 3
+        r["vdd trunk to bus (TopMetal1)"] = sq("tm1", y0 - bus_y[3], XT1 - XT0)
+        est.append(r)
+    # substrate ring around the legs' devices, trunks and columns
+    RING(XO - 2.5, ROW_Y0[2] + 1.5, XP1, ROW_Y0[0] + 56.5, "p")
+    R("tm1", XT0, bus_y[3] - 5.0, XT1, ROW_Y0[0] + 9.0 + 13.0 + 22.0)
+    R("m1", XO + 20.0, bus_y[4][0], XO + 23.0, ROW_Y0[2] + 2.0)
+    return est, XP1
+
+
+def lna_vga(lib, cells):
+    c = gdstk.Cell("lna_vga")
+    n4 = cells["n4"]
+    pat_i = "D" + "ABBA" * 15 + "D"  # 30 + 30 input units, common centroid
+    xs = unit_x(0.0, pat_i)
+    half = (xs[-1] + 1.32) / 2
+    xs = [snap(x - half) for x in xs]
+    X0, XE = xs[0], xs[-1] + 1.32
+    xs_c = xs[18:44]                   # 12 + 12 cascode units on the input units' grid
+    pat_c = "D" + "ABBA" * 6 + "D"
+    RX, RY = (X0 - 9.0, XE + 9.0), (-3.0, 20.0)
+    rin = (RX[0] + 1.0, RX[1] - 1.0)
+    bx0, bx1 = X0 - 0.5, XE + 0.5
+    cx0, cx1 = xs_c[0] - 0.5, xs_c[-1] + 1.32 + 0.5
+
+    # bands (Metal3): gnd over the ring's bottom side, x between the rows, d above the cascodes
+    gnd = band(c, "gnd", -3.0, -1.0, bx0, bx1)
+    stack(c, 0, 1, bx0, -3.0, bx1, -2.0)
+    xn = band(c, "xn", 3.0, 3.9, bx0, bx1)
+    xp = band(c, "xp", 5.7, 6.6, bx0, bx1)
+    yc = 7.2
+    dn, dp = band(c, "dn", yc + 3.0, yc + 4.4, cx0, cx1), band(c, "dp", yc + 6.2, yc + 7.6, cx0, cx1)
+    # x out to the legs, 4.4 um wide outside the rows: xp to the left, xn to the right
+    rect(c, "m3", XE + 1.0, -0.5, RX[1] + 6.0, 3.9)
+    rect(c, "m3", bx1 - 1.0, 3.0, XE + 1.0, 3.9)
+    rect(c, "m3", RX[0] - 6.0, 5.7, X0 - 1.0, 10.1)
+    rect(c, "m3", X0 - 1.0, 5.7, bx0 + 1.0, 6.6)
+
+    # input row (A = p side gates on top, B = n side at the bottom), cascode row above
+    unit_row(c, n4, X0, 0.0, pat_i, {"A": "top", "B": "bot"},
+             {("A", "s"): gnd, ("B", "s"): gnd, ("A", "d"): xp, ("B", "d"): xn}, rin, xs=xs)
+    unit_row(c, n4, X0, yc, pat_c, {"A": "top", "B": "top"},
+             {("A", "s"): xp, ("B", "s"): xn, ("A", "d"): dp, ("B", "d"): dn}, rin, xs=xs_c)
+    first, last = xs[1], xs[-2] + 1.32
+
+    # input gate lines (Metal1) and columns (Metal2) to the bias resistors
+    gpx, gnx = X0 - 2.6, XE + 2.2
+    lo, hi = gate_line(0.0, "top")
+    rect(c, "m1", gpx - 0.1, lo, last, hi)
+    vias(c, 0, gpx, lo, gpx + 0.4, hi)
+    lo, hi = gate_line(0.0, "bot")
+    rect(c, "m1", first, lo, gnx + 0.5, hi)
+    vias(c, 0, gnx, lo, gnx + 0.4, hi)
+    # gate bias rppd 1u x 6u beside the cascodes: bottom pad to the gate column, top to vb
+    rb = cells["rb6"]
+    ry = 10.0
+    vb = (17.0, 18.0)
+    for xr, col in ((X0 - 5.5, gpx), (XE + 4.5, gnx)):
+        c.add(gdstk.Reference(rb, (xr, ry)))
+        stack(c, 0, 1, xr + 0.02, ry - 0.53, xr + 0.98, ry - 0.13)
+        rect(c, "m2", min(xr, col), ry - 0.53, max(xr + 0.98, col + 0.4), ry - 0.13)
+        rect(c, "m2", col, gate_line(0.0, "bot")[0], col + 0.4, ry - 0.13)
+        stack(c, 0, 3, xr + 0.02, ry + 6.13, xr + 0.98, ry + 6.43)
+        rect(c, "m4", xr + 0.02, ry + 6.13, xr + 0.98, vb[1])
+    rect(c, "m4", X0 - 5.5, vb[0], XE + 5.5, vb[1])
+    label(c, "vb", "m4", 0.0, sum(vb) / 2)
+    label(c, "ip", "m2", gpx + 0.2, 1.0)
+    label(c, "in", "m2", gnx + 0.2, 1.0)
+    for net, (lo, hi) in (("dp", dp), ("dn", dn)):
+        label(c, net, "m3", (cx0 + cx1) / 2, (lo + hi) / 2)
+
+    # cascode gate line and the vcas column up to the decoupling MIM above the ring
+    vcx = xs_c[0] - 1.5
+    lo, hi = gate_line(yc, "top")
+    rect(c, "m1", vcx - 0.1, lo, xs_c[-2] + 1.32, hi)
+    vias(c, 0, vcx, lo, vcx + 0.4, hi, ex=0.06, ey=0.06)
+    rect(c, "m2", vcx, lo, vcx + 0.4, RY[1] + 2.0)
+    label(c, "vcas", "m2", vcx + 0.2, RY[1] + 1.0)
+    cm = cells["c51"]
+    xm, ym = vcx + 6.0, RY[1] + 4.0
+    c.add(gdstk.Reference(cm, (xm, ym)))
+    rect(c, "m5", xm + 5.0, RY[1] - 1.0, xm + 46.0, ym)
+    stack(c, 0, 4, xm + 5.0, RY[1] - 1.0, xm + 46.0, RY[1])
+    sx = vcx - 1.3
+    stack(c, 1, 5, sx, RY[1] + 2.0, sx + 3.0, RY[1] + 5.0)
+    rect(c, "tm1", sx, RY[1] + 3.0, xm + 10.0, RY[1] + 5.0)
+    rect(c, "tm1", xm + 2.0, RY[1] + 3.0, xm + 10.0, ym + 10.0)
+
+    # guard ring (gnd) around the pair
+    ring(c, RX[0], RY[0], RX[1], RY[1], w=1.0, kind="p")
+    label(c, "gnd", "m1", RX[0] + 0.5, 0.0)
+
+    # the legs, mirrored about the pair's axis; buses below: sh (Metal3), vdd (TopMetal1), gnd (Metal1)
+    bus_y = [(-99.0, -98.0), (-101.0, -100.0), (-103.0, -102.0), -90.0, (-108.0, -105.0)]
+    est_n, xo = leg_side(c, cells, +1, RX[1], bus_y)
+    est_p, _ = leg_side(c, cells, -1, RX[1], bus_y)
+    for k, name in enumerate(("sh0", "sh1", "sh2")):
+        rect(c, "m3", -xo, bus_y[k][0], xo, bus_y[k][1])
+        label(c, name, "m3", 0.0, sum(bus_y[k]) / 2)
+    rect(c, "tm1", -xo, bus_y[3] - 10.0, xo, bus_y[3])
+    rect(c, "m1", -xo, bus_y[4][0], xo, bus_y[4][1])
+    rect(c, "m1", -1.5, bus_y[4][0], 1.5, RY[0] + 0.5)
+    wire_r.update({f"leg{k}": r for k, r in enumerate(est_n)})
+    return c
+
+
+def print_leg_r():
+    """the legs' series metal resistance, one side (the other is its mirror image)"""
+    print("lna_vga legs' series metal resistance (ohm), from the drawn widths and lengths;")
+    print("sheet ohm/sq " + ", ".join(f"{k} {v}" for k, v in SHEET.items())
+          + "; ohm/via " + ", ".join(f"{n} {r}" for (n, _, _), r in zip(VIA, RVIA)))
+    for leg in ("leg0", "leg1", "leg2"):
+        r = wire_r[leg]
+        parts = ", ".join(f"{k} {v:.3f}" for k, v in r.items())
+        print(f"{leg}: {sum(r.values()):.2f}  ({parts})")
+
+
 def load_pcells(path):
     if not os.path.exists(path) or os.path.getmtime(path) < os.path.getmtime(__file__):
         env = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
@@ -329,13 +559,14 @@ def png(cell, path):
 def main():
     os.makedirs("build/gds", exist_ok=True)
     cells = load_pcells("build/gds/pcells.gds")
-    for name, make in (("lna_in", lna_in),):
+    for name, make in (("lna_in", lna_in), ("lna_vga", lna_vga)):
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         top = make(lib, cells)
         lib.add(top, *top.dependencies(True))
         lib.write_gds(f"build/gds/{name}.gds")
         if "--png" in sys.argv:  # generates docs/layout_NAME.png
             png(top, f"docs/layout_{name}.png")
+    print_leg_r()
 
 
 if __name__ == "__main__":

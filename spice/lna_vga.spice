@@ -25,12 +25,6 @@ xln2 xn vdd sh2 vdd gnd shunt_leg_2
 
 * cascode gate decoupling, 4 pF
 xcc vcas gnd cap_cmim w=51u l=51u
-
-* estimated wire loads
-xwxp xp gnd cparasitic c=20f
-xwxn xn gnd cparasitic c=20f
-xwdp dp gnd cparasitic c=20f
-xwdn dn gnd cparasitic c=20f
 .ends lna_vga
 
 * Each leg: x - Cs - Rleg - PMOS - vdd. It carries no DC, so the cascode's current is the
