@@ -36,7 +36,7 @@ layout: venv
 
 # extracted netlists with parallel fingers merged (m=), which the top's benches simulate
 extracted: layout
-	for cell in lna_in; do \
+	for cell in lna_in lna_vga; do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_m.spice || exit 1; done
 

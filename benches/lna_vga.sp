@@ -21,8 +21,11 @@ rsn sn in_s 200
 xccp ip_s ip cap_cmim w=26u l=26u
 xccn in_s in cap_cmim w=26u l=26u
 xvga ip in dp dn vb2 vcas sh2 sh1 sh0 vdda 0 lna_vga
-xld2p vdda dp ind_q10 l=2n
-xld2n vdda dn ind_q10 l=2n
+* drain feeds through current probes (the drawn block's devices are renumbered)
+vdp vdda fdp dc 0
+vdn vdda fdn dc 0
+xld2p fdp dp ind_q10 l=2n
+xld2n fdn dn ind_q10 l=2n
 xcop dp op cap_cmim w=20u l=20u
 xcon dn on cap_cmim w=20u l=20u
 rlp op 0 50
@@ -50,7 +53,7 @@ foreach code 0 15
     alter vsh1 dc = $&s1
     alter vsh0 dc = $&s0
     op
-    let i = @n.xvga.xm4p.nsg13_lv_nmos[ids]
+    let i = i(vdp)
     let lo = min(i, $imin)
     let hi = max(i, $imax)
     set imin = "$&lo"

@@ -397,13 +397,17 @@ def leg_side(c, cells, s, RX1, bus_y):
         sq = lambda layer, length, width: SHEET[layer] * length / width  # noqa: E731
         ystrip = (ng // 2)  # drain straps (odd strips); sources are ng // 2 + 1
         r = {}
+        # shared by a side's three legs: x band to the pad, the pad's vias, half the vdd bus
+        r["x band to pad (Metal3)"] = sq("m3", 1.0, 0.9) + sq("m3", TX0 - RX1 + 8.0, 4.4)
+        r["x pad vias M3..TopMetal1"] = sum(RVIA[j] / vias_n(j, 4.0, 10.6) for j in (2, 3, 4))
+        r["vdd bus to the axis (TopMetal1)"] = sq("tm1", XT0, 10.0)
         r["x trunk+tab (TopMetal1)"] = sq("tm1", abs(y0 + 29.0 - 4.8), 4.0) + sq("tm1", XM + 10 - TX0, 12.0)
         r["mid tab (Metal5)"] = sq("m5", xr + wr / 2 - (XM + 52.0), 9.4)
         r["mid vias M5..M1"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 3.8) for j in range(4))
         r["inner vias M1..M3"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 2.8) for j in range(2))
         r["inner plate (Metal3)"] = sq("m3", max(wp / 2 - wr / 2, 1.0), 4.8) / 2
-        r["drain straps"] = (RVIA[0] / 5 + sq("m2", 2.0, 0.26) + RVIA[1] / 10) / ystrip
-        r["source straps"] = (RVIA[0] / 5 + sq("m2", 4.0, 0.26) + RVIA[1] / 12) / (ystrip + 1)
+        r["drain straps"] = (RVIA[0] / 5 + sq("m2", 2.0, 0.26) + RVIA[1] / 4) / ystrip
+        r["source straps"] = (RVIA[0] / 5 + sq("m2", 4.0, 0.26) + RVIA[1] / 15) / (ystrip + 1)
         r["vdd band (Metal3..5)"] = sq("m3", XT0 - (px + wp / 2), py - 1.4 - vdd_band[0]) / 3
         r["vdd trunk to bus (TopMetal1)"] = sq("tm1", y0 - bus_y[3], XT1 - XT0)
         est.append(r)
@@ -515,6 +519,8 @@ def print_leg_r():
     print("lna_vga legs' series metal resistance (ohm), from the drawn widths and lengths;")
     print("sheet ohm/sq " + ", ".join(f"{k} {v}" for k, v in SHEET.items())
           + "; ohm/via " + ", ".join(f"{n} {r}" for (n, _, _), r in zip(VIA, RVIA)))
+    print("(the x band, pad and vdd bus are shared by a side's legs; the bus's half is the")
+    print(" differential current's path to the axis, where p and n return currents cancel)")
     for leg in ("leg0", "leg1", "leg2"):
         r = wire_r[leg]
         parts = ", ".join(f"{k} {v:.3f}" for k, v in r.items())

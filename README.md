@@ -27,7 +27,7 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 | block | file | what it is |
 |---|---|---|
 | lna_in | spice/lna_in.spice, layout/draw.py | inductively degenerated pseudo-differential cascode; Lg, Ls and Ld1 outside; drawn |
-| lna_vga | spice/lna_vga.spice | differential cascode with three AC-coupled PMOS shunt legs a side at the cascode node |
+| lna_vga | spice/lna_vga.spice, layout/draw.py | differential cascode with three AC-coupled PMOS shunt legs a side at the cascode node; drawn |
 | bias_dac | spice/bias_dac.spice | iref mirror, 4-bit trim (three binary legs and an MSB that scales the mirror), replica-cascode stage bias, cascode gate bias, detector current |
 | peak_det | spice/peak_det.spice | source-follower peak detector with a matched replica follower at vref |
 | strongarm | spice/strongarm.spice | StrongARM latch with an SR output latch |
@@ -73,8 +73,11 @@ gave sense 1. The eight mismatch seeds and the planted faults run in `signoff ru
 figures are in build/signoff/dryad_step/ after `make check`.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
-transconductance row at five corners, the crossed-drain fault caught). lna_vga is not drawn
-yet. What is not met yet, and every part not built yet, is listed in signoff/pending, which
+transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
+`signoff run signoff/lna_vga.toml` (zero DRC errors, LVS match, its adjacent-level step rows
+on the block alone at five corners); `python layout/draw.py` prints its legs' estimated
+series metal resistance, which the extraction (capacitance only) leaves out. The rf figures
+above were taken before lna_vga was drawn. What is not met yet, and every part not built yet, is listed in signoff/pending, which
 CI prints.
 
 ## Ports
@@ -102,8 +105,8 @@ the pinned Python packages of requirements.txt, and the logic's cell netlist):
     make check    # build, pytest, then `signoff run` on every configuration in signoff/
 
 `make blocks` runs each block's bench at typical, `make gmid` writes the gm/ID tables
-used for sizing to build/gmid/, `make layout` draws lna_in into build/gds/ (and
-`make layout-png` its picture in docs/), and `make range` runs Sdd21 at every trim code at
+used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga into build/gds/
+(and `make layout-png` their pictures in docs/), and `make range` runs Sdd21 at every trim code at
 ss_hot and ff_cold.
 
 The project needs these tools of the machine: `signoff` (the project's sign-off command;

@@ -158,3 +158,25 @@ decision round, and 16 ps with reltol 1e-3 ended at another code; trapezoidal in
 at 16 ps rejected 7,400 points. The bench keeps gear, reltol 1e-4 and 8 ps. The comparator
 fault now aims at the short strobe bench instead of the whole rf bench at tt, and the
 configurations run side by side.
+
+## Layout of lna_vga (layout/draw.py)
+- First DRC run: 412 Metal3 endcap and about 4,000 Via2, Via3 and Via4 width and space
+  errors. Via stacks were drawn over regions where other via arrays already lay (a Metal1 to
+  Metal3 stack over a ring side that the source straps' Via2 also reached, and the vdd
+  band's Metal3 to Metal5 stack running into the trunk's stack), so two unaligned arrays
+  overlapped. Ring sides now get Metal1 to Metal2 only (the straps bring Via2), and the
+  band's stack stops 0.3 um short of the trunk's.
+- The switches' gate bar: the first and last poly contacts were 0.06 um from the bar's ends
+  (Cnt.d asks 0.07); the contact row now starts 0.08 in.
+- The drain straps ran up to the hold resistor's pad and left a Metal2 notch and sliver
+  (M2.a, M2.b); they now end 2.6 um below it, on the inner Metal3 plate.
+- The lna_vga bench read the cascode current as @n.xvga.xm4p..., a device name that the
+  extracted netlist renumbers, so the bench failed once lna_vga was drawn; it now reads
+  zero-volt probes in the drain feeds.
+- Steps lost to the layout: the block-alone step bench gives step_min 2.85 dB at ss_cold
+  and 2.88 dB at ss_hot on the extracted netlist, against 3.32 and 3.48 dB on the schematic
+  (all rows met, 0.05 dB of margin). The legs' estimated wire resistance (2.8, 2.1 and
+  1.9 ohm, capacitance-only extraction leaves it out) takes another 0.16 to 0.17 dB off
+  step_min at the slow corners on the schematic, which would put the drawn block about
+  0.1 dB under 2.8 dB. Not fixed yet: leg 0 (the first step) needs a little more
+  conductance, or its wiring less resistance.
