@@ -21,12 +21,16 @@ xcbn gan gn cap_cmim w=48u l=48u
 xin gp gn sp sn d1p d1n vb1 vcas vdda 0 lna_in
 xlsp sp 0 ind_q10 l=0.3n
 xlsn sn 0 ind_q10 l=0.3n
-xld1p vdda d1p ind_q10 l=3.5n
+* zero-volt probes in the p drain feeds: the stages' currents by name in every netlist
+* (the extracted netlists number their devices anew)
+vi1 vdda vd1p dc 0
+xld1p vd1p d1p ind_q10 l=3.5n
 xld1n vdda d1n ind_q10 l=3.5n
 xccp d1p g2p cap_cmim w=26u l=26u
 xccn d1n g2n cap_cmim w=26u l=26u
 xvga g2p g2n d2p d2n vb2 vcas vdda vdda vdda vdda 0 lna_vga
-xld2p vdda d2p ind_q10 l=2n
+vi2 vdda vd2p dc 0
+xld2p vd2p d2p ind_q10 l=2n
 xld2n vdda d2n ind_q10 l=2n
 
 .control
@@ -49,8 +53,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
   op
-  let i1 = @n.xin.xm1p.nsg13_lv_nmos[ids] * 1000
-  let i2 = @n.xvga.xm3p.nsg13_lv_nmos[ids] * 1000
+  let i1 = i(vi1) * 1000
+  let i2 = i(vi2) * 1000
   let total = i1 + i2
   echo "code $code stage1 $&i1 mA stage2 $&i2 mA"
   if total le $previous
@@ -71,12 +75,12 @@ alter vt3 dc = 0
 alter vt2 dc = $supply
 alter vt1 dc = $supply
 alter vt0 dc = $supply
-save @n.xin.xm1p.nsg13_lv_nmos[ids] @n.xvga.xm3p.nsg13_lv_nmos[ids]
+save i(vi1) i(vi2)
 tran 50p 100n
 set worst_msb = 0
 set worst_lsb = 0
-foreach device xin.xm1p xvga.xm3p
-  let i = @n.{$device}.nsg13_lv_nmos[ids]
+foreach device vi1 vi2
+  let i = i($device)
   meas tran i_before avg i from=15n to=20n
   meas tran i_msb avg i from=55n to=60n
   meas tran i_msb30 find i at=50n

@@ -4,7 +4,7 @@ lna_vga alone: gain steps between adjacent levels at 4.5 GHz, ideal bias and loa
 * rwire = 1 (run with --schematic, where the legs' resistors have their names) each leg's
 * rppd is made longer by the ohms of its wiring: the same series resistance in the branch.
 .param rwire = 0
-.param rw0 = 2.83 rw1 = 2.08 rw2 = 1.92
+.param rw0 = 2.65 rw1 = 2.08 rw2 = 1.92
 .csparam rwire = {rwire}
 .csparam rw0 = {rw0}
 .csparam rw1 = {rw1}
@@ -44,7 +44,7 @@ rln on 0 50
 if rwire gt 0
   * rppd: R = rsh L / W + contacts, so dL = dR W / rsh adds dR in series
   foreach side p n
-    let dl = rw0 * 8.006e-6 / rshp
+    let dl = rw0 * 9.506e-6 / rshp
     let l0 = @n.xvga.xl{$side}0.xr.nr1[l] + dl
     alter @n.xvga.xl{$side}0.xr.nr1[l] = l0
     let dl = rw1 * 13.336e-6 / rshp

@@ -24,10 +24,12 @@ xs0 pg t0 s0 gnd sg13_lv_nmos w=1u l=0.13u
 xs1 pg t1 s1 gnd sg13_lv_nmos w=2u l=0.13u
 xs2 pg t2 s2 gnd sg13_lv_nmos w=4u l=0.13u
 
-* PMOS diode: 41 units of 8u/1u at codes 0..7, 28 from code 8 (t3 takes 13 out)
-* 68 to 96 uA; L = 1u for the output conductance
-xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=1u m=28
-xmpe pe pg vdd vdd sg13_lv_pmos w=8u l=1u m=13
+* PMOS diode: 41 units of 8u/0.5u at codes 0..7, 28 from code 8 (t3 takes 13 out)
+* 68 to 96 uA. L = 0.5u, not 1u: pg carries the gates of 233 units (about 6 pF), and at
+* 1u an LSB step left 4.6% and an MSB step 30% after the six settling cycles
+* (bias_dac bench, tt); at 0.5u 0.65% and 11.7%
+xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=28
+xmpe pe pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=13
 * on while t3 = 0: PMOS from pe near vdd, its gate t3 again as a level of vdd
 xse pg t3a pe vdd sg13_lv_pmos w=4u l=0.13u
 xit3p t3b t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -42,13 +44,13 @@ xcpg pg vdd cap_cmim w=20u l=20u
 * schematic, so the mirrors sit 15% lower to keep the corners' codes mid-range
 * 212 uA keeps 1/gm near 0.33 kOhm against the ~8 pF of both gates' DC blocks: tau 2.7 ns
 * replica cascode, 4 units as 40 per 80: the unit's drain sits where the input pair's does
-xmp1 vb1 pg vdd vdd sg13_lv_pmos w=8u l=1u m=128
+xmp1 vb1 pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=128
 xmc1 vb1 vcas x1 gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 xmd1 x1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 
 * stage 2: half of stage 1's, into 2 units of the stage-2 device (30 per side)
 * replica cascode, 12 per 30 of 8 um
-xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=1u m=64
+xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=64
 xmc2 vb2 vcas x2 gnd sg13_lv_nmos w=3.2u l=0.13u ng=2
 xmd2 x2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 

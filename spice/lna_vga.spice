@@ -34,10 +34,11 @@ xcc vcas gnd cap_cmim w=51u l=51u
 
 .subckt shunt_leg_0 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 24 ohm: 0.075 square of rppd plus contacts
-xr mid inner gnd rppd w=8u l=0.6u
-* Ron ~17 ohm, 40% of the leg
-xsw inner gate top vdd sg13_lv_pmos w=120u l=0.13u ng=24
+* 20 ohm: 0.063 square of rppd plus contacts; leg 0 made ~20% stronger than first sized,
+* since the drawn x trunks cut the top step to 2.4 dB at ss_hot (levels bench, docs/failures.md)
+xr mid inner gnd rppd w=9.5u l=0.6u
+* Ron ~14 ohm, 40% of the leg
+xsw inner gate top vdd sg13_lv_pmos w=145u l=0.13u ng=29
 * keeps the off leg's inner nodes at vdd
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_0

@@ -202,5 +202,28 @@ configurations run side by side.
   (all rows met, 0.05 dB of margin). The legs' estimated wire resistance (2.8, 2.1 and
   1.9 ohm, capacitance-only extraction leaves it out) takes another 0.16 to 0.17 dB off
   step_min at the slow corners on the schematic, which would put the drawn block about
-  0.1 dB under 2.8 dB. Not fixed yet: leg 0 (the first step) needs a little more
-  conductance, or its wiring less resistance.
+  0.1 dB under 2.8 dB.
+- In the whole top (levels bench, both stages extracted) the top step, set by leg 0, fell
+  to 2.44 dB at ss_hot and 2.46 dB at ss_cold (band minimum, code 13), under the 2.8 dB
+  row; the other two steps kept 3.1 dB or more. The drawn block's wiring (1.19 pF in its
+  extraction) is the difference from the schematic; which part of it was not isolated. Leg 0 is now
+  about 20% stronger (PMOS 145u in 29 fingers, rppd 9.5u/0.6u): scratch runs of the levels
+  bench with leg 0 scaled 1.15 to 1.5 put the top step at ss_hot code 13 between 2.77 and
+  3.11 dB, and at ff_cold code 2 between 4.94 and 5.94 dB, against the 5.2 dB row; a
+  larger PMOS with more resistor (less of the leg in Ron) did not narrow that spread and
+  cost 0.5 dB of top gain. The chosen size leaves about 0.1 dB each side at the codes the
+  corners trim to.
+
+## Bias settling after a trim step
+The bias_dac bench, rerun after the DAC was rebuilt, left 30% of an MSB step and 4.6% of
+an LSB step after the six settling cycles at tt (the review asks 1%): the PMOS diode pg
+drives the gates of 233 units of 8u/1u (about 12 pF) from 28 to 41 diode units. Shortening
+those PMOS to 0.5u left 11.7% and 0.65% at tt, 17.2% and 1.6% at ss_hot, 7.5% and 0.16% at
+ff_cold; 0.35u left 8.3% and 0.2% at tt. A third try doubled the diode and its NMOS legs
+(same density, so the same stage currents) to halve pg's time constant: the MSB step got
+worse, 17.3% (LSB 0.83%). Probing the MSB step (0111 to 1000 at 20 ns, tt) shows the
+stage-1 current first falling from 3.65 to 3.50 mA by 25 ns, with pg rising 3 mV, before it
+climbs to 3.81 mA: the three legs leaving and the 13 diode units leaving do not cancel in
+the first nanoseconds, and the lna_in gate network (vb1 through 0.8 kOhm into about 4 pF)
+adds its own 3 ns. The lengths are 0.5u; the MSB step stays open (signoff/pending,
+review-R7), with the three tries above as its record.
