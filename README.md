@@ -38,47 +38,49 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures come from five `signoff sim signoff/dryad_step.toml rf --corner C --samples 0`
-runs on 2026-12-23, one for each corner, all started together. In them lna_in is its
-extracted layout (Magic, capacitance only, parallel fingers merged by `make extracted`) and
-every other block is its schematic with estimated wire loads; the logic is its sg13g2 cells
-on transistors. The tt column is the typical corner; the last column is the range over the
-five corners (tt, ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
+The figures come from five `signoff sim signoff/dryad_step.toml rf --corner C --samples 0
+--out build/sim-fin-C` runs on 2026-12-23, one for each corner, all started together. In them
+lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel fingers
+merged by `make extracted`) and every other block is its schematic with estimated wire
+loads; the logic is its sg13g2 cells on transistors. The tt column is the typical corner;
+the last column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff at
+1.32 V and -20 / 85 C).
 
 | row (specification) | limit | tt | over five corners |
 |---|---|---|---|
-| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.75 dB (code 5) | 19.40 dB (ff_cold, code 2) to 20.31 dB (ff_hot, code 8) |
-| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.12 dB | 18.58 dB (ff_cold) |
-| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.50 to 4.52 dB | 3.00 dB (ss_hot) to 5.04 dB (ff_cold) |
-| Sdd11 over the band, four levels | at most -7 dB | -9.38 dB | -9.38 dB (ss_hot) |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.72 dB | 3.01 dB (ff_hot) |
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.59 dB (code 6) | 19.48 dB (ff_cold, code 3) to 20.19 dB (ss_hot, code 11) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 18.55 dB | 18.28 dB (ff_cold) |
+| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.26 to 4.31 dB | 2.90 dB (ss_hot) to 4.99 dB (ff_cold) |
+| Sdd11 over the band, four levels | at most -7 dB | -9.22 dB | -9.22 dB (tt) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.65 dB | 2.98 dB (ff_hot) |
 | mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 15.33 mW | (tt only) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 16.34 mW | (tt only) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
-| Sdd21 before trim (reset code 1000), stretch | printed | 21.21 dB | 19.39 dB (ss_hot) to 22.38 dB (ff_cold) |
-| noise figure at tt, stretch | at most 3.5 dB | 2.72 dB | |
+| Sdd21 before trim (reset code 1000), stretch | printed | 20.66 dB | 18.61 dB (ss_hot) to 22.11 dB (ff_cold) |
+| noise figure at tt, stretch | at most 3.5 dB | 2.65 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
-| Sdd22 over the band, four levels (printed) | | -2.78 dB | -2.43 dB (ff_cold) |
-| Scc21 at 4.5 GHz, top level (printed) | | 20.15 dB | 19.69 (ff_cold) to 20.61 dB (ff_hot) |
+| Sdd22 over the band, four levels (printed) | | -2.68 dB | -2.35 dB (ff_cold) |
+| Scc21 at 4.5 GHz, top level (printed) | | 19.72 dB | 19.52 (ff_cold) to 20.35 dB (ss_hot) |
 
-Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.75, 15.79, 11.46 and 7.89 dB. The
+Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.59, 15.65, 11.80 and 8.48 dB. The
 stages are pseudo-differential, so the common-mode gain equals the differential gain and
 the output is matched only by Co and Ld2 (Sdd22 about -2.5 dB); a receiver behind the LNA
-sees that. The trim codes over the corners are 2 (ff_cold), 4 (ss_cold), 5 (tt), 8 (ff_hot)
-and 9 (ss_hot), inside codes 2 to 13.
+sees that. The trim codes over the corners are 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot)
+and 11 (ss_hot), inside codes 2 to 13. `make range` (Sdd21 at 4.5 GHz at every code, same
+netlists) gives 13.99 to 21.69 dB at ss_hot and 17.57 to 25.60 dB at ff_cold over codes 0 to
+15, with steps of 0.31 to 0.71 dB between codes.
 
-Each of these rf runs took 28 to 35 minutes beside the other runs (one tt run took 12.6
-minutes before lna_in was drawn). The strobe bench at tt (the search's first two decisions)
-gave sense 1. The eight mismatch seeds and the planted faults run in `signoff run`, whose
-figures are in build/signoff/dryad_step/ after `make check`.
+These rf runs took 19 to 28 minutes each beside the other four (tt 28.1 minutes). The
+strobe bench at tt (the search's first two decisions) gave sense 1. The eight mismatch
+seeds and the planted faults run in `signoff run`, whose figures are in
+build/signoff/dryad_step/ after `make check`.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
 `signoff run signoff/lna_vga.toml` (zero DRC errors, LVS match, its adjacent-level step rows
 on the block alone at five corners); `python layout/draw.py` prints its legs' estimated
-series metal resistance, which the extraction (capacitance only) leaves out. The rf figures
-above were taken before lna_vga was drawn. What is not met yet, and every part not built yet, is listed in signoff/pending, which
-CI prints.
+series metal resistance, which the extraction (capacitance only) leaves out. What is not
+met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
 ## Ports
 

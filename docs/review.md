@@ -4,8 +4,8 @@ The plan was reviewed before any circuit existed (findings R1 to R10), a second 
 the plan added one case (S1), and the review of the first landing added L1 to L11. This
 table names, for each, the test or run that covers it in this project and what that last
 showed. "Five-corner rf" means the five `signoff sim signoff/dryad_step.toml rf --corner C
---samples 0` runs of 2026-12-23 with lna_in extracted and every other block on its
-schematic; other results are from the schematic unless the row says otherwise. L10's clock
+--samples 0 --out build/sim-fin-C` runs of 2026-12-23 with lna_in and lna_vga extracted and
+every other block on its schematic; other results are from the schematic unless the row says otherwise. L10's clock
 and L11 belong to the model and logic work and are not covered yet.
 
 | finding | test or run | last result |
@@ -13,22 +13,22 @@ and L11 belong to the model and logic work and are not covered yet.
 | R1 shunt PMOS carried the cascode's DC current | benches/lna_vga.sp (`signoff sim signoff/dryad_step.toml lna_vga --corner C --samples 0`): cascode DC current at the four levels (zero-volt probes in the drain feeds), steps at trim codes 0 and 15 | with lna_in and lna_vga extracted (leg 0 at 145u / 9.5u), runs of 2026-12-23: cascode DC current the same at all four levels (spread 0%) at tt, ss_hot and ff_cold; steps over the band at codes 0 and 15: 3.08 to 4.47 dB (tt), 3.08 to 3.82 dB (ss_hot), 2.96 to 5.02 dB (ff_cold) |
 | R2 S-parameter ports against scikit-rf's pairing | tests/test_sparams.py, tests/test_networks.py (independent halves: Scc21 = Sdd21; tailed pair: Scc21 = 0; S12 != S21 both orders; doubled S21) | pass (pytest) |
 | R3 detector woke far above its working level | benches/peak_det.sp (det - rep 45 ns after det_en, against its settled value); rf prints det_rep_first_mv | peak_det bench with the kick-cancel dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic): pd_wake_err_mv 0.12 (tt), 0.21 (ss_hot), 0.03 (ff_cold), -0.17 (ff_hot), 0.16 mV (ss_cold), limit 0.5 mV (before: -0.13, 0.04, -0.32, -0.52 mV). Five-corner rf (before the dummies, not rerun): det - rep at the first strobe 6.4 mV at tt, -3.1 at ss_hot, 16.1 at ff_cold, 7.9 at ss_cold, -0.04 at ff_hot, each of the sign its pre-trim gain calls for |
-| R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); rf runs its search with g = 00 | pass (pytest); rf: the search ran with g = 00 at every corner and trimmed the top level to 19.1 to 21.1 dB |
-| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at every code) | pass (pytest); `make range` with lna_in extracted: ss_hot 15.15 / 15.81 / 21.87 / 22.14 dB at codes 0 / 1 / 14 / 15, ff_cold 18.18 / 18.81 / 25.24 / 25.62 dB; steps between codes 0.27 to 0.66 dB. The bias_dac block bench was not rerun with the new DAC |
+| R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); rf runs its search with g = 00 | pass (pytest); five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
+| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code at ss_hot and ff_cold) | pass (pytest); `make range` of 2026-12-23 with lna_in and lna_vga extracted: ss_hot 13.99 / 14.70 / 21.38 / 21.69 dB at codes 0 / 1 / 14 / 15 (20 dB between codes 10 and 11), ff_cold 17.57 / 18.25 / 25.19 / 25.60 dB (20 dB between codes 3 and 4); steps between codes 0.31 to 0.71 dB, at most 0.60 dB between codes 2 and 13 (+/-0.30 dB quantisation, the budget of architecture.md). The bias_dac bench: see R7 |
 | R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc: in `signoff run` of `make check`, not rerun |
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias: `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0` (lna_in and lna_vga extracted), step left after 6 cycles, MSB / LSB: with the PMOS mirror at 8u/1u 30.1% / 4.6% (tt); at 8u/0.5u (now) 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in extracted the five-corner rf runs took 28 to 35 min each, started together on 8 cores (see L4) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each (tt 28.1 min), started together beside one levels run; the whole CI on a clean clone took 83 min before lna_vga was drawn (see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
-| L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 2 (ff_cold), 4 (ss_cold), 5 (tt), 8 (ff_hot), 9 (ss_hot), inside 2 to 13; trimmed Sdd21 19.40 to 20.31 dB. ff_cold sits on the lower bound of that span |
-| L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.4 to -3.1 dB, Scc21 19.7 to 20.6 dB, mu_cc 1.104 to 1.125, mu_cc row met |
-| L3 mu margin after drawing | five-corner rf with lna_in extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold); lna_vga is still on its schematic |
+| L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.48 to 20.19 dB; `make range`: see R5 |
+| L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
+| L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold) |
 | L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time") | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The comparator fault now runs the strobe bench (sense 1 at tt, 21 min beside seven rf runs) and the configurations run side by side. With lna_in extracted an rf run takes 28 to 35 min beside seven others, so CI is about an hour (signoff/pending, review-L4) |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
 | L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | with the dummies (`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-dl-C`): off minus on +0.005 dB (tt), +0.001 dB (ss_hot), +0.010 dB (ff_cold), within 0.2 dB (schematic lna_in; before +0.005, +0.001, +0.011 dB) |
 | L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | lna_vga: DRC 0, LVS match, step rows on the extracted block alone 3.10 dB (least, ss_cold) to 4.64 dB (greatest, ff_hot) at five corners (SIGNOFF PASS). Wire estimate 2.65 / 2.08 / 1.92 ohm (legs 0 / 1 / 2, one side). On the schematic it moves step_min 3.21 to 3.10 dB (ss_cold), 3.37 to 3.25 dB (ss_hot), 3.37 to 3.28 dB (ff_hot), and step_max 5.38 to 5.05 dB (ff_hot); the extracted netlists that the top simulates leave it out |
-| L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | adjacent-level steps with the supplies apart: 3.208 to 5.053 dB at ff_cold (equal: 3.201 to 5.045), 2.831 to 4.351 dB at ss_hot (equal: 2.839 to 4.355), so no step moved by more than 0.02 dB; Sdd21 at 4.5 GHz moved by at most 0.17 dB (code 13, lowest level, ff_cold). Runs of 2026-12-23 with lna_in extracted and lna_vga its schematic |
+| L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | runs of 2026-12-23 with lna_in and lna_vga extracted (build/sim-lv-C-apart, build/sim-lv-C-eq): adjacent-level steps with the supplies apart 3.033 to 5.035 dB at ff_cold (equal: 3.028 to 5.030), 2.848 to 3.794 dB at ss_hot (equal: 2.854 to 3.796); no step moved by more than 0.015 dB. Sdd21 at 4.5 GHz at a fixed code moved by at most 0.19 dB (code 5, lowest level, ff_cold), the same at every level within 0.03 dB, so the search's trim takes it out; the gain levels hold |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
