@@ -71,7 +71,8 @@ netlists) gives 13.99 to 21.69 dB at ss_hot and 17.57 to 25.60 dB at ff_cold ove
 15, with steps of 0.31 to 0.71 dB between codes.
 
 These rf runs took 19 to 28 minutes each beside the other four (tt 28.1 minutes). The
-strobe bench at tt (the search's first two decisions) gave sense 1. The eight mismatch
+strobe bench at tt (the search's first two decisions, `signoff sim signoff/dryad_step.toml
+strobe --corner tt --samples 0`, same netlists) gave sense 1 in 13.7 minutes. The eight mismatch
 seeds and the planted faults run in `signoff run`, whose figures are in
 build/signoff/dryad_step/ after `make check`.
 

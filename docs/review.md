@@ -28,7 +28,7 @@ and L11 belong to the model and logic work and are not covered yet.
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
-| L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | with the dummies (`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-dl-C`): off minus on +0.005 dB (tt), +0.001 dB (ss_hot), +0.010 dB (ff_cold), within 0.2 dB (schematic lna_in; before +0.005, +0.001, +0.011 dB) |
+| L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | with lna_in and lna_vga extracted (`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-dlx-C`, 2026-12-23): off minus on +0.006 dB (tt), +0.002 dB (ss_hot), +0.011 dB (ff_cold), within 0.2 dB (the earlier run on the schematic lna_in: +0.005, +0.001, +0.010 dB) |
 | L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | lna_vga: DRC 0, LVS match, step rows on the extracted block alone 3.10 dB (least, ss_cold) to 4.64 dB (greatest, ff_hot) at five corners (SIGNOFF PASS). Wire estimate 2.65 / 2.08 / 1.92 ohm (legs 0 / 1 / 2, one side). On the schematic it moves step_min 3.21 to 3.10 dB (ss_cold), 3.37 to 3.25 dB (ss_hot), 3.37 to 3.28 dB (ff_hot), and step_max 5.38 to 5.05 dB (ff_hot); the extracted netlists that the top simulates leave it out |
 | L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | runs of 2026-12-23 with lna_in and lna_vga extracted (build/sim-lv-C-apart, build/sim-lv-C-eq): adjacent-level steps with the supplies apart 3.033 to 5.035 dB at ff_cold (equal: 3.028 to 5.030), 2.848 to 3.794 dB at ss_hot (equal: 2.854 to 3.796); no step moved by more than 0.015 dB. Sdd21 at 4.5 GHz at a fixed code moved by at most 0.19 dB (code 5, lowest level, ff_cold), the same at every level within 0.03 dB, so the search's trim takes it out; the gain levels hold |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
