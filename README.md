@@ -74,7 +74,9 @@ These rf runs took 19 to 28 minutes each beside the other four (tt 28.1 minutes)
 strobe bench at tt (the search's first two decisions, `signoff sim signoff/dryad_step.toml
 strobe --corner tt --samples 0`, same netlists) gave sense 1 in 13.7 minutes. The eight mismatch
 seeds and the planted faults run in `signoff run`, whose figures are in
-build/signoff/dryad_step/ after `make check`.
+build/signoff/dryad_step/ after `make check`: in the clean-clone .ci/run of 2026-12-23
+(64 minutes in all, exit 0) the trimmed gain at tt over the eight seeds was 19.04 to
+20.01 dB, the comparator fault was caught, and the five corners' figures were those above.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

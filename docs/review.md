@@ -15,16 +15,16 @@ and L11 belong to the model and logic work and are not covered yet.
 | R3 detector woke far above its working level | benches/peak_det.sp (det - rep 45 ns after det_en, against its settled value); rf prints det_rep_first_mv | peak_det bench with the kick-cancel dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic): pd_wake_err_mv 0.12 (tt), 0.21 (ss_hot), 0.03 (ff_cold), -0.17 (ff_hot), 0.16 mV (ss_cold), limit 0.5 mV (before: -0.13, 0.04, -0.32, -0.52 mV). Five-corner rf (before the dummies, not rerun): det - rep at the first strobe 6.4 mV at tt, -3.1 at ss_hot, 16.1 at ff_cold, 7.9 at ss_cold, -0.04 at ff_hot, each of the sign its pre-trim gain calls for |
 | R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); rf runs its search with g = 00 | pass (pytest); five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
 | R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code at ss_hot and ff_cold) | pass (pytest); `make range` of 2026-12-23 with lna_in and lna_vga extracted: ss_hot 13.99 / 14.70 / 21.38 / 21.69 dB at codes 0 / 1 / 14 / 15 (20 dB between codes 10 and 11), ff_cold 17.57 / 18.25 / 25.19 / 25.60 dB (20 dB between codes 3 and 4); steps between codes 0.31 to 0.71 dB, at most 0.60 dB between codes 2 and 13 (+/-0.30 dB quantisation, the budget of architecture.md). The bias_dac bench: see R7 |
-| R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc: in `signoff run` of `make check`, not rerun |
+| R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc in the clean-clone .ci/run of 2026-12-23 (lna_in and lna_vga extracted): the trimmed gain at tt over the eight seeds 19.04 to 20.01 dB, inside 18.5 to 21.5 dB |
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias: `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0` (lna_in and lna_vga extracted), step left after 6 cycles, MSB / LSB: with the PMOS mirror at 8u/1u 30.1% / 4.6% (tt); at 8u/0.5u (now) 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each (tt 28.1 min), started together beside one levels run; the whole CI on a clean clone took 83 min before lna_vga was drawn (see L4) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each (tt 28.1 min), started together beside one levels run. The clean-clone .ci/run of 2026-12-23 (exit 0): 3,862 s (64 min) in all, of which the top's rows 3,140 s (13 rf runs and the strobe bench on 8 cores) and its comparator fault 680 s (see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.48 to 20.19 dB; `make range`: see R5 |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
 | L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold) |
-| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time") | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The comparator fault now runs the strobe bench (sense 1 at tt, 21 min beside seven rf runs) and the configurations run side by side. With lna_in extracted an rf run takes 28 to 35 min beside seven others, so CI is about an hour (signoff/pending, review-L4) |
+| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time"); the whole .ci/run timed on a clean clone | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The comparator fault runs the strobe bench (sense 1 at tt in 13.7 min) and the configurations run side by side. The clean-clone .ci/run of 2026-12-23 took 64 min (83 min at the landing before, with only lna_in drawn) (signoff/pending, review-L4) |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
