@@ -183,6 +183,18 @@ at 16 ps rejected 7,400 points. The bench keeps gear, reltol 1e-4 and 8 ps. The 
 fault now aims at the short strobe bench instead of the whole rf bench at tt, and the
 configurations run side by side.
 
+With lna_in and lna_vga drawn, the clean-clone .ci/run took 64 minutes. ngspice-45's KLU
+solver (`option klu` in the control block, before the first analysis) gives the same
+figures as Sparse: the S-parameter files agree to 1e-9, the transient's last point to
+0.4 uV, and every printed rf figure at tt and ss_hot is the same to its last digit. Five rf
+runs side by side took 11 to 17 minutes under KLU against 19 to 28 under Sparse (the noise
+part left out). KLU has no noise analysis in ngspice-45 ("Noise simulation is not (yet)
+supported with 'option KLU'"), and `.option klu` in the netlist survives a `reset`, so the
+rf bench sets KLU in its control block and, before the noise run, sets Sparse and resets,
+then puts the found code back on the override sources. A reset draws the same mismatch
+(three devices' currents in a mos_tt_mismatch deck, seed 3, equal to 1e-10 before and after).
+The strobe bench alone: 538 s under KLU against 642 s under Sparse, the same strobe voltages.
+
 ## Layout of lna_vga (layout/draw.py)
 - First DRC run: 412 Metal3 endcap and about 4,000 Via2, Via3 and Via4 width and space
   errors. Via stacks were drawn over regions where other via arrays already lay (a Metal1 to
