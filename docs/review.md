@@ -19,12 +19,12 @@ and L11 belong to the model and logic work and are not covered yet.
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias: `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0` (lna_in and lna_vga extracted), step left after 6 cycles, MSB / LSB: with the PMOS mirror at 8u/1u 30.1% / 4.6% (tt); at 8u/0.5u (now) 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each (tt 28.1 min), started together beside one levels run. The clean-clone .ci/run of 2026-12-23 (exit 0): 3,862 s (64 min) in all, of which the top's rows 3,140 s (13 rf runs and the strobe bench on 8 cores) and its comparator fault 680 s (see L4) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each on Sparse (tt 28.1 min), started together beside one levels run; on KLU the tt run took 19.1 min beside two others. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23: the top's rows 3,140 s, its comparator fault 680 s), 3,449 s (57 min) with rf and strobe on KLU (2026-12-24: rows 2,739 s, fault 670 s), the same figures in both (see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.48 to 20.19 dB; `make range`: see R5 |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
 | L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold) |
-| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time"); the whole .ci/run timed on a clean clone | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The comparator fault runs the strobe bench (sense 1 at tt in 13.7 min) and the configurations run side by side. The clean-clone .ci/run of 2026-12-23 took 64 min (83 min at the landing before, with only lna_in drawn) (signoff/pending, review-L4) |
+| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time"); the whole .ci/run timed on a clean clone | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The rf and strobe benches solve on KLU (noise on Sparse after a reset), with the same figures. The clean-clone .ci/run of 2026-12-24 took 57 min (64 min on Sparse the day before; 83 min at the landing before, with only lna_in drawn): 13 rf runs and the strobe bench take 46 min on 8 cores, then the comparator fault's strobe run 11 min (signoff/pending, review-L4) |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
