@@ -195,8 +195,9 @@ then puts the found code back on the override sources. A reset draws the same mi
 (three devices' currents in a mos_tt_mismatch deck, seed 3, equal to 1e-10 before and after).
 The strobe bench alone: 538 s under KLU against 642 s under Sparse, the same strobe voltages.
 The clean-clone .ci/run with both benches on KLU took 57 minutes (64 on Sparse) with the
-same figures in every row: still above 30, as eight rf runs side by side share the
-machine's memory and the comparator fault's strobe run (11 minutes) comes after them.
+same figures in every row: still above 30. The 13 rf runs and the strobe bench took 46
+minutes on 8 cores and the comparator fault's strobe run 11 minutes after them; why eight
+runs side by side each take longer than one beside two others was not measured.
 
 ## Layout of lna_vga (layout/draw.py)
 - First DRC run: 412 Metal3 endcap and about 4,000 Via2, Via3 and Via4 width and space
