@@ -57,7 +57,8 @@ cq0 q0 0 10f
 
 .control
 * KLU solves the transient and the S-parameter runs (their figures agree with Sparse's to
-* 1e-9 in the AC runs and 0.4 uV at the transient's end; the run takes 40% less time).
+* 1e-9 in the AC runs and 0.4 uV at the transient's end; five runs side by side without
+* the noise part took 11 to 17 minutes against 19 to 28 on Sparse).
 * ngspice-45 has no noise analysis under KLU: the noise run below resets to Sparse.
 option klu
 save v(clk) v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk) v(xdut.det) v(xdut.rep)

@@ -59,7 +59,7 @@ cq0 q0 0 10f
 save v(q3) v(q2) v(xdut.det) v(xdut.rep)
 let supply = @vddd[dc]
 
-* KLU: the same strobe voltages as Sparse to 0.01 uV in 17% less time
+* KLU: the same strobe voltages as Sparse to 0.01 uV; 538 s against 642 s at tt
 option klu
 tran 5p 102n 0 8p
 let dr = v(xdut.det) - v(xdut.rep)

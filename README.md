@@ -70,8 +70,9 @@ and 11 (ss_hot), inside codes 2 to 13. `make range` (Sdd21 at 4.5 GHz at every c
 netlists) gives 13.99 to 21.69 dB at ss_hot and 17.57 to 25.60 dB at ff_cold over codes 0 to
 15, with steps of 0.31 to 0.71 dB between codes.
 
-These rf runs, on Sparse, took 19 to 28 minutes each beside the other four (tt 28.1 minutes); the rf bench now solves on KLU, which gave the same figures at tt and ss_hot (tt 19.1 minutes beside two other runs). The
-strobe bench at tt (the search's first two decisions, `signoff sim signoff/dryad_step.toml
+These rf runs, on Sparse, took 19 to 28 minutes each beside the other four (tt 28.1
+minutes); the rf bench now solves on KLU, which gave the same figures at tt and ss_hot (tt
+19.1 minutes beside two other runs). The strobe bench at tt (the search's first two decisions, `signoff sim signoff/dryad_step.toml
 strobe --corner tt --samples 0`, same netlists) gave sense 1 in 13.7 minutes. The eight mismatch
 seeds and the planted faults run in `signoff run`, whose figures are in
 build/signoff/dryad_step/ after `make check`: in the clean-clone .ci/run of 2026-12-24
