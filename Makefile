@@ -4,7 +4,9 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dryad_step.toml
-LOGIC := build/logic/dryad_ctrl.spice
+# the logic on its cells (transistors), and as the top's benches simulate it (XSPICE gates
+# between its pin cells on transistors: scripts/ctrl_mixed.py)
+LOGIC := build/logic/dryad_ctrl_cells.spice build/logic/dryad_ctrl_mixed.spice
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
@@ -27,8 +29,16 @@ build/logic/dryad_ctrl.json: rtl/dryad_ctrl.sv rtl/dryad_ctrl_drive.v scripts/sy
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
 
-$(LOGIC): build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
-	$(PYTHON) scripts/ctrl_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+build/logic/dryad_ctrl_cells.spice: build/logic/dryad_ctrl.json scripts/ctrl_spice.py | venv
+	$(PYTHON) scripts/ctrl_spice.py --name dryad_ctrl_cells $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+build/logic/dryad_ctrl_gates.json: build/logic/dryad_ctrl.json scripts/gates_ctrl.tcl
+	yosys -q -l build/logic/gates.log -c scripts/gates_ctrl.tcl
+
+build/logic/dryad_ctrl_mixed.spice: build/logic/dryad_ctrl.json build/logic/dryad_ctrl_gates.json \
+		scripts/ctrl_mixed.py scripts/ctrl_spice.py | venv
+	$(PYTHON) scripts/ctrl_mixed.py build/logic/dryad_ctrl.json build/logic/dryad_ctrl_gates.json \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # lna_in and lna_vga drawn (build/gds/*.gds, never committed)
 layout: venv

@@ -58,9 +58,14 @@ cq0 q0 0 10f
 .control
 * KLU solves the transient and the S-parameter runs (their figures agree with Sparse's to
 * 1e-9 in the AC runs and 0.4 uV at the transient's end; five runs side by side without
-* the noise part took 11 to 17 minutes against 19 to 28 on Sparse).
+* the noise part took 11 to 17 minutes against 19 to 28 on Sparse, with the logic then all
+* on transistors; with its logic as XSPICE gates one tt run took 3.9 minutes alone).
 * ngspice-45 has no noise analysis under KLU: the noise run below resets to Sparse.
 option klu
+* dryad_ctrl's logic runs as XSPICE gates (build/logic/dryad_ctrl_mixed.spice), for which
+* ngspice cuts the transient's trtol from 7 to 1; xtrtol keeps 7, the value that the bench had
+* with the logic on transistors
+set xtrtol=7
 save v(clk) v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk) v(xdut.det) v(xdut.rep)
 + v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) i(vdda) i(vddd)
 

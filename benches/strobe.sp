@@ -59,8 +59,13 @@ cq0 q0 0 10f
 save v(q3) v(q2) v(xdut.det) v(xdut.rep)
 let supply = @vddd[dc]
 
-* KLU: the same strobe voltages as Sparse to 0.01 uV; 538 s against 642 s at tt
+* KLU: the same strobe voltages as Sparse to 0.01 uV; 538 s against 642 s at tt with the
+* logic all on transistors, 130 s with its logic as XSPICE gates (strobe voltages within 0.02 mV)
 option klu
+* dryad_ctrl's logic runs as XSPICE gates (build/logic/dryad_ctrl_mixed.spice), for which
+* ngspice cuts the transient's trtol from 7 to 1; xtrtol keeps 7, the value that the bench had
+* with the logic on transistors
+set xtrtol=7
 tran 5p 102n 0 8p
 let dr = v(xdut.det) - v(xdut.rep)
 meas tran dr_high find dr at=60n

@@ -117,3 +117,13 @@ def test_garbled_files(tmp_path):
     with pytest.raises(SystemExit, match="ctrl_spice: .*No such file"):
         ctrl_spice.main([str(tmp_path / "absent.json"), str(kit), str(tmp_path / "out.spice")])
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_subcircuit_name():
+    text = ctrl_spice.to_spice(netlist(), ctrl_spice.kit_pins(KIT), subckt="dryad_ctrl_cells")
+    lines = text.splitlines()
+    assert lines[1].startswith(".subckt dryad_ctrl_cells clk rst_n ")
+    assert lines[-1] == ".ends dryad_ctrl_cells"
+    # the module is still looked up by its own name
+    with pytest.raises(ctrl_spice.NetlistError, match="module dryad_ctrl_cells missing"):
+        ctrl_spice.to_spice(netlist(), ctrl_spice.kit_pins(KIT), top="dryad_ctrl_cells")
