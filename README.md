@@ -38,13 +38,19 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures come from five `signoff sim signoff/dryad_step.toml rf --corner C --samples 0
---out build/sim-fin-C` runs on 2026-12-23, one for each corner, all started together. In them
-lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel fingers
-merged by `make extracted`) and every other block is its schematic with estimated wire
-loads; the logic is its sg13g2 cells on transistors. The tt column is the typical corner;
-the last column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff at
-1.32 V and -20 / 85 C).
+The figures come from the clean-clone `.ci/run` of 2026-12-24 on commit b5b5d58 (exit 0 in
+16.3 minutes on 8 cores): its `signoff run signoff/dryad_step.toml`, whose per-row values
+are in build/signoff/dryad_step/spec/values.csv after `make check`. In it lna_in and
+lna_vga are their extracted layouts (Magic, capacitance only, parallel fingers merged by
+`make extracted`) and every other block is its schematic with estimated wire loads. The
+logic is dryad_ctrl's synthesised netlist with its pin cells on transistors (a buffer on
+each input; on the outputs the drive cells that the netlist has, buf_16 on the switch
+gates) and the logic between them as XSPICE gates mapped from the cells' Liberty functions
+(build/logic/dryad_ctrl_mixed.spice, made by scripts/ctrl_mixed.py). The ctrl bench runs
+that form beside the netlist all on transistors, on the same inputs, and the project row
+logic_mixed holds them to the same figures at five corners (0 differing in that run). The
+tt column is the typical corner; the last column is the range over the five corners (tt,
+ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
 
 | row (specification) | limit | tt | over five corners |
 |---|---|---|---|
@@ -54,9 +60,10 @@ the last column is the range over the five corners (tt, ss at 1.08 V and -20 / 8
 | Sdd11 over the band, four levels | at most -7 dB | -9.22 dB | -9.22 dB (tt) |
 | noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.65 dB | 2.98 dB (ff_hot) |
 | mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 16.34 mW | (tt only) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 16.28 mW (see below) | (tt only) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
 | Sdd21 before trim (reset code 1000), stretch | printed | 20.66 dB | 18.61 dB (ss_hot) to 22.11 dB (ff_cold) |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | 19.04 to 20.01 dB |
 | noise figure at tt, stretch | at most 3.5 dB | 2.65 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
 | Sdd22 over the band, four levels (printed) | | -2.68 dB | -2.35 dB (ff_cold) |
@@ -70,15 +77,18 @@ and 11 (ss_hot), inside codes 2 to 13. `make range` (Sdd21 at 4.5 GHz at every c
 netlists) gives 13.99 to 21.69 dB at ss_hot and 17.57 to 25.60 dB at ff_cold over codes 0 to
 15, with steps of 0.31 to 0.71 dB between codes.
 
-These rf runs, on Sparse, took 19 to 28 minutes each beside the other four (tt 28.1
-minutes); the rf bench now solves on KLU, which gave the same figures at tt and ss_hot (tt
-19.1 minutes beside two other runs). The strobe bench at tt (the search's first two decisions, `signoff sim signoff/dryad_step.toml
-strobe --corner tt --samples 0`, same netlists) gave sense 1 in 13.7 minutes. The eight mismatch
-seeds and the planted faults run in `signoff run`, whose figures are in
-build/signoff/dryad_step/ after `make check`: in the clean-clone .ci/run of 2026-12-24
-(57 minutes in all, exit 0, with the rf and strobe benches on KLU; the same figures as the
-run of 2026-12-23 on Sparse, which took 64 minutes) the trimmed gain at tt over the eight seeds was 19.04 to
-20.01 dB, the comparator fault was caught, and the five corners' figures were those above.
+The power figure leaves out the logic's internal supply current, which the XSPICE gates do
+not draw: the ctrl bench measures 61.4 uW after done at tt for the cells on transistors
+against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners), and the same tt
+rf run with the logic all on transistors (build/sim-fin-tt, 2026-12-23) gave 16.34 mW.
+That run, and its four corners beside it, printed the same trim codes and the same gain,
+step, Sdd11, noise and mu figures within 2e-4; det - rep at the first strobe differs by up to
+0.55 mV (ff_cold), as the mixed form's strobe edge comes -213 to +18 ps from the cells'.
+
+In that CI run the top's rows took 806 s (13 rf runs, five ctrl runs and the strobe bench
+on 8 cores; one rf run 3.2 to 5.9 minutes beside seven others, 3.9 minutes alone at tt) and
+the comparator fault, caught, 136 s. With the logic all on transistors the same CI took
+57 minutes.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

@@ -199,6 +199,37 @@ same figures in every row: still above 30. The 13 rf runs and the strobe bench t
 minutes on 8 cores and the comparator fault's strobe run 11 minutes after them; why eight
 runs side by side each take longer than one beside two others was not measured.
 
+## The logic out of the transistor matrix
+The logic's cells (902 of the about 1,000 MOS) set the rf transient's time, so the top's
+benches now simulate dryad_ctrl with its logic as events. Three ways were tried:
+- ngspice's d_cosim with Icarus, on the cell netlist with the kit's Verilog models in a
+  wrapper with one scalar port a pin: the transient ran and put the strobes where the
+  transistor cells put them, but the first analysis after it stopped with "This VVP
+  simulation has already run and can not be reused". The rf bench's S-parameter and noise
+  runs follow the search in the same run, so this could not serve.
+- d_cosim with Verilator (ngspice's vlnggen, on the cell netlist flattened with the cells'
+  Liberty functions, one input and one output vector): the transient ran, but in the
+  operating point after it, and after a `reset`, every output read 0 with trim_ovr and g
+  set, so the S-parameter runs would have seen code 0000 and the lowest level.
+- XSPICE gates and flip-flops, one per simple gate of the same netlist mapped by yosys from
+  the cells' Liberty functions (scripts/gates_ctrl.tcl, scripts/ctrl_mixed.py), between the
+  cell netlist's own pin cells on transistors (a sg13g2_buf_1 on each input, the drive
+  cells buf_16, buf_4, buf_2 and buf_1 on the outputs). These evaluate in the operating
+  points too. ngspice cuts trtol from 7 to 1 when XSPICE devices are present; with that, a
+  tt rf run was still in its transient after 12 minutes and was stopped. `set xtrtol=7`
+  keeps the 7 that the bench had: the tt rf run took 3.9 minutes alone (build/sim-mx7-tt,
+  44,372 time points against 44,044), and every figure that it printed equals the earlier
+  tt run's to the last printed digit but two: power 16.276 mW against 16.336 (the logic's
+  internal supply current, which the events leave out) and det - rep at the first strobe
+  4.076 mV against 4.056. The strobe bench took 130 s against 538 s, the same strobe voltages
+  within 0.02 mV. The ctrl bench runs both forms side by side on the same inputs: at tt
+  they agree on every figure (row logic_mixed), the mixed form's first strobe comes 67 ps
+  earlier and its done 54 ps later, and after done the cells draw 61.4 uW against the pin
+  cells' 2.1 uW, so the top's power figure leaves out about 59 uW.
+- The clean-clone .ci/run on commit b5b5d58 then took 978 s (16.3 minutes; 57 before), with
+  the same trim codes at five corners, the eight seeds' gains over the same 19.04 to 20.01
+  dB, and every other rf figure within 2e-4 of the runs with the logic on transistors.
+
 ## Layout of lna_vga (layout/draw.py)
 - First DRC run: 412 Metal3 endcap and about 4,000 Via2, Via3 and Via4 width and space
   errors. Via stacks were drawn over regions where other via arrays already lay (a Metal1 to

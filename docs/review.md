@@ -1,7 +1,8 @@
 # Design review findings and their coverage
 
 The plan was reviewed before any circuit existed (findings R1 to R10), a second reading of
-the plan added one case (S1), and the review of the first landing added L1 to L11. This
+the plan added one case (S1), the review of the first landing added L1 to L11, and the change of how the top's benches
+simulate the logic added M1. This
 table names, for each, the test or run that covers it in this project and what that last
 showed. "Five-corner rf" means the five `signoff sim signoff/dryad_step.toml rf --corner C
 --samples 0 --out build/sim-fin-C` runs of 2026-12-23 with lna_in and lna_vga extracted and
@@ -19,16 +20,17 @@ and L11 belong to the model and logic work and are not covered yet.
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias: `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0` (lna_in and lna_vga extracted), step left after 6 cycles, MSB / LSB: with the PMOS mirror at 8u/1u 30.1% / 4.6% (tt); at 8u/0.5u (now) 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run on the schematic: 12.6 min on one core. With lna_in and lna_vga extracted the five-corner rf runs took 19 to 28 min each on Sparse (tt 28.1 min), started together beside one levels run; on KLU the tt run took 19.1 min beside two others. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23: the top's rows 3,140 s, its comparator fault 680 s), 3,449 s (57 min) with rf and strobe on KLU (2026-12-24: rows 2,739 s, fault 670 s), the same figures in both (see L4) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.48 to 20.19 dB; `make range`: see R5 |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
 | L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold) |
-| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time"); the whole .ci/run timed on a clean clone | not met: 85% of the transient is device evaluation, 902 of the about 1,000 MOS are logic cells, and the step control at reltol 1e-4 (not the 8 ps limit) sets 45,000 time points; a looser reltol moved det - rep by up to 1 mV and was not taken. The rf and strobe benches solve on KLU (noise on Sparse after a reset), with the same figures. The clean-clone .ci/run of 2026-12-24 took 57 min (64 min on Sparse the day before; 83 min at the landing before, with only lna_in drawn): 13 rf runs and the strobe bench take 46 min on 8 cores, then the comparator fault's strobe run 11 min (signoff/pending, review-L4) |
+| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
 | L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | with lna_in and lna_vga extracted (`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-dlx-C`, 2026-12-23): off minus on +0.006 dB (tt), +0.002 dB (ss_hot), +0.011 dB (ff_cold), within 0.2 dB (the earlier run on the schematic lna_in: +0.005, +0.001, +0.010 dB) |
 | L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | lna_vga: DRC 0, LVS match, step rows on the extracted block alone 3.10 dB (least, ss_cold) to 4.64 dB (greatest, ff_hot) at five corners (SIGNOFF PASS). Wire estimate 2.65 / 2.08 / 1.92 ohm (legs 0 / 1 / 2, one side). On the schematic it moves step_min 3.21 to 3.10 dB (ss_cold), 3.37 to 3.25 dB (ss_hot), 3.37 to 3.28 dB (ff_hot), and step_max 5.38 to 5.05 dB (ff_hot); the extracted netlists that the top simulates leave it out |
 | L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | runs of 2026-12-23 with lna_in and lna_vga extracted (build/sim-lv-C-apart, build/sim-lv-C-eq): adjacent-level steps with the supplies apart 3.033 to 5.035 dB at ff_cold (equal: 3.028 to 5.030), 2.848 to 3.794 dB at ss_hot (equal: 2.854 to 3.796); no step moved by more than 0.015 dB. Sdd21 at 4.5 GHz at a fixed code moved by at most 0.19 dB (code 5, lowest level, ff_cold), the same at every level within 0.03 dB, so the search's trim takes it out; the gain levels hold |
+| M1 logic as XSPICE gates in the top's benches (docs/design_review.rst) | benches/ctrl.sp: dryad_ctrl_cells (all on transistors) beside dryad_ctrl (the mixed form) on the same inputs and loads, project row logic_mixed at five corners; tests/logic/test_ctrl_mixed.py; one tt rf run with each form | clean-clone .ci/run of 2026-12-24 (b5b5d58): logic_mixed 0 differing figures at five corners (done cycle 34, code 0101, sat, det_en, first strobe's cycle, sh); the mixed form's first strobe -213 to +18 ps and its done -25 to +99 ps from the cells'; after done the cells draw 49 to 81 uW, the pin cells 1.7 to 3.3 uW. The tt rf run with each form: same code and every figure within 2e-4 but power (16.28 against 16.34 mW) and det - rep at the first strobe (4.08 against 4.06 mV); pytest passes |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
