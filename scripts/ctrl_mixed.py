@@ -23,7 +23,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from ctrl_spice import PORTS, SUPPLIES, NetlistError, bit_names, kit_pins  # noqa: E402
+from ctrl_spice import PORTS, SUPPLIES, NetlistError, bit_names, kit_pins, write_netlist  # noqa: E402
 
 INPUT_CELL = "sg13g2_buf_1"
 
@@ -187,17 +187,10 @@ def main(argv=None):
     parser.add_argument("kit_spice", type=pathlib.Path)
     parser.add_argument("out", type=pathlib.Path)
     args = parser.parse_args(argv)
-    try:
-        cells = json.loads(args.cells_json.read_text())
-        gates = json.loads(args.gates_json.read_text())
-        text = to_mixed(cells, gates, kit_pins(args.kit_spice.read_text()),
-                        source=f"{args.cells_json} and {args.gates_json}")
-    except (OSError, json.JSONDecodeError, NetlistError) as error:
-        sys.exit(f"ctrl_mixed: {error}")
-    except (KeyError, TypeError, AttributeError) as error:
-        sys.exit(f"ctrl_mixed: not a yosys JSON netlist ({error!r})")
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
+    write_netlist("ctrl_mixed", args.out, lambda: to_mixed(
+        json.loads(args.cells_json.read_text()), json.loads(args.gates_json.read_text()),
+        kit_pins(args.kit_spice.read_text()), source=f"{args.cells_json} and {args.gates_json}"),
+        f"{args.cells_json} or {args.gates_json}")
 
 
 if __name__ == "__main__":

@@ -132,6 +132,18 @@ def to_spice(netlist, pins, top="dryad_ctrl", source="yosys JSON", subckt=None):
     return "\n".join(body) + "\n"
 
 
+def write_netlist(prog, out, make, what):
+    """Write make()'s text to out, or exit naming prog and what was read, on a bad input."""
+    try:
+        text = make()
+    except (OSError, json.JSONDecodeError, NetlistError) as error:
+        sys.exit(f"{prog}: {error}")
+    except (KeyError, TypeError, AttributeError) as error:
+        sys.exit(f"{prog}: {what} is not a yosys JSON netlist ({error!r})")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("json", type=pathlib.Path)
@@ -139,16 +151,9 @@ def main(argv=None):
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("--name", help="subcircuit name (default: the module's, dryad_ctrl)")
     args = parser.parse_args(argv)
-    try:
-        netlist = json.loads(args.json.read_text())
-        text = to_spice(netlist, kit_pins(args.kit_spice.read_text()), source=str(args.json),
-                        subckt=args.name)
-    except (OSError, json.JSONDecodeError, NetlistError) as error:
-        sys.exit(f"ctrl_spice: {error}")
-    except (KeyError, TypeError, AttributeError) as error:
-        sys.exit(f"ctrl_spice: {args.json} is not a yosys JSON netlist ({error!r})")
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
+    write_netlist("ctrl_spice", args.out, lambda: to_spice(
+        json.loads(args.json.read_text()), kit_pins(args.kit_spice.read_text()), source=str(args.json),
+        subckt=args.name), args.json)
 
 
 if __name__ == "__main__":

@@ -22,14 +22,9 @@ KIT = """* three buffers in the kit's form
 .ends
 """
 
-# port bits: clk 2, rst_n 3, cmp 4, g 5 6, trim_ovr 7, trim_in 8..11, trim 12..15, sh 16..18,
-# det_en 19, det_en_b 20, cmp_clk 21, done 22, sat 23
-PORTS = {
-    "clk": ("input", [2]), "rst_n": ("input", [3]), "cmp": ("input", [4]), "g": ("input", [5, 6]),
-    "trim_ovr": ("input", [7]), "trim_in": ("input", [8, 9, 10, 11]), "trim": ("output", [12, 13, 14, 15]),
-    "sh": ("output", [16, 17, 18]), "det_en": ("output", [19]), "det_en_b": ("output", [20]),
-    "cmp_clk": ("output", [21]), "done": ("output", [22]), "sat": ("output", [23]),
-}
+# port bits: tests/cases/ctrl_ports.json
+PORTS = {name: (d, bits) for name, (d, bits) in
+         json.loads((ROOT / "tests" / "cases" / "ctrl_ports.json").read_text())["ports"].items()}
 OUTPUT_BITS = [b for d, bits in PORTS.values() if d == "output" for b in bits]
 
 
