@@ -2,7 +2,7 @@
 """dryad_ctrl for the whole circuit's benches: its logic as XSPICE gates, its pins on transistors.
 
 Reads two yosys JSON netlists of the one synthesised dryad_ctrl: the kit-cell netlist
-(build/logic/dryad_ctrl.json, which the cell SPICE and the flow use) and the same netlist
+(build/logic/dryad_ctrl.json, from which the cell SPICE is made) and the same netlist
 mapped to simple gates from the cells' Liberty functions (build/logic/dryad_ctrl_gates.json,
 scripts/gates_ctrl.tcl). Writes one subcircuit `dryad_ctrl` with the cell netlist's ports:
 
