@@ -23,7 +23,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from ctrl_spice import PORTS, SUPPLIES, NetlistError, bit_names, kit_pins, write_netlist  # noqa: E402
+from ctrl_spice import (PORTS, SUPPLIES, NetlistError, kit_pins, module_of, port_bits,  # noqa: E402
+                        write_netlist)
 
 INPUT_CELL = "sg13g2_buf_1"
 
@@ -48,22 +49,6 @@ MODELS = """\
 .model dryad_zero d_pulldown
 .model dryad_one d_pullup
 """
-
-
-def module_of(netlist, top):
-    modules = netlist.get("modules") if isinstance(netlist, dict) else None
-    if not isinstance(modules, dict) or top not in modules:
-        raise NetlistError(f"module {top} missing from the netlist")
-    return modules[top]
-
-
-def port_bits(module):
-    ports = bit_names(module.get("ports", {}))
-    if sorted(ports) != sorted(PORTS):
-        missing = sorted(set(PORTS) - set(ports))
-        extra = sorted(set(ports) - set(PORTS))
-        raise NetlistError(f"ports differ: missing {missing}, extra {extra}")
-    return ports
 
 
 def drive_cells(cells_module, pins):

@@ -58,17 +58,28 @@ def clean(name):
     return name or "n"
 
 
-def to_spice(netlist, pins, top="dryad_ctrl", source="yosys JSON", subckt=None):
-    """The module `top` as one subcircuit, named `subckt` (default: the module's name)."""
-    modules = netlist.get("modules")
+def module_of(netlist, top):
+    """The module `top` of a yosys JSON netlist."""
+    modules = netlist.get("modules") if isinstance(netlist, dict) else None
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"module {top} missing from the netlist")
-    module = modules[top]
+    return modules[top]
+
+
+def port_bits(module):
+    """{flat port name: (bit, direction)}, which must be dryad_ctrl's PORTS exactly."""
     ports = bit_names(module.get("ports", {}))
     if sorted(ports) != sorted(PORTS):
         missing = sorted(set(PORTS) - set(ports))
         extra = sorted(set(ports) - set(PORTS))
         raise NetlistError(f"ports differ: missing {missing}, extra {extra}")
+    return ports
+
+
+def to_spice(netlist, pins, top="dryad_ctrl", source="yosys JSON", subckt=None):
+    """The module `top` as one subcircuit, named `subckt` (default: the module's name)."""
+    module = module_of(netlist, top)
+    ports = port_bits(module)
 
     names = {}
     for port in PORTS:
