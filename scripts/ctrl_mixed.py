@@ -7,7 +7,7 @@ mapped to simple gates from the cells' Liberty functions (build/logic/dryad_ctrl
 scripts/gates_ctrl.tcl). Writes one subcircuit `dryad_ctrl` with the cell netlist's ports:
 
 - each input pin loads a kit sg13g2_buf_1 on transistors, whose output an adc_bridge reads
-  at vddd / 2;
+  at vddd / 2 (a smaller load on clk than the cell netlist's flip-flops give);
 - the logic is XSPICE gates and flip-flops, one per simple gate of the gate netlist;
 - each output pin is driven, on transistors, by the kit drive cell that drives it in the
   cell netlist (sg13g2_buf_16 on sh, ...), whose input a dac_bridge sets from the logic.
@@ -144,7 +144,9 @@ def to_mixed(cells_netlist, gates_netlist, pins, top="dryad_ctrl", source="yosys
 
     inputs = [p for p in PORTS if ports[p][1] == "input"]
     outputs = [p for p in PORTS if ports[p][1] == "output"]
-    lines = ["* input pins: a kit buffer on transistors, read by an adc_bridge at vddd / 2"]
+    lines = ["* input pins: sg13g2_buf_1, the smallest kit buffer, on transistors: a gate's load on each pin",
+             "* and a clean edge for the adc_bridge (at vddd / 2); the cell netlist loads clk with all",
+             "* its flip-flops, more than this"]
     for port in inputs:
         lines.append(f"xin_{port} {port}_r {port} {vdd} {vss} {INPUT_CELL}")
     lines.append(f"ain [{' '.join(p + '_r' for p in inputs)}] "
