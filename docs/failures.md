@@ -225,7 +225,9 @@ benches now simulate dryad_ctrl with its logic as events. Three ways were tried:
   within 0.02 mV. The ctrl bench runs both forms side by side on the same inputs: at tt
   they agree on every figure (row logic_mixed), the mixed form's first strobe comes 67 ps
   earlier and its done 54 ps later, and after done the cells draw 61.4 uW against the pin
-  cells' 2.1 uW, so the top's power figure leaves out about 59 uW.
+  cells' 2.1 uW, so the top's power figure leaves out about 59 uW. The ctrl bench keeps
+  ngspice's trtol of 1 for both forms (no xtrtol), so it compares them at the tighter step
+  control; the rf and strobe decks run the mixed form at 7.
 - The clean-clone .ci/run on commit b5b5d58 then took 978 s (16.3 minutes; 57 before), with
   the same trim codes at five corners, the eight seeds' gains over the same 19.04 to 20.01
   dB, and every other rf figure within 2e-4 of the runs with the logic on transistors.
