@@ -44,11 +44,15 @@ build/logic/dryad_ctrl_mixed.spice: build/logic/dryad_ctrl.json build/logic/drya
 layout: venv
 	$(PYTHON) layout/draw.py
 
-# extracted netlists with parallel fingers merged (m=), which the top's benches simulate
+# extracted netlists with parallel fingers merged (m=), which the top's benches simulate, and
+# the drawn metal's series resistance that the extraction (capacitance only) leaves out, from
+# layout/draw.py's estimate (build/gds/wire_estimate.json) as rwire_* resistors
 extracted: layout
 	for cell in lna_in lna_vga; do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
-	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_m.spice || exit 1; done
+	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	  $(PYTHON) scripts/wire_series.py build/gds/wire_estimate.json $$cell \
+	    build/extracted/$${cell}_merged.spice build/extracted/$${cell}_m.spice || exit 1; done
 
 # the layout pictures in docs/
 layout-png: venv

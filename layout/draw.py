@@ -5,8 +5,12 @@ Device geometry is the kit's KLayout PCells (library SG13_dev), one static cell 
 size, made by this same file run inside KLayout (the `pcells` branch at the bottom).
     python layout/draw.py          build/gds/lna_in.gds, build/gds/lna_vga.gds
     python layout/draw.py --png    also generates docs/layout_lna_in.png, docs/layout_lna_vga.png
-and prints the estimated series metal resistance of lna_vga's shunt legs.
+It prints the estimated series metal resistance of lna_vga's shunt legs and of lna_in's gate
+lines, which the extraction (capacitance only) leaves out, and writes it to
+build/gds/wire_estimate.json for scripts/wire_series.py.
 """
+import json
+import math
 import os
 import subprocess
 import sys
@@ -14,16 +18,18 @@ import sys
 GRID = 0.005
 PCELLS = {  # name: (SG13_dev PCell, parameters)
     "n4": ("nmos", {"w": "4u", "l": "0.13u", "ng": "2"}),
-    "p145": ("pmos", {"w": "145u", "l": "0.13u", "ng": "29"}),
-    "p160": ("pmos", {"w": "160u", "l": "0.13u", "ng": "32"}),
+    "p290": ("pmos", {"w": "290u", "l": "0.13u", "ng": "58"}),
+    "p320": ("pmos", {"w": "320u", "l": "0.13u", "ng": "64"}),
     "p400": ("pmos", {"w": "400u", "l": "0.13u", "ng": "80"}),
     "rb3": ("rppd", {"w": "1u", "l": "3u", "b": "0"}),
     "rb6": ("rppd", {"w": "1u", "l": "6u", "b": "0"}),
-    "rl0": ("rppd", {"w": "9.5u", "l": "0.6u", "b": "0"}),
-    "rl1": ("rppd", {"w": "13.33u", "l": "0.5u", "b": "0"}),
+    "rl0": ("rppd", {"w": "9.5u", "l": "0.72u", "b": "0"}),
+    "rl1": ("rppd", {"w": "13.33u", "l": "0.54u", "b": "0"}),
+    "rl2": ("rppd", {"w": "24u", "l": "0.5u", "b": "0"}),
     "rh": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
     "c51": ("cmim", {"w": "51u", "l": "51u"}),
     "c52": ("cmim", {"w": "52u", "l": "52u"}),
+    "c6": ("cmim", {"w": "6u", "l": "6u"}),
 }
 
 if "pcells_out" in globals():  # inside klayout -r (-rd pcells_out=FILE): make the PCells
@@ -44,54 +50,55 @@ import gdstk  # noqa: E402
 
 L = {"act": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nw": (31, 0),
      "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-     "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0)}
-METAL = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-VIA = [("v1", 0.19, 0.29), ("v2", 0.19, 0.29), ("v3", 0.19, 0.29), ("v4", 0.19, 0.29),
-       ("tv1", 0.42, 0.42)]
-SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018}
-RVIA = [9.0, 9.0, 9.0, 9.0, 2.2]  # ohm a via, typical (kit's Magic extraction rules)
+     "tm2": (134, 0), "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
+     "tv2": (133, 0)}
+METAL = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# (via, size, space along x, space along y, inset): Via1..4 arrays need 0.29 one way only (V*.b1)
+VIA = [("v1", 0.19, 0.29, 0.22, 0.05), ("v2", 0.19, 0.29, 0.22, 0.05), ("v3", 0.19, 0.29, 0.22, 0.05),
+       ("v4", 0.19, 0.29, 0.22, 0.05), ("tv1", 0.42, 0.42, 0.42, 0.45), ("tv2", 0.9, 1.06, 1.06, 0.55)]
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+RVIA = [9.0, 9.0, 9.0, 9.0, 2.2, 1.1]  # ohm a via, typical (kit's Magic extraction rules)
 P = 1.6  # unit pitch, 4u/0.13u 2-finger nmos
 
-wire_r = {}  # leg name: ohms of drawn metal
+SHAPES = {}  # layer: rectangles drawn in the current cell (lna_in's islands avoid its Metal2)
+ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/wire_estimate.json
 
 
 def snap(v):
     return round(round(v / GRID) * GRID, 4)
 
 
-def rect(c, layer, x0, y0, x1, y1, leg=None):
+def rect(c, layer, x0, y0, x1, y1):
     x0, x1 = sorted((snap(x0), snap(x1)))
     y0, y1 = sorted((snap(y0), snap(y1)))
     c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=L[layer][0], datatype=L[layer][1]))
-    if leg and layer in SHEET:  # squares along the longer side
-        w, h = x1 - x0, y1 - y0
-        wire_r[leg] = wire_r.get(leg, 0.0) + SHEET[layer] * max(w, h) / min(w, h)
+    SHAPES.setdefault(layer, []).append((x0, y0, x1, y1))
 
 
-def vias(c, k, x0, y0, x1, y1, ex=0.05, ey=0.05, leg=None):
-    """via array between METAL[k] and METAL[k+1] inside a rectangle, ex/ey inset"""
-    name, s, sp = VIA[k]
-    if k == 4:
-        ex = ey = 0.45
-    nx = int((x1 - x0 - 2 * ex + sp + 1e-6) // (s + sp))
-    ny = int((y1 - y0 - 2 * ey + sp + 1e-6) // (s + sp))
+def vias(c, k, x0, y0, x1, y1, ex=None, ey=None):
+    """via array between METAL[k] and METAL[k+1] inside a rectangle, ex/ey inset (TopVia1 and
+    TopVia2: their metals' enclosure); returns the number of vias"""
+    name, s, spx, spy, inset = VIA[k]
+    ex = inset if ex is None or k >= 4 else ex
+    ey = inset if ey is None or k >= 4 else ey
+    nx = int((x1 - x0 - 2 * ex + spx + 1e-6) // (s + spx))
+    ny = int((y1 - y0 - 2 * ey + spy + 1e-6) // (s + spy))
     assert nx > 0 and ny > 0, (name, x0, y0, x1, y1)
-    ox = snap(x0 + (x1 - x0 - nx * s - (nx - 1) * sp) / 2)
-    oy = snap(y0 + (y1 - y0 - ny * s - (ny - 1) * sp) / 2)
+    ox = snap(x0 + (x1 - x0 - nx * s - (nx - 1) * spx) / 2)
+    oy = snap(y0 + (y1 - y0 - ny * s - (ny - 1) * spy) / 2)
     for i in range(nx):
         for j in range(ny):
-            x, y = ox + i * (s + sp), oy + j * (s + sp)
+            x, y = ox + i * (s + spx), oy + j * (s + spy)
             rect(c, name, x, y, x + s, y + s)
-    if leg:
-        wire_r[leg] = wire_r.get(leg, 0.0) + RVIA[k] / (nx * ny)
+    return nx * ny
 
 
-def stack(c, lo, hi, x0, y0, x1, y1, leg=None):
-    """metals lo..hi (0 = Metal1, 5 = TopMetal1) over a rectangle with all vias between"""
+def stack(c, lo, hi, x0, y0, x1, y1):
+    """metals lo..hi (0 = Metal1, 6 = TopMetal2) over a rectangle with all vias between;
+    returns the number of vias of each level"""
     for k in range(lo, hi + 1):
         rect(c, METAL[k], x0, y0, x1, y1)
-    for k in range(lo, hi):
-        vias(c, k, x0, y0, x1, y1, leg=leg)
+    return [vias(c, k, x0, y0, x1, y1) for k in range(lo, hi)]
 
 
 def label(c, text, layer, x, y):
@@ -101,25 +108,86 @@ def label(c, text, layer, x, y):
     c.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=lay, datatype=2))
 
 
+def tap(c, x0, y0, x1, y1):
+    """tie: active, contacts and Metal1 (in an n-well: an n-well tie, else with pSD a substrate tie)"""
+    rect(c, "act", x0, y0, x1, y1)
+    rect(c, "m1", x0, y0, x1, y1)
+    nx = int((x1 - x0 - 0.3) // 0.36)
+    ny = int((y1 - y0 - 0.3) // 0.36)
+    for i in range(nx):
+        for j in range(ny):
+            xx, yy = x0 + 0.15 + i * 0.36 + ((x1 - x0 - 0.3) - nx * 0.36 + 0.2) / 2, \
+                y0 + 0.15 + j * 0.36 + ((y1 - y0 - 0.3) - ny * 0.36 + 0.2) / 2
+            rect(c, "cont", xx, yy, xx + 0.16, yy + 0.16)
+
+
 def ring(c, x0, y0, x1, y1, w=1.0, kind="p"):
     """substrate (p) or n-well (n) tie ring, outer edge x0..x1, y0..y1"""
     for a, b, cc, d in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
                         (x0, y0 + w, x0 + w, y1 - w), (x1 - w, y0 + w, x1, y1 - w)):
-        rect(c, "act", a, b, cc, d)
-        rect(c, "m1", a, b, cc, d)
-        nx = int((cc - a - 0.3) // 0.36)
-        ny = int((d - b - 0.3) // 0.36)
-        for i in range(nx):
-            for j in range(ny):
-                xx, yy = a + 0.15 + i * 0.36 + ((cc - a - 0.3) - nx * 0.36 + 0.2) / 2, \
-                    b + 0.15 + j * 0.36 + ((d - b - 0.3) - ny * 0.36 + 0.2) / 2
-                rect(c, "cont", xx, yy, xx + 0.16, yy + 0.16)
+        tap(c, a, b, cc, d)
     if kind == "p":
         for a, b, cc, d in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
                             (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
             rect(c, "psd", a - 0.1, b - 0.1, cc + 0.1, d + 0.1)
     else:
         rect(c, "nw", x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+
+
+# --- estimates of series metal --------------------------------------------------------------
+def sq(layer, length, width):
+    """ohms of a metal strip: sheet resistance times squares along the current"""
+    return SHEET[layer] * length / width
+
+
+def strips(*pairs):
+    """ohm um (per um of length) of strips side by side: pairs of (layer, width)"""
+    return 1.0 / sum(w / SHEET[m] for m, w in pairs)
+
+
+def fed_line(r, length, at):
+    """series resistance of a line of r ohms end to end, loaded evenly along its length and
+    fed at `at` from one end: r/3 fed at an end, r/12 at the centre"""
+    a, b = at, length - at
+    return r * (a ** 3 + b ** 3) / (3 * length ** 3)
+
+
+def half_strip(wf, layers):
+    """a transistor's source or drain strip with Via1 along one half of the finger (width wf):
+    the far half's current runs along the strip's own Metal1 (0.16 um, as the PCell draws it)
+    to the vias, then all of it along the via half's metals (0.26 um) to the end"""
+    far = SHEET["m1"] / 0.16 * (wf / 2) / 4 / 3
+    near = strips(*((m, 0.26) for m in layers)) * (wf / 2) * 7 / 12
+    return far + near
+
+
+def ladder(width, length, sheets, rva, n=120):
+    """a via stack over a width x length plate, fed along one width edge of its lowest metal
+    and taken off everywhere by its top metal (taken as ideal): sheets are the ohm/sq of the
+    metals below the top one, lowest first, rva the ohm um2 of the via layer above each (ohm a
+    via times the area a via takes). The current climbs the first levels near the fed edge
+    only, so a plate longer than about sqrt(rva / sheet) adds little. Returns ohms."""
+    import numpy as np
+    m, dy = len(sheets), length / n
+    g = np.zeros((m * n, m * n))
+
+    def link(a, b, gab):
+        g[a, a] += gab
+        g[b, b] += gab
+        g[a, b] -= gab
+        g[b, a] -= gab
+    for i in range(m):
+        for j in range(n - 1):
+            link(i * n + j, i * n + j + 1, width / (sheets[i] * dy))
+        for j in range(n):
+            gv = width * dy / rva[i]
+            if i + 1 < m:
+                link(i * n + j, (i + 1) * n + j, gv)
+            else:
+                g[i * n + j, i * n + j] += gv
+    feed = np.zeros(m * n)
+    feed[0] = 1.0
+    return float(np.linalg.solve(g, feed)[0])
 
 
 # --- rows of 2-finger nmos units -------------------------------------------------------
@@ -194,8 +262,122 @@ def band(c, net, lo, hi, x0, x1, layer="m3"):
     return (lo, hi)
 
 
+def free_spans(boxes, y0, y1, x0, x1, space=0.21, wide=0.24, least=0.34):
+    """x spans inside x0..x1 where a Metal2 island over y0..y1 keeps its space to the boxes;
+    an island 0.39 um wide or more keeps 0.24 (M2.e)"""
+    cuts = sorted((b[0] - space, b[2] + space) for b in boxes if b[1] < y1 + wide and b[3] > y0 - wide)
+    spans, x = [], x0
+    for a, b in cuts:
+        if a > x:
+            spans.append((x, a))
+        x = max(x, b)
+    spans.append((x, x1))
+    out = []
+    for a, b in spans:
+        a, b = max(a, x0), min(b, x1)
+        if b - a > 0.39:
+            a, b = a + wide - space, b - (wide - space)
+        a, b = math.ceil(a / GRID - 1e-6) * GRID, math.floor(b / GRID + 1e-6) * GRID
+        if b - a >= least - 1e-9:
+            out.append((round(a, 4), round(b, 4)))
+    return out
+
+
+def spread(spans, k, ok):
+    """k of the spans, evenly along them: for each of k evenly spaced places the nearest span
+    that ok() accepts and no earlier pick took"""
+    lo, hi = spans[0][0], spans[-1][1]
+    picks = []
+    for j in range(k):
+        at = lo + (j + 0.5) * (hi - lo) / k
+        best = min((s for s in spans if ok(*s) and s not in picks), key=lambda s: abs((s[0] + s[1]) / 2 - at))
+        picks.append(best)
+    return sorted(picks)
+
+
+def gate_taps(c, taps, straps, first, last, y_port, m1_len, k_taps):
+    """lna_in's gate lines (Metal1) tapped up to straps high above them, which are fed from
+    the centre by columns from the ports below the ring: gn on TopMetal1, one strap between
+    the rows for both n lines; gp on TopMetal2, a strap beside each p line, so that neither
+    column crosses the other net's strap on its own metal. A tap sits in a gap between the
+    units' Metal2 straps that cross its line: a short Metal2 island with Via1 from the line,
+    Via2 on a Metal3 pad, then Metal4 and Metal5 pads over to TopVia1 (gp: into a TopMetal1
+    pad, TopVia2 up to the strap). Every tap adds about 1 fF to its gate (Magic), which the
+    input match counts, so there are k_taps[net] a line, spread evenly. taps: net: [(line,
+    island, Via2 rows, Metal3 pad, Metal4/5 pad, TopVia1 rows), ...], each (lo, hi) in y, the
+    line nearer the port first; straps: net: [(metal, lo, hi), ...]. Returns each side's
+    estimated gate path (ohm, by part)."""
+    xc = (first + last) / 2
+    length = last - first
+    col = {"gp": ("tm2", xc - 5.0, xc - 1.0), "gn": ("tm1", xc + 1.0, xc + 5.0)}
+    est = {}
+    for net in ("gp", "gn"):
+        metal, c0, c1 = col[net]
+        rows, xs_taps = [], [c0, c1]
+        for line, (i0, i1), v2, m3, m45, tv in taps[net]:
+            spans = free_spans(SHAPES["m2"], i0, i1, first, last)
+            if net == "gp":  # wide gaps; the TopMetal1 pads (2 um) clear of the gn column
+                spans = spread(spans, k_taps[net], lambda xa, xb: xb - xa >= 1.2 and not (
+                    (xa + xb) / 2 + 1.0 > col["gn"][1] - 1.64 and (xa + xb) / 2 - 1.0 < col["gn"][2] + 1.64))
+            else:
+                spans = spread(spans, k_taps[net], lambda xa, xb: True)
+            g = 0.0
+            for xa, xb in spans:
+                xm = (xa + xb) / 2
+                rect(c, "m2", xa, i0, xb, i1)
+                n1 = vias(c, 0, xa, line[0], xb, line[1], ex=0.05, ey=0.1)
+                n2 = vias(c, 1, xa, v2[0], xb, v2[1], ey=0.05)
+                pa, pb = min(xa, xm - 0.31), max(xb, xm + 0.31)  # Metal3..5 pads, 0.62 at least
+                rect(c, "m3", pa, m3[0], pb, m3[1])
+                rect(c, "m4", pa, m45[0], pb, m45[1])
+                rect(c, "m5", pa, m45[0], pb, m45[1])
+                n3 = vias_between(c, 2, (pa, m3[0], pb, m3[1]), (pa, m45[0], pb, m45[1]))
+                n4 = vias(c, 3, pa, m45[0], pb, m45[1])
+                r_tap = RVIA[0] / n1 + RVIA[1] / n2 + RVIA[2] / n3 + RVIA[3] / n4
+                if net == "gn":  # TopVia1 into the strap
+                    n5 = vias_between(c, 4, (pa, m45[0], pb, m45[1]), (first, tv[0], last, tv[1]))
+                    r_tap += RVIA[4] / n5
+                else:            # TopMetal1 pad, TopVia2 into the strap
+                    rect(c, "tm1", xm - 1.0, tv[0], xm + 1.0, tv[1])
+                    n5 = vias_between(c, 4, (pa, m45[0], pb, m45[1]), (xm - 1.0, tv[0], xm + 1.0, tv[1]))
+                    n6 = vias(c, 5, xm - 1.0, tv[0], xm + 1.0, tv[1])
+                    r_tap += RVIA[4] / n5 + RVIA[5] / n6
+                r_tap += (m45[1] - m45[0]) / 2 * strips(("m4", pb - pa), ("m5", pb - pa))
+                g += 1.0 / r_tap
+                xs_taps += [xm - 1.0, xm + 1.0]
+            r_m1 = sq("m1", length, line[1] - line[0])
+            rows.append({"taps": 1.0 / g, "Metal1 between taps": r_m1 / (12 * len(spans) ** 2), "n": len(spans)})
+        # straps over the taps' span, the column up from the port
+        s_lo, s_hi = min(xs_taps), max(xs_taps)
+        for m, s0, s1 in straps[net]:
+            rect(c, m, s_lo, s0, s_hi, s1)
+        ys = [(s0 + s1) / 2 for _, s0, s1 in straps[net]]
+        rect(c, metal, c0, y_port, c1, max(s1 for _, _, s1 in straps[net]))
+        label(c, net, metal, (c0 + c1) / 2, y_port + 0.5)
+        s_len, at = s_hi - s_lo, (c0 + c1) / 2 - s_lo
+        if net == "gn":  # one strap feeds both lines' taps
+            r_strap = sq(metal, s_len, straps[net][0][2] - straps[net][0][1])
+            parts = {"column (TopMetal1)": sq(metal, ys[0] - y_port, c1 - c0),
+                     "strap (TopMetal1), distributed": fed_line(r_strap, s_len, at),
+                     "taps and Metal1 lines": 1.0 / sum(1.0 / (r["taps"] + r["Metal1 between taps"]) for r in rows)}
+            r_side = sum(parts.values())
+        else:            # a strap for each line, the near one on the way to the far one
+            near, far = (fed_line(sq(metal, s_len, s1 - s0), s_len, at) + r["taps"] + r["Metal1 between taps"]
+                         for (_, s0, s1), r in zip(straps[net], rows))
+            far += sq(metal, ys[1] - ys[0], c1 - c0)
+            parts = {"column to the near strap (TopMetal2)": sq(metal, ys[0] - y_port, c1 - c0),
+                     "near line: strap (distributed), taps, Metal1": near,
+                     "far line: column on, strap, taps, Metal1": far}
+            r_side = parts["column to the near strap (TopMetal2)"] + 1.0 / (1.0 / near + 1.0 / far)
+        r_m1 = sq("m1", m1_len[net], 0.4)
+        est[net] = {"ohm": r_side, "parts": parts, "taps": sum(r["n"] for r in rows),
+                    "Metal1 alone, fed from its end": {"line end to end": r_m1, "side": r_m1 / 3 / 2}}
+    return est
+
+
 # --- lna_in -------------------------------------------------------------------------------
 def lna_in(lib, cells):
+    SHAPES.clear()
     c = gdstk.Cell("lna_in")
     n4 = cells["n4"]
     pattern = "D" + "ABBA" * 20 + "D"  # 40 + 40, common centroid in each row
@@ -242,8 +424,22 @@ def lna_in(lib, cells):
     ylo_g, yhi_g = gate_line(y2, "bot")[0], gate_line(y1, "top")[1]
     rect(c, "m2", gpx, ylo_g, gpx + 0.4, yhi_g)
     rect(c, "m2", gnx, gate_line(y2, "top")[0], gnx + 0.4, gate_line(y1, "bot")[1])
-    label(c, "gp", "m2", gpx + 0.2, -3.0)
-    label(c, "gn", "m2", gnx + 0.2, -3.0)
+    # taps from the lines up to straps high above, fed from the centre (ports gp, gn below the
+    # ring): gn strap (TopMetal1) between the rows' s bands, gp straps (TopMetal2) over the rows,
+    # each tap's TopMetal1 pad 2.2 um from the gn strap
+    gns = (sn[1] - 0.2, sp[0] + 0.2)
+    ESTIMATE["lna_in"] = gate_taps(c, {
+        "gp": [(gate_line(y2, "bot"), (y2 - 0.6, y2 - 0.16), (y2 - 0.6, y2 - 0.16), (y2 - 0.62, y2 + 0.65),
+                (y2 - 0.62, y2 + 1.45), (y2 - 0.7, y2 + 1.8)),
+               (gate_line(y1, "top"), (y1 + 2.16, y1 + 2.6), (y1 + 2.16, y1 + 2.6), (y1 + 1.3, y1 + 2.62),
+                (y1 + 0.52, y1 + 2.62), (y1 + 0.2, y1 + 2.7))],
+        "gn": [(gate_line(y2, "top"), (y2 + 1.3, y2 + 2.58), (y2 + 1.3, y2 + 2.1), (y2 + 1.3, sn[0] - 0.24),
+                (y2 + 1.7, gns[0] + 0.98), gns),
+               (gate_line(y1, "bot"), (y1 - 0.6, y1 - 0.16), (y1 - 0.6, y1 - 0.16), (sp[1] + 0.24, y1 - 0.14),
+                (gns[1] - 0.98, y1 - 0.14), gns)]},
+        {"gp": [("tm2", y2 - 0.9, y2 + 1.5), ("tm2", y1 + 0.4, y1 + 3.0)],
+         "gn": [("tm1", gns[0], gns[1])]},
+        first, last, RY[0] - 3.0, {"gp": last - gpx + 0.1, "gn": gnx + 0.5 - first}, {"gp": 12, "gn": 16})
 
     # x joins (Metal4) at the ends: xp on the left, xn on the right
     for (b1, b2), (a, b) in (((xp, xp2), (X0 - 3.9, X0 - 3.1)), ((xn, xn2), (XE + 3.1, XE + 3.9))):
@@ -292,133 +488,179 @@ def lna_in(lib, cells):
 
 
 # --- lna_vga ------------------------------------------------------------------------------
-# (PCell, width of active or body, rppd PCell, rppd w, rppd l, fingers) for legs 0, 1, 2
-LEGS = (("p145", 15.09, "rl0", 9.5, 0.6, 29), ("p160", 16.62, "rl1", 13.33, 0.5, 32),
-        ("p400", 41.10, "rl1", 13.33, 0.5, 80))
-ROW_Y0 = (29.0, -29.0, -87.0)  # leg rows 0, 1, 2 (each 58 um: a 52 um MIM and its leg)
+LEGS = (("p290", "rl0"), ("p320", "rl1"), ("p400", "rl2"))  # switch and resistor (PCELLS), legs 0, 1, 2
+CS = "c52"      # the legs' MIM (Cs)
+GAP = 4.0       # between the rows' MIMs
+H_MID = 8.0     # via stack on the leg resistor's mid contact: taller adds its Metal1's capacitance
+                # to the substrate at mid more than it takes off (ladder())
+BUS = 10.0      # vdd buses (TopMetal1, TopMetal2) above and below the rows, joining the two sides'
+                # vdd trunks: away from the x trunks and the MIMs' top plates (x)
 
 
-def vias_n(k, w, h, ex=0.05, ey=0.05):
-    """number of vias that vias() puts between METAL[k] and METAL[k+1] in a w x h rectangle"""
-    name, s, sp = VIA[k]
-    if k == 4:
-        ex = ey = 0.45
-    return int((w - 2 * ex + sp + 1e-6) // (s + sp)) * int((h - 2 * ey + sp + 1e-6) // (s + sp))
+def um(v):
+    return float(v.rstrip("u"))
 
 
-def leg_side(c, cells, s, RX1, bus_y):
-    """one side's three shunt legs (s = +1: n side, right; s = -1: p side, left, mirrored);
-    returns each leg's estimated series metal resistance (ohm) and the side's outer x"""
+def leg_sizes(cells, pc, rc):
+    """a leg as drawn: switch active width, finger width, fingers; resistor w and l"""
+    act = [p.bounding_box() for p in cells[pc].polygons if (p.layer, p.datatype) == L["act"]]
+    wp = max(b[1][0] for b in act) - min(b[0][0] for b in act)
+    ng = int(PCELLS[pc][1]["ng"])
+    return wp, um(PCELLS[pc][1]["w"]) / ng, ng, um(PCELLS[rc][1]["w"]), um(PCELLS[rc][1]["l"])
+
+
+def vias_between(c, k, lo, hi):
+    """vias of level k where the lower metal's box lo and the upper metal's box hi overlap,
+    inside both by their enclosures"""
+    el, eh = {4: (0.1, 0.42), 5: (0.5, 0.5)}.get(k, (0.05, 0.05))
+    x0, y0 = max(lo[0] + el, hi[0] + eh), max(lo[1] + el, hi[1] + eh)
+    x1, y1 = min(lo[2] - el, hi[2] - eh), min(lo[3] - el, hi[3] - eh)
+    e = VIA[k][4] if k >= 4 else 0.0
+    return vias(c, k, x0 - e, y0 - e, x1 + e, y1 + e, ex=0.0, ey=0.0)
+
+
+def leg_side(c, cells, s, RX1, rows, sh_bus, gnd_bus, vdd_bus, y_strap):
+    """one side's three shunt legs (s = +1: n side, right; s = -1: p side, left, mirrored).
+    rows: each leg row's base y (a gap, then its MIM); sh_bus, gnd_bus, vdd_bus: the buses'
+    (lo, hi), vdd_bus both of them; y_strap: where the pair's x strap meets this side's x
+    trunk. Returns each leg's estimated series metal (ohm, by part) and the side's outer x."""
     def R(layer, x0, y0, x1, y1):
         rect(c, layer, s * x0, y0, s * x1, y1)
 
-    def ST(lo, hi, x0, y0, x1, y1):
-        a, b = sorted((s * x0, s * x1))
-        stack(c, lo, hi, a, y0, b, y1)
+    def box(x0, x1):
+        return sorted((s * x0, s * x1))
 
-    def V(k, x0, y0, x1, y1):
-        a, b = sorted((s * x0, s * x1))
-        vias(c, k, a, y0, b, y1)
+    def ST(lo, hi, x0, y0, x1, y1):
+        a, b = box(x0, x1)
+        return stack(c, lo, hi, a, y0, b, y1)
+
+    def V(k, x0, y0, x1, y1, **kw):
+        a, b = box(x0, x1)
+        return vias(c, k, a, y0, b, y1, **kw)
 
     def REF(name, x, y):
         if s > 0:
             c.add(gdstk.Reference(cells[name], (x, y)))
         else:  # mirror image about the pair's axis
-            c.add(gdstk.Reference(cells[name], (-x, y), rotation=3.141592653589793, x_reflection=True))
+            c.add(gdstk.Reference(cells[name], (-x, y), rotation=math.pi, x_reflection=True))
 
-    def RING(x0, y0, x1, y1, kind):
-        a, b = sorted((s * x0, s * x1))
-        ring(c, a, y0, b, y1, w=1.0, kind=kind)
-
-    TX0, TX1 = RX1 + 2.0, RX1 + 6.0          # x: pad from the Metal3 band and TopMetal1 trunk
-    XM = RX1 + 7.5                           # the legs' MIMs (Cs), one column
-    XO = XM + 52.6 + 3.0                     # resistors, switches, holds
-    XT0, XT1 = XO + 50.0, XO + 56.0          # vdd trunk, TopMetal1
-    XC = [XO + 62.0, XO + 60.0, XO + 58.0]   # sh0, sh1, sh2 columns (Metal4, 1 um)
-    XP1 = XO + 64.5                          # substrate ring's outer edge
-    ST(2, 5, TX0, -0.5, TX1, 10.1)
-    tabs = [y0 + 3.0 + 20.0 for y0 in ROW_Y0] + [y0 + 3.0 + 32.0 for y0 in ROW_Y0]
-    R("tm1", TX0, min(tabs), TX1, max(tabs))
+    MW = um(PCELLS[CS][1]["w"])
+    XM = RX1 + 7.5                 # the legs' MIMs (Cs), one column
+    XT = XM + 1.0                  # x trunk (TopMetal1) XT - 4 .. XT, on the MIMs' top plates
+    XL = XM + MW + 1.6             # vdd plates from here (1 um from the MIMs' Metal5)
+    px = XL + 1.6                  # switches
+    sizes = [leg_sizes(cells, pc, rc) for pc, rc in LEGS]
+    XR = px + max(max(wp, wr) for wp, _, _, wr, _ in sizes) + 7.5
+    XC = [XR + 4.0, XR + 2.0, XR]  # sh0, sh1, sh2 columns (Metal4, 1 um)
+    XP1 = XR + 7.0                 # substrate ring's outer edge
+    y_top = rows[0] + GAP + MW
+    R("tm1", XT - 4.0, rows[-1] + GAP + 1.0, XT, y_top - 1.0)
     est = []
-    for k, ((pc, wp, rc, wr, lr, ng), y0) in enumerate(zip(LEGS, ROW_Y0)):
-        # Cs: top plate (TopMetal1) on x through a tab from the trunk; bottom plate (Metal5) mid
-        REF("c52", XM, y0 + 3.0)
-        R("tm1", TX0, y0 + 23.0, XM + 10.0, y0 + 35.0)
-        # switch in its n-well ring (vdd)
-        py, px = y0 + 9.0, XO + 3.0
+    for k, ((pc, rc), (wp, wf, ng, wr, lr), y0) in enumerate(zip(LEGS, sizes, rows)):
+        g0 = y0 + 1.0                      # vdd plate's bottom
+        py = y0 + 11.0                     # switch, active py .. py + wf
+        vtop = py - 0.25                   # vdd plate's top, 0.25 below the drain straps
+        ry = py + wf + 2.0                 # leg resistor, 1 um above the switch's n-well
+        xr, xh = px, px + max(wp, wr) + 2.5   # leg resistor, hold
+        xv = xh + 2.0                      # the hold's vdd line (Metal3) down to the vdd plate
+        # Cs: top plate (TopMetal1) on the x trunk, bottom plate (Metal5) mid
+        REF(CS, XM, y0 + GAP)
+        # vdd plate under the switch, Metal2..TopMetal2, its top metals on to the vdd trunk
+        nv = ST(1, 6, XL, g0, xv + 1.0, vtop)
+        for m in ("tm1", "tm2"):
+            R(m, xv + 1.0, g0, XR - 1.0, vtop)
+        # n-well tie under the switch (vdd)
+        tap_box = box(px - 0.5, px + wp + 0.5)
+        tap(c, tap_box[0], py - 2.4, tap_box[1], py - 1.4)
+        V(0, px - 0.5, py - 2.4, px + wp + 0.5, py - 1.4)
+        R("nw", px - 0.9, py - 2.8, px + wp + 1.6, py + wf + 0.31)
+        # switch; gate: poly bar under the fingers, Metal1 line, out at the right on Metal4 to its sh column
         REF(pc, px, py)
-        RING(XO, py - 2.4, px + wp + 3.0, py + 8.6, "n")
-        vdd_band = (y0 + 0.5, py - 1.4)
-        inner_band = (py + 6.2, py + 11.0)
-        for i in range(ng + 1):
-            cx = s * (px + 0.15 + 0.51 * i)
-            strap(c, cx, py, vdd_band if i % 2 == 0 else (py + 6.2, py + 8.4), h=5.0, pad=2.3)
-        ST(0, 1, XO, py - 2.4, px + wp + 0.3, py - 1.4)       # ring side under the band
-        ST(2, 4, XO, vdd_band[0], XT0 - 0.3, py - 2.6)         # band: Metal3..5 to the trunk
-        R("m3", XO, vdd_band[0], XT1, vdd_band[1])
-        ST(2, 5, XT0, vdd_band[0], XT1, py - 2.6)
-        # gate: poly bar with contacts, Metal1 line, pad, Metal4 out to its sh column
-        R("poly", px + 0.34, py + 5.18, px + wp + 1.4, py + 5.62)
-        n = int((wp + 1.4 - 0.42 - 0.16 - 0.07) // 0.36) + 1
-        for j in range(n):
+        R("poly", px + 0.34, py - 0.62, px + wp + 1.4, py - 0.18)
+        for j in range(int((wp + 1.4 - 0.42 - 0.16 - 0.07) // 0.36) + 1):
             x = px + 0.42 + j * 0.36
-            R("cont", x, py + 5.38, x + 0.16, py + 5.54)
-        R("m1", px + 0.3, py + 5.3, px + wp + 1.4, py + 5.62)
-        R("m1", px + wp + 0.4, py + 3.0, px + wp + 1.4, py + 5.62)
-        ST(0, 3, px + wp + 0.4, py + 3.0, px + wp + 1.4, py + 4.8)
-        R("m4", px + wp + 0.4, py + 3.0, XC[k] + 1.0, py + 4.8)
-        R("m4", XC[k], bus_y[k][0], XC[k] + 1.0, py + 4.8)
-        V(2, XC[k], bus_y[k][0], XC[k] + 1.0, bus_y[k][1])
-        # leg resistor (rppd): bottom contact inner, top contact mid
-        xr, ry = XO + 3.0, py + 13.0
+            R("cont", x, py - 0.54, x + 0.16, py - 0.38)
+        R("m1", px + 0.3, py - 0.62, px + wp + 1.4, py - 0.30)
+        R("m1", px + wp + 0.4, py - 0.62, px + wp + 1.4, py + 2.0)
+        ST(0, 3, px + wp + 0.4, py + 0.4, px + wp + 1.4, py + 2.0)
+        R("m4", px + wp + 0.4, py + 0.4, XC[k] + 1.0, py + 2.0)
+        R("m4", XC[k], sh_bus[k][0], XC[k] + 1.0, py + 2.0)
+        V(2, XC[k], sh_bus[k][0], XC[k] + 1.0, sh_bus[k][1])
+        # strips: sources take Via1 along the finger's lower half and Metal2 down into the vdd
+        # plate, drains along the upper half and Metal1 and Metal2 up into the inner plate; the
+        # halves keep a drain's Metal2 from running beside a source's (the off leg's capacitance)
+        n_s = n_d = 0
+        for i in range(ng + 1):
+            cx = px + 0.15 + 0.51 * i
+            if i % 2 == 0:
+                a, b = py, py + wf / 2 - 0.1
+                R("m1", cx - 0.13, a, cx + 0.13, b)
+                R("m2", cx - 0.13, vtop, cx + 0.13, b)
+                n_s += 1
+            else:
+                a, b = py + wf / 2 + 0.1, py + wf
+                R("m1", cx - 0.13, a, cx + 0.13, py + wf + 0.25)
+                R("m2", cx - 0.13, a, cx + 0.13, py + wf + 0.25)
+                n_d += 1
+            nv1 = V(0, cx - 0.13, a, cx + 0.13, b, ex=0.035, ey=0.05)
+        # inner: Metal1 and Metal2 plate from the drains to the resistor's bottom contact and the hold
+        i0, i1 = py + wf + 0.25, ry - 0.13
+        ST(0, 1, px - 0.5, i0, px + max(wp, wr) + 0.5, i1)
+        R("m1", px + max(wp, wr) + 0.5, ry - 0.6, xh + 0.7, i1)
+        # leg resistor (rppd): bottom contact inner, top contact mid; mid: via stack to Metal5
+        # and a Metal5 tab to the MIM's bottom plate
         REF(rc, xr, ry)
-        R("m1", xr + 0.02, ry - 3.4, xr + wr - 0.02, ry - 0.13)
-        ST(0, 2, xr + 0.02, ry - 3.4, xr + wr - 0.02, ry - 0.6)
-        R("m1", xr + 0.02, ry + lr + 0.13, xr + wr - 0.02, ry + lr + 4.4)
-        ST(0, 4, xr + 0.02, ry + lr + 0.6, xr + wr - 0.02, ry + lr + 4.4)
-        R("m5", XM + 52.0, ry + lr + 0.6, xr + wr - 0.02, ry + lr + 10.0)
-        # hold (rhigh): bottom contact inner, top contact vdd
-        xh, yh = xr + wr + 3.0, py + 13.0
-        REF("rh", xh, yh)
-        R("m1", xh - 0.2, yh - 2.0, xh + 0.7, yh - 0.15)
-        ST(0, 2, xh - 0.2, yh - 2.0, xh + 0.7, yh - 0.6)
-        R("m1", xh - 0.2, yh + 20.15, xh + 0.7, yh + 22.0)
-        ST(0, 2, xh - 0.2, yh + 20.6, xh + 0.7, yh + 22.0)
-        R("m3", xh - 0.2, yh + 20.6, XT1, yh + 22.0)
-        ST(2, 5, XT0, yh + 20.6, XT1, yh + 22.0)
-        # inner: one Metal3 plate from the drain straps to both resistors' pads
-        R("m3", px - 0.5, inner_band[0], max(px + wp + 0.3, xh + 0.7), inner_band[1])
-        R("m3", xr + 0.02, inner_band[0], xr + wr - 0.02, ry - 0.6)
-        R("m3", xh - 0.2, inner_band[0], xh + 0.7, yh - 0.6)
+        m0, m1 = ry + lr + 0.6, min(ry + lr + 0.6 + H_MID, y0 + GAP + MW - 2.0)
+        R("m1", xr + 0.02, ry + lr + 0.13, xr + wr - 0.02, m0)
+        nm = ST(0, 4, xr + 0.02, m0, xr + wr - 0.02, m1)
+        R("m5", XM + MW, m0, xr + wr - 0.02, m0 + max(H_MID, 16.0))  # tab taller than the stack (little capacitance on Metal5)
+        # hold (rhigh): bottom contact inner, top contact on a Metal3 line down to the vdd plate
+        REF("rh", xh, ry)
+        R("m1", xh - 0.2, ry + 20.15, xh + 0.7, ry + 22.0)
+        ST(0, 2, xh - 0.2, ry + 20.6, xh + 0.7, ry + 22.0)
+        R("m3", xh - 0.2, ry + 20.6, xv + 1.0, ry + 22.0)
+        R("m3", xv, vtop - 1.0, xv + 1.0, ry + 22.0)
         if k == 0 and s > 0:
-            label(c, "vdd", "m3", XT0 - 2.0, sum(vdd_band) / 2)
+            label(c, "vdd", "m3", XL + 1.0, (g0 + vtop) / 2)
 
-        # series metal resistance of this leg (sheet and via values of SHEET and RVIA)
-        sq = lambda layer, length, width: SHEET[layer] * length / width  # noqa: E731
-        ystrip = (ng // 2)  # drain straps (odd strips); sources are ng // 2 + 1
-        r = {}
-        # shared by a side's three legs: x band to the pad, the pad's vias, half the vdd bus
-        r["x band to pad (Metal3)"] = sq("m3", 1.0, 0.9) + sq("m3", TX0 - RX1 + 8.0, 4.4)
-        r["x pad vias M3..TopMetal1"] = sum(RVIA[j] / vias_n(j, 4.0, 10.6) for j in (2, 3, 4))
-        r["vdd bus to the axis (TopMetal1)"] = sq("tm1", XT0, 10.0)
-        r["x trunk+tab (TopMetal1)"] = sq("tm1", abs(y0 + 29.0 - 4.8), 4.0) + sq("tm1", XM + 10 - TX0, 12.0)
-        r["mid tab (Metal5)"] = sq("m5", xr + wr / 2 - (XM + 52.0), 9.4)
-        r["mid vias M5..M1"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 3.8) for j in range(4))
-        r["inner vias M1..M3"] = sum(RVIA[j] / vias_n(j, wr - 0.04, 2.8) for j in range(2))
-        r["inner plate (Metal3)"] = sq("m3", max(wp / 2 - wr / 2, 1.0), 4.8) / 2
-        r["drain straps"] = (RVIA[0] / 5 + sq("m2", 2.0, 0.26) + RVIA[1] / 4) / ystrip
-        r["source straps"] = (RVIA[0] / 5 + sq("m2", 4.0, 0.26) + RVIA[1] / 15) / (ystrip + 1)
-        r["vdd band (Metal3..5)"] = sq("m3", XT0 - (px + wp / 2), py - 1.4 - vdd_band[0]) / 3
-        r["vdd trunk to bus (TopMetal1)"] = sq("tm1", y0 - bus_y[3], XT1 - XT0)
+        # series metal of this leg
+        ym0, ym1 = y0 + GAP, y0 + GAP + MW
+        lo, hi = (y_strap, ym0) if y_strap < ym0 else (ym1, y_strap) if y_strap > ym1 else (ym0, ym0)
+        d_gap = sum(max(0.0, min(hi, r + GAP) - max(lo, r)) for r in rows)
+        w_trunk = 4.0
+        y_v = (g0 + vtop) / 2
+        d_bus = min(abs(y_v - vdd_bus[0][1]), abs(vdd_bus[1][0] - y_v))
+        pw, ph = xv + 1.0 - XL, vtop - g0
+        mw, mh = wr - 0.04, m1 - m0
+        r = {
+            "x trunk to this MIM (TopMetal1)": sq("tm1", hi - lo - d_gap, w_trunk + MW) + sq("tm1", d_gap, w_trunk),
+            "mid: Metal5 tab": sq("m5", xr + wr / 2 - (XM + MW + 0.6), max(H_MID, 16.0)),
+            "mid: via stack Metal1..5": sq("m1", m0 - (ry + lr + 0.13), mw) + ladder(
+                mw, mh, [SHEET[m] for m in METAL[:4]], [RVIA[j] * mw * mh / n for j, n in enumerate(nm)]),
+            "inner: Metal1 plate": sq("m1", i1 - i0, wr),
+            "drain strips (Via1, Metal1+2)": (RVIA[0] / nv1 + half_strip(wf, ("m1", "m2"))
+                                              + sq("m1", 0.25, 0.26) / 2) / n_d,
+            "source strips (Via1, Metal2)": (RVIA[0] / nv1 + half_strip(wf, ("m2",))
+                                             + sq("m2", py - vtop, 0.26)) / n_s,
+            "vdd: via stack Metal2..TopMetal2": ladder(
+                wp, ph, [SHEET[m] for m in METAL[1:6]], [RVIA[j + 1] * pw * ph / n for j, n in enumerate(nv)]),
+            "vdd: plate to the trunk (TopMetal1+2)": (XR - 4.0 - (px + wp / 2)) * strips(("tm1", ph), ("tm2", ph)),
+            "vdd: trunk to the nearer bus (TopMetal1+2)": d_bus * strips(("tm1", 6.0), ("tm2", 6.0)),
+            "vdd: bus to the axis (TopMetal1+2)": (XR - 4.0) * strips(("tm1", BUS), ("tm2", BUS)),
+        }
         est.append(r)
-    # substrate ring around the legs' devices, trunks and columns
-    RING(XO - 2.5, ROW_Y0[2] + 1.5, XP1, ROW_Y0[0] + 56.5, "p")
-    R("tm1", XT0, bus_y[3] - 5.0, XT1, ROW_Y0[0] + 9.0 + 13.0 + 22.0)
-    R("m1", XO + 20.0, bus_y[4][0], XO + 23.0, ROW_Y0[2] + 2.0)
+    # vdd trunk (TopMetal1, TopMetal2) joining the rows' vdd plates and the buses, beside the sh columns
+    for m in ("tm1", "tm2"):
+        R(m, XR - 7.0, vdd_bus[0][0], XR - 1.0, vdd_bus[1][1])
+    # substrate ring around the legs (clear of the MIMs' bottom plates), tied to the gnd bus below
+    a, b = box(XL - 0.9, XP1)
+    ring(c, a, rows[-1] - 1.5, b, y_top + 1.5, w=1.0, kind="p")
+    R("m1", XL + 18.0, gnd_bus[0], XL + 21.0, rows[-1] - 0.5)
     return est, XP1
 
 
 def lna_vga(lib, cells):
+    SHAPES.clear()
     c = gdstk.Cell("lna_vga")
     n4 = cells["n4"]
     pat_i = "D" + "ABBA" * 15 + "D"  # 30 + 30 input units, common centroid
@@ -440,11 +682,6 @@ def lna_vga(lib, cells):
     xp = band(c, "xp", 5.7, 6.6, bx0, bx1)
     yc = 7.2
     dn, dp = band(c, "dn", yc + 3.0, yc + 4.4, cx0, cx1), band(c, "dp", yc + 6.2, yc + 7.6, cx0, cx1)
-    # x out to the legs, 4.4 um wide outside the rows: xp to the left, xn to the right
-    rect(c, "m3", XE + 1.0, -0.5, RX[1] + 6.0, 3.9)
-    rect(c, "m3", bx1 - 1.0, 3.0, XE + 1.0, 3.9)
-    rect(c, "m3", RX[0] - 6.0, 5.7, X0 - 1.0, 10.1)
-    rect(c, "m3", X0 - 1.0, 5.7, bx0 + 1.0, 6.6)
 
     # input row (A = p side gates on top, B = n side at the bottom), cascode row above
     unit_row(c, n4, X0, 0.0, pat_i, {"A": "top", "B": "bot"},
@@ -500,31 +737,110 @@ def lna_vga(lib, cells):
     ring(c, RX[0], RY[0], RX[1], RY[1], w=1.0, kind="p")
     label(c, "gnd", "m1", RX[0] + 0.5, 0.0)
 
-    # the legs, mirrored about the pair's axis; buses below: sh (Metal3), vdd (TopMetal1), gnd (Metal1)
-    bus_y = [(-99.0, -98.0), (-101.0, -100.0), (-103.0, -102.0), -90.0, (-108.0, -105.0)]
-    est_n, xo = leg_side(c, cells, +1, RX[1], bus_y)
-    est_p, _ = leg_side(c, cells, -1, RX[1], bus_y)
+    # neutralisation MIMs (6 x 6 um) below the ring, mirrored: ip to xn at the left, in to xp at
+    # the right. The gate's column (Metal2) goes down to a stack and on to the top plate
+    # (TopMetal1); the x band (Metal3) goes on past the row's end (clear of the other x's Metal4
+    # and Metal5 over the band's half) and down on Metal4 to a Metal5 tab on the bottom plate
+    cn = cells["c6"]
+    for col, bnd, s in ((gpx, xn, -1), (gnx, xp, +1)):
+        def B(x0, x1):
+            return sorted((s * x0, s * x1))
+        e = XE if s > 0 else -X0                # the row's outer end, |x|
+        a, b = B(e + 0.9, e + 1.9)               # x's Metal4 column
+        rect(c, "m3", *B(e + 0.3, e + 1.9)[:1], bnd[0], B(e + 0.3, e + 1.9)[1], bnd[1])
+        vias(c, 2, a, bnd[0], b, bnd[1])
+        rect(c, "m4", a, -14.6, b, bnd[1])
+        mx = s * (e + 3.0) if s > 0 else s * (e + 9.0)   # MIM's origin: inner edge at |x| e + 3
+        c.add(gdstk.Reference(cn, (mx, -14.0)))
+        rect(c, "m5", *B(e + 3.0, e + 0.9)[:1], -14.6, B(e + 3.0, e + 0.9)[1], -12.6)
+        vias_between(c, 3, (a, -14.6, b, -12.6), (min(B(e + 3.0, e + 0.9)), -14.6, max(B(e + 3.0, e + 0.9)), -12.6))
+        # gate: column down past the ring, stack Metal2..TopMetal1, TopMetal1 onto the top plate
+        rect(c, "m2", col, -5.8, col + 0.4, gate_line(0.0, "bot")[0])
+        sa, sb = (col - 2.3, col + 0.4) if s < 0 else (col, col + 2.7)
+        stack(c, 1, 5, sa, -5.8, sb, -4.0)
+        rect(c, "tm1", *B(e + 3.5, e + 5.2)[:1], -9.0, B(e + 3.5, e + 5.2)[1], -4.0)
+
+    # x out to the legs from the row's middle, where the cascodes take their share: the units'
+    # current runs along the band (Metal3) to the middle whichever way it leaves, so only the
+    # strip from the middle to the trunk is in the legs' path. Each band's half toward its trunk
+    # (xn right, xp left) carries Metal4 and Metal5 over it and TopMetal1, TopMetal2 strips
+    # (2 um) over it and on to the trunk; the two halves do not run side by side
+    XM = RX[1] + 7.5
+    x_est, y_strap = {}, {}
+    for net, bnd, s in (("xn", xn, +1), ("xp", xp, -1)):
+        m45 = (bnd[0] - 0.1, bnd[1] + 0.1)
+        t12 = ((bnd[0] + bnd[1]) / 2 - 1.0, (bnd[0] + bnd[1]) / 2 + 1.0)
+        b0, b1 = sorted((s * 1.0, s * (XE + 0.5)))
+        t0, t1 = sorted((s * 1.0, s * (XM + 1.0)))
+        for m in ("m4", "m5"):
+            rect(c, m, b0, m45[0], b1, m45[1])
+        for m in ("tm1", "tm2"):
+            rect(c, m, t0, t12[0], t1, t12[1])
+        n3 = vias(c, 2, b0, bnd[0], b1, bnd[1])
+        n4 = vias(c, 3, b0, m45[0], b1, m45[1])
+        n5 = vias_between(c, 4, (b0, m45[0], b1, m45[1]), (t0, t12[0], t1, t12[1]))
+        n6 = vias_between(c, 5, (t0, t12[0], t1, t12[1]), (t0, t12[0], t1, t12[1]))
+        x_est[net] = {
+            "Via3, Via4, TopVia1, TopVia2 over the band's half": RVIA[2] / n3 + RVIA[3] / n4 + RVIA[4] / n5 + RVIA[5] / n6,
+            "middle to the trunk (TopMetal1+2)": (XM + 1.0 - 3.0 - 1.0) * strips(("tm1", 2.0), ("tm2", 2.0))}
+        y_strap[net] = (t12[0] + t12[1]) / 2
+
+    # leg rows: row 1's MIM centred on the pair, rows 0 and 2 above and below
+    MW = um(PCELLS[CS][1]["w"])
+    y1 = snap((RY[0] + RY[1]) / 2 - GAP - MW / 2)
+    rows = [y1 + GAP + MW, y1, y1 - GAP - MW]
+
+    # the legs, mirrored about the pair's axis; buses below: sh (Metal3), gnd (Metal1), and
+    # vdd (TopMetal1, TopMetal2) below and above, where p and n legs' currents meet
+    sh_bus = [(rows[-1] - 3.0, rows[-1] - 2.0), (rows[-1] - 5.0, rows[-1] - 4.0), (rows[-1] - 7.0, rows[-1] - 6.0)]
+    gnd_bus = (rows[-1] - 11.0, rows[-1] - 8.0)
+    y_top = rows[0] + GAP + MW
+    vdd_bus = [(rows[-1] - 2.0 - BUS, rows[-1] - 2.0), (y_top + 2.5, y_top + 2.5 + BUS)]
+    est_n, xo = leg_side(c, cells, +1, RX[1], rows, sh_bus, gnd_bus, vdd_bus, y_strap["xn"])
+    est_p, _ = leg_side(c, cells, -1, RX[1], rows, sh_bus, gnd_bus, vdd_bus, y_strap["xp"])
+    for lo, hi in vdd_bus:
+        for m in ("tm1", "tm2"):
+            rect(c, m, -(xo - 8.0), lo, xo - 8.0, hi)
     for k, name in enumerate(("sh0", "sh1", "sh2")):
-        rect(c, "m3", -xo, bus_y[k][0], xo, bus_y[k][1])
-        label(c, name, "m3", 0.0, sum(bus_y[k]) / 2)
-    rect(c, "tm1", -xo, bus_y[3] - 10.0, xo, bus_y[3])
-    rect(c, "m1", -xo, bus_y[4][0], xo, bus_y[4][1])
-    rect(c, "m1", -1.5, bus_y[4][0], 1.5, RY[0] + 0.5)
-    wire_r.update({f"leg{k}": r for k, r in enumerate(est_n)})
+        rect(c, "m3", -xo, sh_bus[k][0], xo, sh_bus[k][1])
+        label(c, name, "m3", 0.0, sum(sh_bus[k]) / 2)
+    rect(c, "m1", -xo, gnd_bus[0], xo, gnd_bus[1])
+    rect(c, "m1", -1.5, gnd_bus[0], 1.5, RY[0] + 0.5)
+    ESTIMATE["lna_vga"] = {"x": x_est, "legs": {"p": est_p, "n": est_n}}
     return c
 
 
-def print_leg_r():
-    """the legs' series metal resistance, one side (the other is its mirror image)"""
-    print("lna_vga legs' series metal resistance (ohm), from the drawn widths and lengths;")
-    print("sheet ohm/sq " + ", ".join(f"{k} {v}" for k, v in SHEET.items())
-          + "; ohm/via " + ", ".join(f"{n} {r}" for (n, _, _), r in zip(VIA, RVIA)))
-    print("(the x band, pad and vdd bus are shared by a side's legs; the bus's half is the")
-    print(" differential current's path to the axis, where p and n return currents cancel)")
-    for leg in ("leg0", "leg1", "leg2"):
-        r = wire_r[leg]
-        parts = ", ".join(f"{k} {v:.3f}" for k, v in r.items())
-        print(f"{leg}: {sum(r.values()):.2f}  ({parts})")
+def report():
+    """prints the estimates and writes build/gds/wire_estimate.json (totals, and their parts)"""
+    def total(d):
+        return sum(v for k, v in d.items() if k != "line end to end")
+
+    def parts(d):
+        return ", ".join(f"{k} {v:.3f}" for k, v in d.items())
+    print("series metal resistance (ohm) from the drawn widths, lengths and via counts; sheet ohm/sq "
+          + ", ".join(f"{k} {v}" for k, v in SHEET.items()) + "; ohm/via "
+          + ", ".join(f"{v[0]} {r}" for v, r in zip(VIA, RVIA)))
+    vga, lin = ESTIMATE["lna_vga"], ESTIMATE["lna_in"]
+    print("lna_vga x straps, shared by a side's three legs:")
+    for net, d in sorted(vga["x"].items()):
+        print(f"  {net}: {total(d):.3f}  ({parts(d)})")
+    print("lna_vga legs, each in series with its resistor (x strap not included):")
+    for k in range(len(LEGS)):
+        for side in ("n", "p"):
+            d = vga["legs"][side][k]
+            print(f"  leg{k} {side}: {total(d):.3f}  ({parts(d)})")
+    print("lna_in gate path, port to gates (each side: two Metal1 lines tapped to a strap above):")
+    for net in ("gp", "gn"):
+        d = lin[net]
+        ref = d["Metal1 alone, fed from its end"]
+        print(f"  {net}: {d['ohm']:.3f}  ({parts(d['parts'])}; {d['taps']} taps)  [Metal1 lines alone,"
+              f" fed from one end: {ref['line end to end']:.1f} end to end, {ref['side']:.2f} a side]")
+    out = {"lna_vga": {"x": {n: total(d) for n, d in vga["x"].items()},
+                       "legs": {s: [total(d) for d in v] for s, v in vga["legs"].items()},
+                       "parts": vga},
+           "lna_in": {"gate": {n: lin[n]["ohm"] for n in ("gp", "gn")}, "parts": lin}}
+    with open("build/gds/wire_estimate.json", "w") as f:
+        json.dump(out, f, indent=1)
 
 
 def load_pcells(path):
@@ -572,7 +888,7 @@ def main():
         lib.write_gds(f"build/gds/{name}.gds")
         if "--png" in sys.argv:  # generates docs/layout_NAME.png
             png(top, f"docs/layout_{name}.png")
-    print_leg_r()
+    report()
 
 
 if __name__ == "__main__":

@@ -58,4 +58,22 @@ xwsa0 sha0 gnd cparasitic c=30f
 xwdet det gnd cparasitic c=10f
 xwrep rep gnd cparasitic c=10f
 xwcmp cmp gnd cparasitic c=10f
+
+* RF wire loads from the floor plan (README): TopMetal2 5 um wide, 0.079 fF/um; an 80 um
+* TopMetal2 pad, 31 fF; a MIM's Metal5 bottom plate 7 aF/um2 and 28 aF/um of edge
+* pad and 100 um to Cb
+xwgap gap gnd cparasitic c=39f
+xwgan gan gnd cparasitic c=39f
+* 150 um from lna_in's drains to Ld1 and Rq1, and Cc's bottom plate
+xwd1p d1p gnd cparasitic c=20f
+xwd1n d1n gnd cparasitic c=20f
+* 60 um of TopMetal1 from Cc to lna_vga's gates
+xwg2p g2p gnd cparasitic c=6f
+xwg2n g2n gnd cparasitic c=6f
+* 150 um from lna_vga's drains to Ld2, and Co's bottom plate
+xwd2p d2p gnd cparasitic c=17f
+xwd2n d2n gnd cparasitic c=17f
+* 60 um from Co to the output pad, and the pad
+xwop rfout_p gnd cparasitic c=36f
+xwon rfout_n gnd cparasitic c=36f
 .ends dryad_step

@@ -14,8 +14,15 @@ xm4n dn vcas xn gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=12 rfmode=1
 xrbp vb ip gnd rppd w=1u l=6u
 xrbn vb in gnd rppd w=1u l=6u
 
+* neutralisation, ~55 fF cross-coupled gate to opposite cascode node, about the pair's Cgd:
+* without it each level's x impedance changed the Miller load on stage 1's tank, which tilted
+* the top step by 0.7 dB across the band
+xcnp ip xn cap_cmim w=6u l=6u
+xcnn in xp cap_cmim w=6u l=6u
+
 * shunt legs, thermometer: each on with its sh low
-* leg conductances ~0.6, 0.9, 1.4 x gm_cas for 4 dB steps, with the Cs and off-leg loading
+* legs of 34, 22 and 13 ohm at tt (1 : 1.5 : 2.5 in conductance), 4 dB steps with the
+* cascode and the off legs' loading; switches 20 to 37% of each leg
 xlp0 xp vdd sh0 vdd gnd shunt_leg_0
 xln0 xn vdd sh0 vdd gnd shunt_leg_0
 xlp1 xp vdd sh1 vdd gnd shunt_leg_1
@@ -29,34 +36,34 @@ xcc vcas gnd cap_cmim w=51u l=51u
 
 * Each leg: x - Cs - Rleg - PMOS - vdd. It carries no DC, so the cascode's current is the
 * same at every level. Cs is 4 pF (9 ohm at 4.5 GHz). The PMOS Ron at |Vgs| = 1.2 V is
-* about 2 kOhm um at L = 0.13 um (pmos_l0.13); a switch small enough to keep the off
-* legs' drain capacitance off x takes 25..50% of each leg, more than the 20% planned.
+* about 2 kOhm um at L = 0.13 um (pmos_l0.13). A larger switch spreads less over corners
+* but puts more off-state drain capacitance on x; leg 0, whose step is set against the
+* cascode alone, has the largest share of rppd.
 
 .subckt shunt_leg_0 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 20 ohm: 0.063 square of rppd plus contacts; leg 0 made ~20% stronger than first sized,
-* since the drawn x trunks cut the top step to 2.4 dB at ss_hot (levels bench, docs/failures.md)
-xr mid inner gnd rppd w=9.5u l=0.6u
-* Ron ~14 ohm, 40% of the leg
-xsw inner gate top vdd sg13_lv_pmos w=145u l=0.13u ng=29
+* 0.076 square of rppd, 23 ohm with contacts
+xr mid inner gnd rppd w=9.5u l=0.72u
+* Ron ~7 ohm, 20% of the leg: the switch's spread over corners is what moves the top step
+xsw inner gate top vdd sg13_lv_pmos w=290u l=0.13u ng=58
 * keeps the off leg's inner nodes at vdd
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_0
 
 .subckt shunt_leg_1 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 0.0375 square of rppd plus contacts; l 0.5u, the kit's least, w scaled from 8u/0.3u
-xr mid inner gnd rppd w=13.33u l=0.5u
-* Ron ~13 ohm, 47% of the leg
-xsw inner gate top vdd sg13_lv_pmos w=160u l=0.13u ng=32
+* 0.041 square of rppd, 13 ohm with contacts
+xr mid inner gnd rppd w=13.33u l=0.54u
+* Ron ~6 ohm, 28% of the leg
+xsw inner gate top vdd sg13_lv_pmos w=320u l=0.13u ng=64
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_1
 
 .subckt shunt_leg_2 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 0.0375 square, as in leg 1
-xr mid inner gnd rppd w=13.33u l=0.5u
-* Ron ~5 ohm, 26% of the leg
+* 0.021 square of rppd (the kit's least l), 7 ohm with contacts
+xr mid inner gnd rppd w=24u l=0.5u
+* Ron ~5 ohm, 37% of the leg; its step is set against legs 0 and 1, which share the spread
 xsw inner gate top vdd sg13_lv_pmos w=400u l=0.13u ng=80
 xhold inner top gnd rhigh w=0.5u l=20u
 .ends shunt_leg_2

@@ -276,3 +276,24 @@ climbs to 3.81 mA: the three legs leaving and the 13 diode units leaving do not 
 the first nanoseconds, and the lna_in gate network (vb1 through 0.8 kOhm into about 4 pF)
 adds its own 3 ns. The lengths are 0.5u; the MSB step stays open (signoff/pending,
 review-R7), with the three tries above as its record.
+
+## Top step tilted across the band (Miller load on stage 1's tank)
+With the legs' drawn metal counted, the adjacent-level steps at trim codes 2 to 13 (levels
+bench, five corners) spanned 2.85 to 5.06 dB, against the 2.8 to 5.2 dB rows. Printing each
+step at 4.2, 4.5 and 4.8 GHz showed the top step (leg 0 against the cascode alone) falling
+by 0.6 to 0.7 dB across the band at every corner, while the bottom step moved 0.1 dB. Adding
+0.2 pF at the cascode node lowered the top step by 0.6 dB but left its tilt, so the node's
+own capacitance was not the cause. Turning leg 0 on lowers the cascode node's impedance,
+which lowers the Miller part of stage 2's input capacitance (its Cgd times one plus the gain
+to x) by about 15 fF; stage 1's tank (Ld1 with about 0.35 pF, loaded Q near 3) then moves up
+by about 1%, which is 0.35 dB at each band edge. Cross-coupled MIM capacitors of about the
+pair's Cgd (6u x 6u, from each gate to the opposite cascode node) hold stage 2's input
+capacitance whatever the level: in scratch runs the middle step went flat (4.20 to 4.26 dB
+across the band at tt, 26 fF left 0.15 dB of tilt, 55 fF none) and the top step's tilt fell
+to 0.3 to 0.5 dB, with 0.15 dB more top gain. A larger leg-0 switch with a longer rppd (290u
+against 145u, Ron about 20% of the leg instead of 40%) narrowed the top step's spread over
+corners at 4.5 GHz from 1.58 to 1.28 dB. With both, and legs re-balanced (rppd 9.5u/0.72u,
+13.33u/0.54u, 24u/0.5u; PMOS 290u, 320u, 400u) the scratch levels runs with 0.8 ohm of metal a leg
+gave 3.26 to 4.81 dB at five corners and codes 2 to 13 (build/sim-lvd-g, schematic legs
+on the old extracted block); the tt rf run with them (build/sim-rf-g) kept mu at 1.113 and
+Sdd11 at -9.49 dB.
