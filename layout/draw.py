@@ -23,7 +23,7 @@ PCELLS = {  # name: (SG13_dev PCell, parameters)
     "p400": ("pmos", {"w": "400u", "l": "0.13u", "ng": "80"}),
     "rb3": ("rppd", {"w": "1u", "l": "3u", "b": "0"}),
     "rb6": ("rppd", {"w": "1u", "l": "6u", "b": "0"}),
-    "rl0": ("rppd", {"w": "9.5u", "l": "0.72u", "b": "0"}),
+    "rl0": ("rppd", {"w": "9.5u", "l": "0.64u", "b": "0"}),
     "rl1": ("rppd", {"w": "13.33u", "l": "0.54u", "b": "0"}),
     "rl2": ("rppd", {"w": "24u", "l": "0.5u", "b": "0"}),
     "rh": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
@@ -439,7 +439,12 @@ def lna_in(lib, cells):
                 (gns[1] - 0.98, y1 - 0.14), gns)]},
         {"gp": [("tm2", y2 - 0.9, y2 + 1.5), ("tm2", y1 + 0.4, y1 + 3.0)],
          "gn": [("tm1", gns[0], gns[1])]},
-        first, last, RY[0] - 3.0, {"gp": last - gpx + 0.1, "gn": gnx + 0.5 - first}, {"gp": 12, "gn": 16})
+        first, last, RY[0] - 3.0, {"gp": last - gpx + 0.1, "gn": gnx + 0.5 - first},
+        # taps a line: 12 and 16 gave 0.49 / 1.05 ohm but 135 / 147 fF on the gates and Sdd11
+        # -8.54 dB; 4 and 4 gave 1.39 / 3.76 ohm, 108 / 112 fF and -9.53 dB, and the same noise
+        # figure within 0.02 dB (rf at tt): the taps' capacitance costs the match more than
+        # their resistance costs noise. gn's taps are the longer way up, so it has more
+        {"gp": 4, "gn": 8})
 
     # x joins (Metal4) at the ends: xp on the left, xn on the right
     for (b1, b2), (a, b) in (((xp, xp2), (X0 - 3.9, X0 - 3.1)), ((xn, xn2), (XE + 3.1, XE + 3.9))):

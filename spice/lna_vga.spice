@@ -21,7 +21,7 @@ xcnp ip xn cap_cmim w=6u l=6u
 xcnn in xp cap_cmim w=6u l=6u
 
 * shunt legs, thermometer: each on with its sh low
-* legs of 34, 22 and 13 ohm at tt (1 : 1.5 : 2.5 in conductance), 4 dB steps with the
+* legs of about 32, 22 and 13 ohm at tt (1 : 1.45 : 2.5 in conductance), 4 dB steps with the
 * cascode and the off legs' loading; switches 20 to 37% of each leg
 xlp0 xp vdd sh0 vdd gnd shunt_leg_0
 xln0 xn vdd sh0 vdd gnd shunt_leg_0
@@ -42,8 +42,9 @@ xcc vcas gnd cap_cmim w=51u l=51u
 
 .subckt shunt_leg_0 x top gate vdd gnd
 xcs x mid cap_cmim w=52u l=52u
-* 0.076 square of rppd, 23 ohm with contacts
-xr mid inner gnd rppd w=9.5u l=0.72u
+* 0.067 square of rppd, about 21 ohm with contacts; l 0.64u rather than 0.72u, since the
+* drawn block's top step fell to 2.91 dB at 4.8 GHz at ss_hot (levels bench, extracted)
+xr mid inner gnd rppd w=9.5u l=0.64u
 * Ron ~7 ohm, 20% of the leg: the switch's spread over corners is what moves the top step
 xsw inner gate top vdd sg13_lv_pmos w=290u l=0.13u ng=58
 * keeps the off leg's inner nodes at vdd

@@ -297,3 +297,29 @@ corners at 4.5 GHz from 1.58 to 1.28 dB. With both, and legs re-balanced (rppd 9
 gave 3.26 to 4.81 dB at five corners and codes 2 to 13 (build/sim-lvd-g, schematic legs
 on the old extracted block); the tt rf run with them (build/sim-rf-g) kept mu at 1.113 and
 Sdd11 at -9.49 dB.
+
+The drawn block did not keep that. On the redrawn lna_vga (legs as above, the two 6u x 6u
+MIMs drawn below the pair) with draw.py's estimate in series (0.60, 0.54, 0.45 ohm a leg,
+0.38 ohm a side's x strap), the levels bench gave 2.91 dB at ss_hot, code 2: the top step
+was 3.51, 3.23 and 2.91 dB at 4.2, 4.5 and 4.8 GHz, the same 0.6 dB tilt as before the
+neutralisation. Changing the two MIMs in the extracted netlist (0.5u, 6u, 8u, 10u a side)
+moved the top step at 4.8 GHz from 2.54 to 2.91, 3.03 and 3.00 dB and its tilt from 0.56 to
+0.60, 0.85 and 1.32 dB: drawn, the MIMs raise the top step but do not flatten it, so the
+scratch result had come from the old block's parasitics. Fix: leg 0 made about 7% stronger
+(rppd 9.5u/0.64u instead of 0.72u, tried 0.66u and 0.62u in the extracted netlist at ss_hot
+and ff_hot: 3.10 / 4.71 and 3.23 / 4.86 dB least / greatest step), which centres the top step
+between the rows: the levels bench on the redrawn block then gave 3.16 dB (ss_hot) to 4.79 dB
+(ff_hot) at five corners and codes 2 to 13 (project rows steps_codes_min and _max). The
+tilt stays; its cause in the drawn block is not isolated.
+
+## Gate straps loaded the input match
+lna_in's gate lines were Metal1 fed from one end (41.8 ohm end to end, about 7 ohm a side
+lumped). Strapped on TopMetal1 / TopMetal2 and fed from the centre with 12 (gp) and 16 (gn)
+taps a line, the estimate fell to 0.49 / 1.05 ohm, but the extracted gates carried 135 and
+147 fF of wiring against 78 and 81 fF before (taps, and the straps over the rows' s and x
+bands), and the tt rf run gave Sdd11 -8.54 dB (-9.32 before) and a top gain 0.44 dB lower at
+a fixed code (levels deck at code 9: 20.50 against 20.94 dB with the old lna_in). Fewer taps
+(rf at tt, scratch copies): 4 / 4 taps, 1.39 / 3.76 ohm, Sdd11 -9.53 dB, NF 2.890 dB; 8 / 8,
+-8.90 dB, 2.868 dB; 12 / 16, -8.54 dB, 2.878 dB. The taps' capacitance costs the match more
+than their resistance costs noise. Fix: 4 taps a line on gp and 8 on gn (1.39 / 1.94 ohm);
+the straps' own coupling (most of the 0.44 dB) stays, and the search trims it out.
