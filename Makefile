@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout extracted layout-png gmid demo blocks range test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift test signoff check clean
 
 all: logic
 
@@ -68,20 +68,28 @@ blocks: logic venv extracted
 	for bench in lna_vga bias_dac peak_det strongarm ctrl; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-# Sdd21 at 4.5 GHz at every trim code (codes 0, 1, 14, 15 for the review) at the extremes
+# Sdd21 at 4.5 GHz at every trim code (codes 0, 1, 14, 15 for the review), the power-up
+# search's code (rf) and the bias reference's start-up (bias_dac) at the locked extremes and
+# at the MOS corners paired with the opposite resistor corners (signoff/range.toml)
 range: logic venv extracted
-	signoff sim $(CONFIG) range --corner ss_hot --samples 0
-	signoff sim $(CONFIG) range --corner ff_cold --samples 0
+	signoff sim signoff/range.toml range rf bias_dac \
+	  --corner ss_hot,ff_cold,ss_hot_rlo,ff_cold_rhi --samples 0 -j 2
+
+# the power-up search at one end of -20 to 85 C, then Sdd21 at the found code at the other end
+# and on a 5 C grid (benches/drift.sp; printed figures, no row), ss and ff at both ends
+drift: logic venv extracted
+	signoff sim $(CONFIG) drift --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4
 
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration at once: the top takes all eight cores, each drawn block one more
 # (the drawn blocks finish in minutes, then the top has the machine)
+# range.toml is skipped: sweeps at corners beyond the lock's, no rows (make range)
 signoff: logic venv extracted
 	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|signoff/range.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); cores=1; \
 	  [ $$name = dryad_step ] && cores=8; \
 	  ( signoff run -j $$cores $$config > build/logs/signoff-$$name.log 2>&1; \
@@ -89,7 +97,7 @@ signoff: logic venv extracted
 	done; wait; \
 	failed=0; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|signoff/range.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || failed=1; \

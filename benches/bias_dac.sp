@@ -1,7 +1,8 @@
-bias_dac bench: stage currents over the 16 codes, settling of an MSB and an LSB step
+bias_dac bench: stage currents over the 16 codes, settling of an MSB and an LSB step, the beta-multiplier reference and its power-up
 
-vdda vdda 0 {vdd}
-iref vdda iref 50u
+* supply and reference current held for the DC and settling runs, ramped for the power-up
+vdda vdda 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+iref vdda iref dc 50u pwl(0 50u 1 50u)
 vt3 t3_s 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n {vdd})
 vt2 t2_s 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vt1 t1_s 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
@@ -34,9 +35,21 @@ xld2p vd2p d2p ind_q10 l=2n
 xld2n vdda d2n ind_q10 l=2n
 
 .control
-* DC: currents of both stages at every code
+* the beta multiplier's current, and its copy into its own trim (stage 1, part of stage 2)
 let supply = @vdda[dc]
 set supply = "$&supply"
+op
+let ref = abs(@n.xbias.xmcpb.nsg13_lv_pmos[ids]) * 1e6
+let ref_copy = abs(@n.xbias.xmco.nsg13_lv_pmos[ids]) * 1e6
+let ref_rs = v(xbias.ns) * 1000
+let i1_op = i(vi1) * 1000
+echo "ref_ua = $&ref"
+echo "ref_copy_ua = $&ref_copy"
+echo "ref_rs_mv = $&ref_rs"
+set ref_rs = "$&ref_rs"
+set i1_op = "$&i1_op"
+
+* DC: currents of both stages at every code
 set previous = 0
 set monotonic = 1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -94,5 +107,28 @@ foreach device vi1 vi2
 end
 echo "dac_settle_msb_pct = $worst_msb"
 echo "dac_settle_lsb_pct = $worst_lsb"
+
+* power-up at code 0: vdda and iref from zero in 1 us; the reference must leave its
+* zero-current state, so its Rs drop and stage 1's current end where the DC run put them
+alter @vt3[pwl] = [ 0 0 1 0 ]
+alter @vt2[pwl] = [ 0 0 1 0 ]
+alter @vt1[pwl] = [ 0 0 1 0 ]
+alter @vt0[pwl] = [ 0 0 1 0 ]
+alter @vdda[pwl] = [ 0 0 1u $supply ]
+alter @iref[pwl] = [ 0 0 1u 50u ]
+save i(vi1) v(xbias.ns) v(xbias.st)
+* trapezoidal here: with gear, ss_cold crawled at 0.3 ps steps while vdda passed 0.2 to 0.4 V
+* (every device below threshold) and had not reached 0.4 us after ten minutes
+option method=trap
+tran 2n 2u
+meas tran rs_end find v(xbias.ns) at=2u
+meas tran i1_end find i(vi1) at=2u
+meas tran st_end find v(xbias.st) at=2u
+let start_ref = 100 * rs_end * 1000 / $ref_rs
+let start_i1 = 100 * i1_end * 1000 / $i1_op
+let start_st = st_end / $supply
+echo "ref_start_pct = $&start_ref"
+echo "dac_start_i1_pct = $&start_i1"
+echo "ref_start_st = $&start_st"
 .endc
 .end

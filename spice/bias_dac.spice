@@ -1,4 +1,5 @@
-* bias_dac: iref mirror, 4-bit multiplying trim, replica stage bias, cascode gate bias, detector current
+* bias_dac: iref mirror and 4-bit multiplying trim, a beta-multiplier reference on rppd with
+* its own copy of the trim, replica stage bias, cascode gate bias, detector current
 .subckt bias_dac iref t3 t2 t1 t0 det_en vb1 vb2 vcas idet vdd gnd
 
 * reference diode, 25 units of 2u/2u: 50 uA, 1 uA/um
@@ -12,7 +13,7 @@ xcr iref gnd cap_cmim w=20u l=20u
 * legs of the reference's unit, 2u/2u (other widths mirror off: narrow-width effect;
 * L = 2u for the output conductance, as pg moves with vdd)
 
-* base leg, 34 units: 68 uA
+* iref's trim (the reference's copy below): base leg, 34 units: 68 uA
 xmb pg iref gnd gnd sg13_lv_nmos w=2u l=2u m=34
 
 * binary legs 2, 4, 8 units, each behind a switch
@@ -25,9 +26,9 @@ xs1 pg t1 s1 gnd sg13_lv_nmos w=2u l=0.13u
 xs2 pg t2 s2 gnd sg13_lv_nmos w=4u l=0.13u
 
 * PMOS diode: 41 units of 8u/0.5u at codes 0..7, 28 from code 8 (t3 takes 13 out)
-* 68 to 96 uA. L = 0.5u, not 1u: pg carries the gates of 233 units (about 6 pF), and at
-* 1u an LSB step left 4.6% and an MSB step 30% after the six settling cycles
-* (bias_dac bench, tt); at 0.5u 0.65% and 11.7%
+* 68 to 96 uA. L = 0.5u, not 1u: when pg still fed both stages (the gates of 233 units,
+* about 6 pF), 1u left 4.6% of an LSB step and 30% of an MSB step after the six settling
+* cycles (bias_dac bench, tt), 0.5u 0.65% and 11.7%
 xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=28
 xmpe pe pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=13
 * on while t3 = 0: PMOS from pe near vdd, its gate t3 again as a level of vdd
@@ -38,19 +39,23 @@ xit3q t3a t3b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xit3m t3a t3b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 xcpg pg vdd cap_cmim w=20u l=20u
 
-* stage 1: pg x 128/41 (x 128/28 from code 8), 212 to 440 uA, into 8 units of the input
-* device (80 per side)
-* 128 rather than 151: the drawn lna_in gives 1.6 dB more gain at one code than its
-* schematic, so the mirrors sit 15% lower to keep the corners' codes mid-range
-* 212 uA keeps 1/gm near 0.33 kOhm against the ~8 pF of both gates' DC blocks: tau 2.7 ns
+* stage 1: pg1 x 160/41 (x 160/28 from code 8), into 8 units of the input device (80 per
+* side). 160, not 128: stage 2 leaves saturation first at 1.08 V (ss_hot, bcs poly, high
+* codes: its input device at 0.19 V against 0.26 V of Vdsat), so stage 1 carries more of the
+* gain there
+* about 360 uA at code 0 (tt): 1/gm under 0.33 kOhm against the ~8 pF of both gates' DC
+* blocks, tau under 2.7 ns
 * replica cascode, 4 units as 40 per 80: the unit's drain sits where the input pair's does
-xmp1 vb1 pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=128
+xmp1 vb1 pg1 vdd vdd sg13_lv_pmos w=8u l=0.5u m=160
 xmc1 vb1 vcas x1 gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 xmd1 x1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 
-* stage 2: half of stage 1's, into 2 units of the stage-2 device (30 per side)
+* stage 2: pg x 24/41 and pg1 x 32/41 (x 24/28 and 32/28 from code 8), into 2 units of the
+* stage-2 device (30 per side). Part from each reference: its gain then rises hot and with
+* low poly, where the search asks for more, without all of the 1/R fall at ss_cold
 * replica cascode, 12 per 30 of 8 um
-xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=64
+xmp2 vb2 pg vdd vdd sg13_lv_pmos w=8u l=0.5u m=24
+xmp2r vb2 pg1 vdd vdd sg13_lv_pmos w=8u l=0.5u m=32
 xmc2 vb2 vcas x2 gnd sg13_lv_nmos w=3.2u l=0.13u ng=2
 xmd2 x2 vb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 
@@ -69,4 +74,54 @@ xmdn sd iref gnd gnd sg13_lv_nmos w=2u l=2u m=10
 xsdn pdet det_en sd gnd sg13_lv_nmos w=1u l=0.13u
 xmdp pdet pdet vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
 xmdo idet pdet vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+
+* --- the reference for stage 1 and part of stage 2: beta multiplier on rppd
+* Stage 1's gain goes as gm1 times its rppd load (xrq1 in dryad_step), so with iref alone
+* the poly corner moved the trimmed gain by 1 dB and the corners paired against the lock's
+* ran out of codes. Here xmcb's gate-source drop is xmca's less I*Rs: I goes as 1/Rs and
+* rises with temperature, which offsets both the load and the hot corners' lower gm/ID.
+* 10 uA at tt, I*Rs 73 mV; 8u/2u units (16 um2 for the pair's offset), K = 4
+xmca na na gnd gnd sg13_lv_nmos w=8u l=2u
+xmcb nd na ns gnd sg13_lv_nmos w=8u l=2u m=4
+* Rs 27 squares, ~7.1 kOhm
+xrcs ns gnd gnd rppd w=1u l=27u
+* cascode on xmcb, gate one xmca and one xmcg drop up: xmcb's drain sits at xmca's, so vdd
+* does not move the loop (+1.4% from 1.08 to 1.32 V at tt, bias_dac bench)
+xmcc nb ng nd gnd sg13_lv_nmos w=8u l=2u m=4
+xmcg ng ng na2 gnd sg13_lv_nmos w=8u l=2u m=4
+xmca2 na2 na2 gnd gnd sg13_lv_nmos w=8u l=2u
+xcng ng gnd cap_cmim w=20u l=20u
+* PMOS mirror 1:1:1, 2.5 uA/um, L = 2u for the output conductance
+xmcpb nb nb vdd vdd sg13_lv_pmos w=4u l=2u m=4
+xmcpa na nb vdd vdd sg13_lv_pmos w=4u l=2u m=4
+xmcpg ng nb vdd vdd sg13_lv_pmos w=4u l=2u m=4
+* start-up: with the loop off, xmsn (2 uA from iref) pulls st low, and xmst and xmsg feed
+* na and the cascode's gate; with it on, xmss (10 uA) holds st at vdd and both are off.
+* Feeding na alone left ss_cold at zero current after a supply ramp: ng stayed low and
+* xmcc kept xmcb's drain open
+xmss st nb vdd vdd sg13_lv_pmos w=4u l=2u m=4
+xmsn st iref gnd gnd sg13_lv_nmos w=2u l=2u
+xmst na st vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmsg ng st vdd vdd sg13_lv_pmos w=1u l=0.5u
+* x 26/4 into ir1, a copy of the iref diode: 68 uA at tt, which centres the corners' codes
+xmco ir1 nb vdd vdd sg13_lv_pmos w=4u l=2u m=26
+xmr1 ir1 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=25
+xcr1 ir1 gnd cap_cmim w=20u l=20u
+
+* the reference's trim: the legs, switches and PMOS diode of iref's, on ir1 and pg1
+xmb1 pc1 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=34
+xm10 s10 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=2
+xm11 s11 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=4
+xm12 s12 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=8
+xs10 pc1 t0 s10 gnd sg13_lv_nmos w=1u l=0.13u
+xs11 pc1 t1 s11 gnd sg13_lv_nmos w=2u l=0.13u
+xs12 pc1 t2 s12 gnd sg13_lv_nmos w=4u l=0.13u
+* common cascode on the legs, gate on ng: their drains sit near ir1's whatever pg1 does, so
+* the copy does not follow vdd through the legs' output conductance
+* 100 um at 90 to 130 uA (tt)
+xcas1 pg1 ng pc1 gnd sg13_lv_nmos w=4u l=0.5u m=25
+xmpd1 pg1 pg1 vdd vdd sg13_lv_pmos w=8u l=0.5u m=28
+xmpe1 pe1 pg1 vdd vdd sg13_lv_pmos w=8u l=0.5u m=13
+xse1 pg1 t3a pe1 vdd sg13_lv_pmos w=4u l=0.13u
+xcpg1 pg1 vdd cap_cmim w=20u l=20u
 .ends bias_dac

@@ -97,6 +97,42 @@ on the block alone at five corners); `python layout/draw.py` prints its legs' es
 series metal resistance, which the extraction (capacitance only) leaves out. What is not
 met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
+## Floor plan, wire loads and drawn metal
+
+The top (spice/dryad_step.spice) is not drawn; its RF nets carry wire loads estimated from
+this floor plan (p side shown, the n side is its mirror image below the axis; lengths in um,
+RF wires on TopMetal2 5 um wide, 0.079 fF/um, except g2 on TopMetal1):
+
+```
+ rfin_p pad 80x80 --100-- Cb --- lna_in ---150--- Ld1p, Rq1p    Cc ---60--- lna_vga ---150--- Ld2p    Co ---60--- rfout_p pad 80x80
+   (gap: 39 fF)               gp   (drawn)   (d1p: 20 fF)  |     |  (g2p: 6 fF)  (drawn)   (d2p: 17 fF)  |     |  (rfout_p: 36 fF)
+                                                          vdda   +---- d1p                            vdda   +---- d2p
+ ------------------------------------------------ axis of symmetry --------------------------------------------------------
+ bias_dac, peak_det, strongarm, sh_buf and dryad_ctrl sit south of the n side, off the RF wires
+```
+
+Each load's reason is the comment beside it in spice/dryad_step.spice (a pad's plate, the
+wire's length, a MIM's Metal5 bottom plate).
+
+The extraction of lna_in and lna_vga is capacitance only. `python layout/draw.py` (and
+`make layout`) prints the series metal resistance of the paths where it matters, from the
+drawn widths, lengths and via counts with the kit's typical sheet and via resistances, and
+writes it to build/gds/wire_estimate.json: each shunt leg's own metal (Cs's bottom plate to
+its rppd, the rppd to the switch, the switch's strips and its vdd plate to the vdd buses),
+each side's x strap (the pair's x band to the legs' trunk), and lna_in's gate path (port,
+centre feed, TopMetal straps, taps, Metal1 gate lines). `make extracted` then runs
+scripts/wire_series.py, which puts each figure into the extracted netlist that the top
+simulates (build/extracted/*_m.spice) as a resistor rwire_*: a leg's in series with its
+rppd at the switch side, an x strap between x and its side's three Cs, a gate path between
+the port and every gate of that side. The figures are typical at every corner (the kit's
+metal corners are not modelled).
+
+| path (ohm, one side) | before (drawn at b50466d) | now |
+|---|---|---|
+| shunt leg 0, 1, 2 | 2.65, 2.08, 1.92 | 0.60, 0.54, 0.45 |
+| x strap to the legs (shared by a side's legs) | (in the legs' figure) | 0.38 |
+| lna_in gate path gp, gn | Metal1 fed from one end: 41.8 end to end, about 7 a side | 1.39, 1.94 (TopMetal straps fed from the centre, 4 and 8 taps a line) |
+
 ## Ports
 
 | port | direction | function |
