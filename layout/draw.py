@@ -446,11 +446,29 @@ def lna_in(lib, cells):
         # their resistance costs noise. gn's taps are the longer way up, so it has more
         {"gp": 4, "gn": 8})
 
-    # x joins (Metal4) at the ends: xp on the left, xn on the right
-    for (b1, b2), (a, b) in (((xp, xp2), (X0 - 3.9, X0 - 3.1)), ((xn, xn2), (XE + 3.1, XE + 3.9))):
-        rect(c, "m4", a, b2[0], b, b1[1])
-        vias(c, 2, a, b1[0], b, b1[1])
-        vias(c, 2, a, b2[0], b, b2[1])
+    # Current density (the kit's LEF, DC: 2 mA/um in Metal3..5, 0.4 mA a Via3 or Via4 cut):
+    # a side carries 4.8 mA at tt and about 8 mA where the hot, slow corners' searches land.
+    # x joins at the ends (xp on the left, xn on the right) carry the I2 row's half of it:
+    # Metal4 and Metal5 2.6 um wide, on Metal3 pads 1.8 um tall at both bands' ends, 20 Via3
+    # and 20 Via4 cuts each (8 mA), clear of the gate-bias resistors' Metal3/4 pads
+    for (b1, b2), (a, b) in (((xp, xp2), (X0 - 5.7, X0 - 3.1)), ((xn, xn2), (XE + 3.1, XE + 5.7))):
+        pads = ((b1[1] - 1.8, b1[1]), (b2[0], b2[0] + 1.8)) if b1[0] > b2[0] else \
+            ((b1[0], b1[0] + 1.8), (b2[1] - 1.8, b2[1]))
+        for (lo, hi), bnd in zip(pads, (b1, b2)):
+            rect(c, "m3", a, lo, b, hi)
+            rect(c, "m3", min(a, bx0), bnd[0], max(b, bx1), bnd[1])
+            vias(c, 2, a, lo, b, hi, ex=0.1, ey=0.1)
+            vias(c, 3, a, lo, b, hi, ex=0.1, ey=0.1)
+        for m in ("m4", "m5"):
+            rect(c, m, a, min(b1[0], b2[0]), b, max(b1[1], b2[1]))
+    # the x bands (0.6 um) and d bands (1.4 um) strapped on Metal4 and Metal5 along the row,
+    # Via3 and Via4 along them: three metals in parallel. The s bands stay on Metal3 alone:
+    # gn's taps cross them on Metal4/5
+    for lo, hi in (xn, xp, xp2, xn2, dn, dp):
+        for m in ("m4", "m5"):
+            rect(c, m, bx0, lo, bx1, hi)
+        vias(c, 2, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
+        vias(c, 3, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
 
     # gate-bias resistors, 3 squares rppd: top pad to the gate column, bottom pad to vb
     rb = cells["rb3"]

@@ -28,7 +28,7 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 |---|---|---|
 | lna_in | spice/lna_in.spice, layout/draw.py | inductively degenerated pseudo-differential cascode; Lg, Ls and Ld1 outside; drawn |
 | lna_vga | spice/lna_vga.spice, layout/draw.py | differential cascode with three AC-coupled PMOS shunt legs a side at the cascode node; drawn |
-| bias_dac | spice/bias_dac.spice | iref mirror, 4-bit trim (three binary legs and an MSB that scales the mirror), replica-cascode stage bias, cascode gate bias, detector current |
+| bias_dac | spice/bias_dac.spice | iref mirror and a beta-multiplier reference on rppd, each with a 4-bit trim (three binary legs and an MSB that scales the mirror); replica-cascode stage bias (stage 1 from the reference, stage 2 from both), cascode gate bias, detector current |
 | peak_det | spice/peak_det.spice | source-follower peak detector with a matched replica follower at vref |
 | strongarm | spice/strongarm.spice | StrongARM latch with an SR output latch |
 | sh_buf | spice/sh_buf.spice | the shunt switches' gate drivers on vdda |
@@ -159,8 +159,10 @@ the pinned Python packages of requirements.txt, and the logic's cell netlist):
 
 `make blocks` runs each block's bench at typical, `make gmid` writes the gm/ID tables
 used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga into build/gds/
-(and `make layout-png` their pictures in docs/), and `make range` runs Sdd21 at every trim code at
-ss_hot and ff_cold.
+(and `make layout-png` their pictures in docs/), `make range` runs Sdd21 at every trim code, the
+power-up search and the bias reference's start-up at ss_hot, ff_cold and the two opposite
+pairings of MOS and resistor corners (signoff/range.toml, outside `make check`), and `make
+drift` runs the search at one end of -20 to 85 C and reads the gain at the other (ss and ff).
 
 The project needs these tools of the machine: `signoff` (the project's sign-off command;
 only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all

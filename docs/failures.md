@@ -323,3 +323,43 @@ a fixed code (levels deck at code 9: 20.50 against 20.94 dB with the old lna_in)
 -8.90 dB, 2.868 dB; 12 / 16, -8.54 dB, 2.878 dB. The taps' capacitance costs the match more
 than their resistance costs noise. Fix: 4 taps a line on gp and 8 on gn (1.39 / 1.94 ohm);
 the straps' own coupling (most of the 0.44 dB) stays, and the search trims it out.
+
+## Trim range spent at resistor corners opposite to the MOS corner
+With stage 1 and stage 2 biased from the iref pin alone, the rf bench on the extracted core
+at ss, 1.08 V, 85 C with res, cap and hbt at bcs ended at code 15 with sat = 1, and at ff,
+1.32 V, -20 C with them at wcs at code 0 with sat = 1: stage 1's gain goes as its gm times
+its rppd load (Rq1) and the output's rppd, the trim moves only current, and the locked
+corners pair slow MOS with high poly, which hid it. Three tries, each with rf on the
+extracted core (signoff/range.toml corners; ss_hot_rlo and ff_cold_rhi are the opposite
+pairings):
+1. Stage 1 fed from a beta-multiplier reference on rppd (K = 4, about 10 uA at tt, its
+   current going as 1/R and rising with temperature) through its own copy of the trim
+   (57 uA into a copy of the iref diode), stage 2 on iref: codes 15 with sat = 1
+   (ss_hot_rlo), 13 (ss_hot), 6 (ff_cold), 5 (ff_cold_rhi). The poly's effect fell to 0.5 dB
+   at code 8 between the pairings (1.5 to 2 dB before), but the range sat high, and the
+   search trips about 1 dB higher in Sdd21 hot than cold (detector law and comparator trip).
+2. Half of stage 2 on the reference as well (32 + 32 units) and a 62 uA copy: ss_hot_rlo
+   still ended at 15 with sat = 1. Its Sdd21 flattened at 20.9 to 21.05 dB over codes 12 to
+   15: at 1.08 V stage 2's input device sat at 0.19 V drain-source against 0.26 V of Vdsat
+   (vcas clamped at 1.06 V), so more current bought no gain.
+3. Stage 1's mirror 160 units instead of 128 (it kept 0.3 V against 0.22 V of Vdsat), stage 2
+   24 units on iref and 32 on the reference, a 68 uA copy: codes 10 (ss_hot), 5 (ff_cold),
+   10 (ss_hot_rlo), 6 (ff_cold_rhi), 6 (tt), none saturated; ss_hot_rlo reaches 21.49 dB at
+   code 15. This is the design now. It costs power: stage 1 draws about 4.8 mA a side at tt
+   code 6 (architecture.md budgets 3 mA), the supply 19.74 mW at tt (16.28 mW before), and the
+   largest step between codes 2 and 13 grew from 0.60 to 0.70 dB (code 8 to 9, where each
+   leg starts working against 28 diode units instead of 41).
+
+## Beta-multiplier reference stuck at zero current after a supply ramp (ss_cold)
+The reference's first start-up fed xmca's diode from one PMOS. A ramp of vdda and iref from
+0 to 1.08 V in 1 us at ss_cold ended with the cascode gate ng at 76 mV and no current in Rs:
+xmcc takes its gate from ng, which only the loop's own PMOS feeds, so xmcb's drain stayed
+open however hard na was pulled up. The other six corners happened to start. Fix: a second
+start-up PMOS (xmsg) from st into ng; the bias_dac bench's power-up run now starts at every
+corner (project row ref_startup).
+
+## Power-up run crawled at ss_cold under gear integration
+The bias_dac bench's power-up transient at ss_cold took 0.3 ps steps while vdda crossed 0.2
+to 0.4 V (every device below threshold, with the stage loads and coils attached) and had not
+reached 0.4 us after ten minutes; reltol = 1e-3 ran it in 28 s, rshunt did not help. Fix:
+that one transient runs with method = trap (2 s; its end values match the DC run to 1e-4).
