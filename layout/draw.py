@@ -62,6 +62,13 @@ P = 1.6  # unit pitch, 4u/0.13u 2-finger nmos
 
 SHAPES = {}  # layer: rectangles drawn in the current cell (lna_in's islands avoid its Metal2)
 ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/wire_estimate.json
+# DC current ratings of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): mA/um
+# of width for the metals, mA a cut for the vias
+JMAX = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "via": 0.4}
+# stage 1's largest current a side where a search lands (bias_dac and rf benches: about 7.9
+# mA at ss, 1.08 V, 85 C with low poly, code 10); each drawn path below carries half of it
+I_SIDE_MA = 8.0
+DENSITY = []  # (path, rating mA, current mA): the drawn paths of lna_in's DC current
 
 
 def snap(v):
@@ -378,6 +385,7 @@ def gate_taps(c, taps, straps, first, last, y_port, m1_len, k_taps):
 # --- lna_in -------------------------------------------------------------------------------
 def lna_in(lib, cells):
     SHAPES.clear()
+    DENSITY.clear()
     c = gdstk.Cell("lna_in")
     n4 = cells["n4"]
     pattern = "D" + "ABBA" * 20 + "D"  # 40 + 40, common centroid in each row
@@ -392,9 +400,16 @@ def lna_in(lib, cells):
     # bands (Metal3): d above C, x between C and I1, s between I1 and I2, x' below I2
     # p and n bands 1.8 um apart: their coupling counts twice for the differential signal
     dn, dp = band(c, "dn", 9.6, 11.0, bx0, bx1), band(c, "dp", 12.8, 14.2, bx0, bx1)
-    xn, xp = band(c, "xn", 3.0, 3.6, bx0, XE + 4.0), band(c, "xp", 5.4, 6.0, X0 - 4.0, bx1)
-    sp, sn = band(c, "sp", -2.6, -1.0, bx0, bx1), band(c, "sn", -6.0, -4.4, bx0, bx1)
-    xp2, xn2 = band(c, "xp", -10.6, -10.0, X0 - 4.0, bx1), band(c, "xn", -12.6, -12.0, bx0, XE + 4.0)
+    # x bands 0.9 to 1.0 um, strapped on Metal4/5 below: the I2 row's half of a side's current
+    # runs along them from the join at one end, up to 4 mA where the hot, slow corners land
+    xn, xp = band(c, "xn", 2.9, 3.8, bx0, XE + 4.0), band(c, "xp", 5.2, 6.2, X0 - 4.0, bx1)
+    # s bands 2.0 um (1.0 apart): each carries half its side's current each way from the centre,
+    # up to 4 mA where the hot, slow corners' searches land, against 2 mA/um on Metal3 alone
+    # (gn's taps cross them on Metal4/5, so they cannot be strapped)
+    sp, sn = band(c, "sp", -3.0, -1.0, bx0, bx1), band(c, "sn", -6.0, -4.0, bx0, bx1)
+    for name, (lo, hi) in (("sp", sp), ("sn", sn)):
+        DENSITY.append((f"{name} band: Metal3", JMAX["m3"] * (hi - lo), I_SIDE_MA / 2))
+    xp2, xn2 = band(c, "xp", -10.8, -9.8, X0 - 4.0, bx1), band(c, "xn", -12.9, -11.9, bx0, XE + 4.0)
 
     # cascode row C: sources down to x, drains up to d, all gates on top (vcas)
     yc = 6.6
@@ -427,7 +442,7 @@ def lna_in(lib, cells):
     # taps from the lines up to straps high above, fed from the centre (ports gp, gn below the
     # ring): gn strap (TopMetal1) between the rows' s bands, gp straps (TopMetal2) over the rows,
     # each tap's TopMetal1 pad 2.2 um from the gn strap
-    gns = (sn[1] - 0.2, sp[0] + 0.2)
+    gns = (-4.6, -2.4)  # over the s bands' inner edges
     ESTIMATE["lna_in"] = gate_taps(c, {
         "gp": [(gate_line(y2, "bot"), (y2 - 0.6, y2 - 0.16), (y2 - 0.6, y2 - 0.16), (y2 - 0.62, y2 + 0.65),
                 (y2 - 0.62, y2 + 1.45), (y2 - 0.7, y2 + 1.8)),
@@ -454,17 +469,21 @@ def lna_in(lib, cells):
     for (b1, b2), (a, b) in (((xp, xp2), (X0 - 5.7, X0 - 3.1)), ((xn, xn2), (XE + 3.1, XE + 5.7))):
         pads = ((b1[1] - 1.8, b1[1]), (b2[0], b2[0] + 1.8)) if b1[0] > b2[0] else \
             ((b1[0], b1[0] + 1.8), (b2[1] - 1.8, b2[1]))
+        cuts = []
         for (lo, hi), bnd in zip(pads, (b1, b2)):
             rect(c, "m3", a, lo, b, hi)
             rect(c, "m3", min(a, bx0), bnd[0], max(b, bx1), bnd[1])
-            vias(c, 2, a, lo, b, hi, ex=0.1, ey=0.1)
-            vias(c, 3, a, lo, b, hi, ex=0.1, ey=0.1)
+            cuts.append(min(vias(c, 2, a, lo, b, hi, ex=0.1, ey=0.1), vias(c, 3, a, lo, b, hi, ex=0.1, ey=0.1)))
         for m in ("m4", "m5"):
             rect(c, m, a, min(b1[0], b2[0]), b, max(b1[1], b2[1]))
+        side = "xp" if a < 0 else "xn"
+        DENSITY.append((f"{side} join: Via3 and Via4 cuts at a pad (least of four)", JMAX["via"] * min(cuts), I_SIDE_MA / 2))
+        DENSITY.append((f"{side} join: Metal4 + Metal5", (JMAX["m4"] + JMAX["m5"]) * (b - a), I_SIDE_MA / 2))
     # the x bands (0.6 um) and d bands (1.4 um) strapped on Metal4 and Metal5 along the row,
     # Via3 and Via4 along them: three metals in parallel. The s bands stay on Metal3 alone:
     # gn's taps cross them on Metal4/5
-    for lo, hi in (xn, xp, xp2, xn2, dn, dp):
+    for (lo, hi), name in zip((xn, xp, xp2, xn2, dn, dp), ("xn", "xp", "xp (I2)", "xn (I2)", "dn", "dp")):
+        DENSITY.append((f"{name} band: Metal3 + Metal4 + Metal5", (JMAX["m3"] + JMAX["m4"] + JMAX["m5"]) * (hi - lo), I_SIDE_MA / 2))
         for m in ("m4", "m5"):
             rect(c, m, bx0, lo, bx1, hi)
         vias(c, 2, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
@@ -866,6 +885,19 @@ def report():
         json.dump(out, f, indent=1)
 
 
+def density():
+    """prints lna_in's DC current paths against the kit's ratings; fails if one is over"""
+    print(f"lna_in DC current paths at {I_SIDE_MA} mA a side (rating from the kit's LEF, mA):")
+    over = []
+    for path, rating, current in DENSITY:
+        print(f"  {path}: rating {rating:.2f}, current {current:.2f}" + ("  OVER" if rating < current else ""))
+        if rating < current:
+            over.append(path)
+    if not DENSITY or over:
+        sys.exit("layout/draw.py: " + ("no current paths recorded" if not DENSITY else
+                                        "over the kit's current rating: " + "; ".join(over)))
+
+
 def load_pcells(path):
     if not os.path.exists(path) or os.path.getmtime(path) < os.path.getmtime(__file__):
         env = dict(os.environ, KLAYOUT_PATH=os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"))
@@ -912,6 +944,7 @@ def main():
         if "--png" in sys.argv:  # generates docs/layout_NAME.png
             png(top, f"docs/layout_{name}.png")
     report()
+    density()
 
 
 if __name__ == "__main__":
