@@ -65,9 +65,10 @@ ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/w
 # DC current ratings of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): mA/um
 # of width for the metals, mA a cut for the vias
 JMAX = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "via": 0.4}
-# stage 1's largest current a side where a search lands (bias_dac and rf benches: about 7.9
-# mA at ss, 1.08 V, 85 C with low poly, code 10); each drawn path below carries half of it
-I_SIDE_MA = 8.0
+# stage 1's largest current a side where a search lands (bias_dac and rf benches: about 8.3
+# mA at ss, 1.08 V, 85 C with low poly, code 11), with some spare; each drawn path below
+# carries half of it
+I_SIDE_MA = 8.5
 DENSITY = []  # (path, rating mA, current mA): the drawn paths of lna_in's DC current
 
 
@@ -403,10 +404,10 @@ def lna_in(lib, cells):
     # x bands 0.9 to 1.0 um, strapped on Metal4/5 below: the I2 row's half of a side's current
     # runs along them from the join at one end, up to 4 mA where the hot, slow corners land
     xn, xp = band(c, "xn", 2.9, 3.8, bx0, XE + 4.0), band(c, "xp", 5.2, 6.2, X0 - 4.0, bx1)
-    # s bands 2.0 um (1.0 apart): each carries half its side's current each way from the centre,
-    # up to 4 mA where the hot, slow corners' searches land, against 2 mA/um on Metal3 alone
+    # s bands 2.2 um (0.8 apart): each carries half its side's current each way from the centre,
+    # up to 4.2 mA where the hot, slow corners' searches land, against 2 mA/um on Metal3 alone
     # (gn's taps cross them on Metal4/5, so they cannot be strapped)
-    sp, sn = band(c, "sp", -3.0, -1.0, bx0, bx1), band(c, "sn", -6.0, -4.0, bx0, bx1)
+    sp, sn = band(c, "sp", -3.2, -1.0, bx0, bx1), band(c, "sn", -6.2, -4.0, bx0, bx1)
     for name, (lo, hi) in (("sp", sp), ("sn", sn)):
         DENSITY.append((f"{name} band: Metal3", JMAX["m3"] * (hi - lo), I_SIDE_MA / 2))
     xp2, xn2 = band(c, "xp", -10.8, -9.8, X0 - 4.0, bx1), band(c, "xn", -12.9, -11.9, bx0, XE + 4.0)
