@@ -401,16 +401,17 @@ def lna_in(lib, cells):
     # bands (Metal3): d above C, x between C and I1, s between I1 and I2, x' below I2
     # p and n bands 1.8 um apart: their coupling counts twice for the differential signal
     dn, dp = band(c, "dn", 9.6, 11.0, bx0, bx1), band(c, "dp", 12.8, 14.2, bx0, bx1)
-    # x bands 0.9 to 1.0 um, strapped on Metal4/5 below: the I2 row's half of a side's current
-    # runs along them from the join at one end, up to 4 mA where the hot, slow corners land
-    xn, xp = band(c, "xn", 2.9, 3.8, bx0, XE + 4.0), band(c, "xp", 5.2, 6.2, X0 - 4.0, bx1)
+    # x bands 0.72 to 0.8 um, strapped on Metal4/5 below: the I2 row's half of a side's current
+    # runs along them from the join at one end, up to 4.2 mA where the hot, slow corners land.
+    # xp and xn stay 1.8 um apart: 1.4 um put 11 fF more between them, 0.4 dB of gain at tt
+    xn, xp = band(c, "xn", 2.88, 3.6, bx0, XE + 4.0), band(c, "xp", 5.4, 6.2, X0 - 4.0, bx1)
     # s bands 2.2 um (0.8 apart): each carries half its side's current each way from the centre,
     # up to 4.2 mA where the hot, slow corners' searches land, against 2 mA/um on Metal3 alone
     # (gn's taps cross them on Metal4/5, so they cannot be strapped)
     sp, sn = band(c, "sp", -3.2, -1.0, bx0, bx1), band(c, "sn", -6.2, -4.0, bx0, bx1)
     for name, (lo, hi) in (("sp", sp), ("sn", sn)):
         DENSITY.append((f"{name} band: Metal3", JMAX["m3"] * (hi - lo), I_SIDE_MA / 2))
-    xp2, xn2 = band(c, "xp", -10.8, -9.8, X0 - 4.0, bx1), band(c, "xn", -12.9, -11.9, bx0, XE + 4.0)
+    xp2, xn2 = band(c, "xp", -10.6, -9.8, X0 - 4.0, bx1), band(c, "xn", -12.9, -12.18, bx0, XE + 4.0)
 
     # cascode row C: sources down to x, drains up to d, all gates on top (vcas)
     yc = 6.6
@@ -480,15 +481,21 @@ def lna_in(lib, cells):
         side = "xp" if a < 0 else "xn"
         DENSITY.append((f"{side} join: Via3 and Via4 cuts at a pad (least of four)", JMAX["via"] * min(cuts), I_SIDE_MA / 2))
         DENSITY.append((f"{side} join: Metal4 + Metal5", (JMAX["m4"] + JMAX["m5"]) * (b - a), I_SIDE_MA / 2))
-    # the x bands (0.6 um) and d bands (1.4 um) strapped on Metal4 and Metal5 along the row,
-    # Via3 and Via4 along them: three metals in parallel. The s bands stay on Metal3 alone:
+    # the x bands strapped on Metal4 and Metal5 along the row, Via3 and Via4 along them: three
+    # metals in parallel. The s bands stay on Metal3 alone:
     # gn's taps cross them on Metal4/5
-    for (lo, hi), name in zip((xn, xp, xp2, xn2, dn, dp), ("xn", "xp", "xp (I2)", "xn (I2)", "dn", "dp")):
+    for (lo, hi), name in zip((xn, xp, xp2, xn2), ("xn", "xp", "xp (I2)", "xn (I2)")):
         DENSITY.append((f"{name} band: Metal3 + Metal4 + Metal5", (JMAX["m3"] + JMAX["m4"] + JMAX["m5"]) * (hi - lo), I_SIDE_MA / 2))
         for m in ("m4", "m5"):
             rect(c, m, bx0, lo, bx1, hi)
         vias(c, 2, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
         vias(c, 3, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
+    # the d bands on Metal4 alone: each Metal5 strip added about 5 fF to its drain, which
+    # detunes stage 1's tank
+    for (lo, hi), name in zip((dn, dp), ("dn", "dp")):
+        DENSITY.append((f"{name} band: Metal3 + Metal4", (JMAX["m3"] + JMAX["m4"]) * (hi - lo), I_SIDE_MA / 2))
+        rect(c, "m4", bx0, lo, bx1, hi)
+        vias(c, 2, bx0, lo, bx1, hi, ex=0.1, ey=0.1)
 
     # gate-bias resistors, 3 squares rppd: top pad to the gate column, bottom pad to vb
     rb = cells["rb3"]

@@ -14,9 +14,11 @@ xcbn gan gn cap_cmim w=48u l=48u
 xin gp gn sp sn d1p d1n vb1 vcas vdda gnd lna_in
 xlsp sp gnd ind_q10 l=0.3n
 xlsn sn gnd ind_q10 l=0.3n
-* Ld1 3.5 nH tunes ~0.35 pF at 4.5 GHz; 450 ohm across it flattens the band
-xld1p vdda d1p ind_q10 l=3.5n
-xld1n vdda d1n ind_q10 l=3.5n
+* Ld1 3.4 nH tunes ~0.37 pF at 4.5 GHz; 450 ohm across it flattens the band. 3.4 rather
+* than 3.5 nH since lna_in's drain and x bands, widened and strapped for stage 1's current,
+* put about 20 fF more on d1 (levels deck at tt, code 8: 4.8 GHz 0.2 dB up, band flatter)
+xld1p vdda d1p ind_q10 l=3.4n
+xld1n vdda d1n ind_q10 l=3.4n
 xrq1p vdda d1p gnd rppd w=2u l=3.4u
 xrq1n vdda d1n gnd rppd w=2u l=3.4u
 * Cc 1 pF, 5x stage 2's Cgs

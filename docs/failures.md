@@ -345,10 +345,11 @@ pairings):
 3. Stage 1's mirror 160 units instead of 128 (it kept 0.3 V against 0.22 V of Vdsat), stage 2
    24 units on iref and 32 on the reference, a 68 uA copy: codes 10 (ss_hot), 5 (ff_cold),
    10 (ss_hot_rlo), 6 (ff_cold_rhi), 6 (tt), none saturated; ss_hot_rlo reaches 21.49 dB at
-   code 15. This is the design now. It costs power: stage 1 draws about 4.8 mA a side at tt
-   code 6 (architecture.md budgets 3 mA), the supply 19.74 mW at tt (16.28 mW before), and the
+   code 15. It cost power: stage 1 drew about 4.8 mA a side at tt
+   code 6 (architecture.md budgets 3 mA), the supply 19.74 mW at tt (16.28 mW before), the
    largest step between codes 2 and 13 grew from 0.60 to 0.70 dB (code 8 to 9, where each
-   leg starts working against 28 diode units instead of 41).
+   leg starts working against 28 diode units instead of 41), and the five-corner rf then
+   showed the drift and headroom faults of the notes below, which led to the design now.
 
 ## Beta-multiplier reference stuck at zero current after a supply ramp (ss_cold)
 The reference's first start-up fed xmca's diode from one PMOS. A ramp of vdda and iref from
@@ -363,3 +364,45 @@ The bias_dac bench's power-up transient at ss_cold took 0.3 ps steps while vdda 
 to 0.4 V (every device below threshold, with the stage loads and coils attached) and had not
 reached 0.4 us after ten minutes; reltol = 1e-3 ran it in 28 s, rshunt did not help. Fix:
 that one transient runs with method = trap (2 s; its end values match the DC run to 1e-4).
+
+## Gain after the search left the window at ff_hot read at -20 C
+With 32 of stage 2's 56 mirror units on the reference, the five-corner rf and the drift bench
+(search at the corner's temperature, Sdd21 at the found code at the other end of -20 to
+85 C) gave +1.01 dB (ss_cold), -1.14 (ss_hot), +1.50 (ff_cold) and -1.63 dB (ff_hot): ff_hot's
+search at 85 C read 18.44 dB at -20 C. Cause: the reference rises with temperature, and with
+both stages largely on it the gain at a fixed code rose with temperature instead of falling.
+With stage 1 alone on it (first attempt above) the drift had been -0.49 to +0.69 dB, with
+none of the stages on it -2.25 to +2.40 dB. Fix: 16 of stage 2's 53 units on the reference
+(30%), below.
+
+## Stage 2's input device out of saturation at 1.08 V, hot, low poly
+At ss, 1.08 V, 85 C with low poly the search landed at code 10 with stage 2's input device
+7 mV over Vdsat and its replica 14 mV under (-50 and -67 mV at code 15), and codes 13 to 15
+added 0.10 dB (operating point at 1.08 V on the extracted stages). Causes: 32 of 56 units on
+a reference that runs 1.47 times its tt current there; the replica's cascode in 1.6 um
+fingers against the stage cascode's 2 um (the narrow fingers' higher threshold held the
+replica's drain 21 mV lower); vcas clamped 21 mV under vdd by a 1:1 PMOS in triode. Fix:
+16 of 53 units on the reference and 37 on iref, stage 1's mirror 136, the replica cascode
+4u in 2 um fingers, the vcas PMOS at twice its diode (100 uA, 11 mV under vdd): stage 2 keeps
+36 mV at that corner's found code 11 (replica 45 mV, stage 1 79 mV).
+
+## Less of stage 2 on the reference: the hot, low-poly corner ran out of codes again
+With 12 of 56 stage-2 units on the reference the drift at a fixed code was within 0.2 dB, but
+at ss, 1.08 V, 85 C with low poly Sdd21 reached only 21.02 dB at code 15 and the search would
+land at about 14 (range bench). Cause: there only the reference rises, so the part of stage 2
+on iref lost the gain it had. Fix: 16 units on the reference, a larger copy into ir1 (xmco
+28), and the vcas and replica changes above that let stage 2 reach that gain in saturation.
+
+## Finer LSB with t3 at 42/29: the MSB step grew instead
+A base of 37 units (LSB 5.4%) with t3 taking 13 of 42 diode units out stepped 0.71 dB from
+code 7 to 8 at ff, 1.32 V, -20 C with high poly (range bench). Cause: the step at t3 carries
+about 1% more current than its nominal ratio, since the diode runs denser after t3. Fix: a
+base of 40 (LSB 5%) and t3 taking 12 of 42 out (x 1.4): at most 0.57 dB between adjacent codes
+2 to 13 at seven corners.
+
+## More of the gain on stage 1: less gain per mA
+Moving 12 units from stage 2 to stage 1 (stage 1's mirror 156, stage 2 47 units) lowered
+Sdd21 at every corner, by 0.4 dB at the hot, low-poly corner's top codes, where the search
+would have reached code 14 (range bench). Cause: stage 2 gives more gain per mA than stage 1;
+only its headroom at 1.08 V limits it. Fix: the other way, as far as stage 2's margin allows
+(stage 1 136, stage 2 53).
