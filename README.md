@@ -38,64 +38,99 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of 2026-12-24 on commit b5b5d58 (exit 0 in
-16.3 minutes on 8 cores): its `signoff run signoff/dryad_step.toml`, whose per-row values
-are in build/signoff/dryad_step/spec/values.csv after `make check`. In it lna_in and
-lna_vga are their extracted layouts (Magic, capacitance only, parallel fingers merged by
-`make extracted`) and every other block is its schematic with estimated wire loads. The
-logic is dryad_ctrl's synthesised netlist with its pin cells on transistors (a buffer on
-each input; on the outputs the drive cells that the netlist has, buf_16 on the switch
-gates) and the logic between them as XSPICE gates mapped from the cells' Liberty functions
-(build/logic/dryad_ctrl_mixed.spice, made by scripts/ctrl_mixed.py). The ctrl bench runs
-that form beside the netlist all on transistors, on the same inputs, and the project row
-logic_mixed holds them to the same figures at five corners (0 differing in that run). The
-tt column is the typical corner; the last column is the range over the five corners (tt,
-ss at 1.08 V and -20 / 85 C, ff at 1.32 V and -20 / 85 C).
+The figures below come from `signoff sim` runs of 2026-12-24 on commit fb325da: the rf bench
+at the five locked corners (`signoff sim signoff/dryad_step.toml rf --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/fin-rf`), the same with eight
+mismatch seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`), the levels,
+bias_dac, drift and range benches, and `make range`. The clean-clone `.ci/run` on the same
+circuit (CI_LINE) runs the rows at the five corners and the tt seeds with `signoff run`. In all
+of them lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel
+fingers merged, the drawn metal's series resistance added as rwire_* resistors from
+layout/draw.py's estimate, below) and every other block is its schematic with estimated wire
+loads, the RF ones from the floor plan below. The logic is dryad_ctrl's synthesised netlist
+with its pin cells on transistors (a buffer on each input; on the outputs the drive cells
+that the netlist has, buf_16 on the switch gates) and the logic between them as XSPICE gates
+mapped from the cells' Liberty functions (build/logic/dryad_ctrl_mixed.spice, made by
+scripts/ctrl_mixed.py); the ctrl bench runs that form beside the netlist all on transistors
+and the project row logic_mixed holds them to the same figures at five corners. The last
+column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff at 1.32 V and
+-20 / 85 C).
 
 | row (specification) | limit | tt | over five corners |
 |---|---|---|---|
-| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.59 dB (code 6) | 19.48 dB (ff_cold, code 3) to 20.19 dB (ss_hot, code 11) |
-| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 18.55 dB | 18.28 dB (ff_cold) |
-| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.26 to 4.31 dB | 2.90 dB (ss_hot) to 4.99 dB (ff_cold) |
-| Sdd11 over the band, four levels | at most -7 dB | -9.22 dB | -9.22 dB (tt) |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.65 dB | 2.98 dB (ff_hot) |
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.93 dB (code 7) | 19.55 dB (ff_cold, code 4) to 20.42 dB (ss_hot, code 11) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.06 dB | 18.44 dB (ss_cold) |
+| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot) to 4.79 dB (ff_cold) |
+| Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.71 dB (ss_cold) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.64 dB | 2.88 dB (ss_hot) |
 | mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 16.28 mW (see below) | (tt only) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.48 mW (see below) | the row is at tt only; printed: 15.10 (ss_cold) to 29.33 mW (ff_hot) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
-| Sdd21 before trim (reset code 1000), stretch | printed | 20.66 dB | 18.61 dB (ss_hot) to 22.11 dB (ff_cold) |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | 19.04 to 20.01 dB |
-| noise figure at tt, stretch | at most 3.5 dB | 2.65 dB | |
+| Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | MC_TT |
+| noise figure at tt, stretch | at most 3.5 dB | 2.64 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
-| Sdd22 over the band, four levels (printed) | | -2.68 dB | -2.35 dB (ff_cold) |
-| Scc21 at 4.5 GHz, top level (printed) | | 19.72 dB | 19.52 (ff_cold) to 20.35 dB (ss_hot) |
+| adjacent levels at trim codes 2, 5, 9, 13, with the legs' metal (project rows) | 2.8 to 5.2 dB | 3.66 to 4.35 dB | 3.16 dB (ss_hot) to 4.82 dB (ff_cold) |
+| stage bias reference's start-up, 1 us after a 1 us supply ramp (project row) | at least 95% | 100% | 100% |
+| Sdd22 over the band, four levels (printed) | | -2.89 dB | -2.54 dB (ff_cold) |
+| Scc21 at 4.5 GHz, top level (printed) | | 17.99 dB | 17.52 (ss_cold) to 18.54 dB (ff_hot) |
 
-Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.59, 15.65, 11.80 and 8.48 dB. The
-stages are pseudo-differential, so the common-mode gain equals the differential gain and
-the output is matched only by Co and Ld2 (Sdd22 about -2.5 dB); a receiver behind the LNA
-sees that. The trim codes over the corners are 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot)
-and 11 (ss_hot), inside codes 2 to 13. `make range` (Sdd21 at 4.5 GHz at every code, same
-netlists) gives 13.99 to 21.69 dB at ss_hot and 17.57 to 25.60 dB at ff_cold over codes 0 to
-15, with steps of 0.31 to 0.71 dB between codes.
+Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.93, 15.86, 11.76 and 7.96 dB. The
+stages are pseudo-differential; the cross-coupled neutralisation MIMs of stage 2 lower the
+common-mode gain (Scc21) about 2 dB under the differential, and the output is matched only by
+Co and Ld2 (Sdd22 about -2.5 to -3 dB); a receiver behind the LNA sees that.
+
+The trim codes over the corners are 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold) and 11
+(ss_hot). Eight mismatch seeds at ss_hot end at codes 11 to 12 (Sdd21 20.18 to 20.88 dB, least
+step 3.14 dB) and at ff_cold at codes 3 to 6 (19.06 to 19.89 dB). At the MOS corners paired
+with the opposite resistor corners (signoff/range.toml: ss, 1.08 V, 85 C with res, cap and hbt
+at bcs; ff, 1.32 V, -20 C with them at wcs) the search ends at code 12 (20.61 dB, 28.06 mW)
+and code 4 (19.34 dB, 17.97 mW), none saturated. `make range` (signoff/range.toml: Sdd21 at 4.5 GHz at every
+code, the rf search and the bias reference's start-up at ss_hot, ff_cold and those two
+pairings; 9.0 minutes on 2 cores) ends at codes 11, 4, 12 and 4 with sat = 0, and gives Sdd21
+at codes 0 / 1 / 14 / 15 of 15.14 / 15.74 / 21.44 / 21.72 dB (ss_hot), 17.34 / 17.93 / 24.28 /
+24.67 dB (ff_cold), 15.76 / 16.31 / 21.06 / 21.24 dB (ss_hot, low poly) and 17.05 / 17.67 /
+24.32 / 24.73 dB (ff_cold, high poly); steps between adjacent codes 2 to 13 of 0.25 to 0.57 dB.
+
+Stage 1 and 16 of stage 2's 53 mirror units take their bias from a beta-multiplier reference
+on rppd (K = 4, 10.4 uA at tt) through their own copy of the trim; the other 37 units of stage
+2 take it from the 50 uA iref. Stage 1's gain goes as its gm times its rppd load, and the
+reference's current makes gm go as 1/R, so the poly corner and temperature move the trimmed
+gain much less than with iref alone (which ended at code 15 and code 0 at the opposite
+pairings above). It costs current: stage 1 draws about 4.8 mA a side at tt (docs/design_review.rst,
+B3), and the supply 29 mW at ff_hot (the power row is at the typical corner only). The
+reference starts at every corner (bias_dac bench: after a 1 us ramp of vdda and iref from
+0 V its current is 100% of its DC value 1 us later; project row ref_startup).
+
+### Gain drift after the search
+
+The search fixes the trim code at the temperature of the power-up. The drift bench (`make
+drift`: the search at one end of -20 to 85 C, then Sdd21 at 4.5 GHz at the found code at the
+other end and on a 5 C grid) gives at ss_cold (search at -20 C, code 10) 19.75 dB at
+-20 C and 20.02 dB at 85 C (+0.27 dB), at ss_hot (85 C, code 11) 20.42 and 20.24 dB at -20 C
+(-0.19 dB), at ff_cold (code 4) 19.55 and 20.24 dB at 85 C (+0.69 dB) and at ff_hot (code 4)
+20.24 and 19.55 dB at -20 C (-0.69 dB); on the 5 C grid every one stays within 19.55 to
+20.65 dB. At a fixed code the top gain moves by at most 0.7 dB; it rises with temperature, 0.007 dB per degree on average at
+ff and 0.002 to 0.003 dB per degree at ss,
+over -20 to 85 C, so a search at either end holds the window over the whole range: repeating
+the search (a reset pulse on rst_n with the calibration tone applied) is needed only to take
+out the drift itself, about 0.7 dB at most, for instance after the die has moved 50 C or more
+from the temperature of the last search. With the bias on iref alone the gain at a fixed code
+fell by about 0.022 dB per degree (2.3 to 2.4 dB over the range at ss and ff), and a part that
+searched at one end left 18.5 to 21.5 dB at the other (docs/failures.md).
 
 The power figure leaves out the logic's internal supply current, which the XSPICE gates do
-not draw: the ctrl bench measures 61.4 uW after done at tt for the cells on transistors
-against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners), and the same tt
-rf run with the logic all on transistors (build/sim-fin-tt, 2026-12-23) gave 16.34 mW.
-That run, and its four corners beside it, printed the same trim codes and the same gain,
-step, Sdd11, noise and mu figures within 2e-4; det - rep at the first strobe differs by up to
-0.55 mV (ff_cold), as the mixed form's strobe edge comes -213 to +18 ps from the cells'.
+not draw: the ctrl bench measured 61.4 uW after done at tt for the cells on transistors
+against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners; run of
+2026-12-24 before this bias, which the logic does not share).
 
-In that CI run the top's rows took 806 s (13 rf runs, five ctrl runs and the strobe bench
-on 8 cores; one rf run 3.2 to 5.9 minutes beside seven others, 3.9 minutes alone at tt) and
-the comparator fault, caught, 136 s. With the logic all on transistors the same CI took
-57 minutes.
+CI_TIME_LINE
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
 `signoff run signoff/lna_vga.toml` (zero DRC errors, LVS match, its adjacent-level step rows
-on the block alone at five corners); `python layout/draw.py` prints its legs' estimated
-series metal resistance, which the extraction (capacitance only) leaves out. What is not
-met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
+on the block alone at five corners: 3.38 to 4.54 dB). What is not met yet, and every part not built
+yet, is listed in signoff/pending, which CI prints.
 
 ## Floor plan, wire loads and drawn metal
 
@@ -132,6 +167,13 @@ metal corners are not modelled).
 | shunt leg 0, 1, 2 | 2.65, 2.08, 1.92 | 0.60, 0.54, 0.45 |
 | x strap to the legs (shared by a side's legs) | (in the legs' figure) | 0.38 |
 | lna_in gate path gp, gn | Metal1 fed from one end: 41.8 end to end, about 7 a side | 1.39, 1.94 (TopMetal straps fed from the centre, 4 and 8 taps a line) |
+
+With these in the netlist the tt rf run (build/fin-rf) gives a noise figure of 2.64 dB and
+Sdd11 of -10.01 dB over the band at the top level (2.88 dB and -9.71 dB at worst over the
+five corners). Fewer taps on the gate lines trade a little resistance for less capacitance on
+the gates, which the input match counts (docs/failures.md, "Gate straps loaded the input
+match"). The drawn stage-1 paths are sized for 8.5 mA a side against the kit's DC current
+ratings; layout/draw.py prints each against its rating and stops if one is over.
 
 ## Ports
 

@@ -406,3 +406,36 @@ Sdd21 at every corner, by 0.4 dB at the hot, low-poly corner's top codes, where 
 would have reached code 14 (range bench). Cause: stage 2 gives more gain per mA than stage 1;
 only its headroom at 1.08 V limits it. Fix: the other way, as far as stage 2's margin allows
 (stage 1 136, stage 2 53).
+
+## Current density in lna_in's drawn paths, and what widening them cost
+Stage 1 at 4.8 mA a side at tt and about 8.3 mA where the hot, slow corners' searches land
+ran through x joins of one 0.8 um Metal4 strip with 2 Via3 cuts at each end (0.8 mA in the
+kit's LEF, against half a side, 2.4 mA at tt) and Metal3 bands of 0.6 um (x), 1.4 um (d) and
+1.6 um (s). First fix: joins 2.6 um on Metal4 and Metal5 with 20 cuts a via level, every x
+and d band strapped on Metal4 and Metal5, x bands widened to 0.9 to 1.0 um (1.4 um apart),
+s bands to 2.2 um. The five-corner rf then landed one to three codes higher (ss_hot code 13,
+tt 8): at tt and code 8 Sdd21 fell from 20.77 to 20.03 dB, and to 18.83 dB at 4.8 GHz (levels
+deck). The extraction showed 33 fF more between xn and xp and 18 to 22 fF more on each
+drain. Fix: the x bands back to 1.8 um apart (0.72 and 0.8 um wide, still on three metals),
+the d bands strapped on Metal4 alone (5.6 mA against 4.25), and Ld1 3.4 nH instead of 3.5 to
+retune stage 1's tank: 20.46 dB at code 8, 19.59 dB at 4.8 GHz. layout/draw.py prints each
+path against its rating at 8.5 mA a side and stops when one is over.
+
+## Gain drift after the search, and a reference that follows temperature
+The search sets the code once, at the power-up's temperature. With both stages on the 50 uA
+iref, the drift bench (search at the corner's temperature, Sdd21 at 4.5 GHz at the found code
+at the other end of -20 to 85 C; extracted stages, schematic bias) gave -2.25 dB (ss_cold,
+17.66 dB at 85 C), +2.34 dB (ss_hot, 23.19 dB at -20 C), -2.39 dB (ff_cold, 17.32 dB) and
++2.40 dB (ff_hot, 22.56 dB): every crossing left 18.5 to 21.5 dB, the gain at a fixed code
+falling 0.012 dB per degree near -20 C and 0.029 near 85 C. Cause: gm at a fixed current falls
+with temperature, and stage 1's gain goes as gm times an rppd load. A share of the bias that
+follows temperature was tried three times, on the beta-multiplier reference of the trim
+range work (its current rises with temperature and goes as 1/R):
+1. Stage 1 on it, stage 2 on iref: -0.49 / +0.66 / -0.63 / +0.69 dB, all inside the window
+   (19.16 to 21.42 dB over the range), but the trim range ran out at ss with low poly.
+2. Stage 1 and 32 of stage 2's 56 units on it: +1.01 / -1.14 / +1.50 / -1.63 dB; ff_hot's
+   search read 18.44 dB at -20 C (over-compensated, see "Gain after the search left the
+   window").
+3. Stage 1 and 16 of stage 2's 53 units on it (the design now): +0.27 (ss_cold), -0.19
+   (ss_hot), +0.69 (ff_cold) and -0.69 dB (ff_hot); on the 5 C grid every crossing stays in
+   19.55 to 20.65 dB (drift bench, build/fin-drift).

@@ -1,13 +1,16 @@
 # Design review findings and their coverage
 
 The plan was reviewed before any circuit existed (findings R1 to R10), a second reading of
-the plan added one case (S1), the review of the first landing added L1 to L11, and the change of how the top's benches
-simulate the logic added M1. This
-table names, for each, the test or run that covers it in this project and what that last
-showed. "Five-corner rf" means the five `signoff sim signoff/dryad_step.toml rf --corner C
---samples 0 --out build/sim-fin-C` runs of 2026-12-23 with lna_in and lna_vga extracted and
-every other block on its schematic; other results are from the schematic unless the row says otherwise. L10's clock
-and L11 belong to the model and logic work and are not covered yet.
+the plan added one case (S1), the review of the first landing added L1 to L11, the change of
+how the top's benches simulate the logic added M1, the review of the drawn core added D1 to
+D5, and the review of the bias reference that came with D2 added B1 to B4
+(docs/design_review.rst). This table names, for each, the test or run that covers it in this
+project and what that last showed. "Five-corner rf" means `signoff sim
+signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out
+build/fin-rf` on commit fb325da (2026-12-24), with lna_in and lna_vga extracted, the drawn
+metal's series resistance in them (rwire_*), the RF wire loads of the floor plan, and every
+other block on its schematic; rows whose last result is older say so. L10's clock and L11
+belong to the model and logic work and are not covered yet.
 
 | finding | test or run | last result |
 |---|---|---|
@@ -15,22 +18,31 @@ and L11 belong to the model and logic work and are not covered yet.
 | R2 S-parameter ports against scikit-rf's pairing | tests/test_sparams.py, tests/test_networks.py (independent halves: Scc21 = Sdd21; tailed pair: Scc21 = 0; S12 != S21 both orders; doubled S21) | pass (pytest) |
 | R3 detector woke far above its working level | benches/peak_det.sp (det - rep 45 ns after det_en, against its settled value); rf prints det_rep_first_mv | peak_det bench with the kick-cancel dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic): pd_wake_err_mv 0.12 (tt), 0.21 (ss_hot), 0.03 (ff_cold), -0.17 (ff_hot), 0.16 mV (ss_cold), limit 0.5 mV (before: -0.13, 0.04, -0.32, -0.52 mV). Five-corner rf (before the dummies, not rerun): det - rep at the first strobe 6.4 mV at tt, -3.1 at ss_hot, 16.1 at ff_cold, 7.9 at ss_cold, -0.04 at ff_hot, each of the sign its pre-trim gain calls for |
 | R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); rf runs its search with g = 00 | pass (pytest); five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
-| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code at ss_hot and ff_cold) | pass (pytest); `make range` of 2026-12-23 with lna_in and lna_vga extracted: ss_hot 13.99 / 14.70 / 21.38 / 21.69 dB at codes 0 / 1 / 14 / 15 (20 dB between codes 10 and 11), ff_cold 17.57 / 18.25 / 25.19 / 25.60 dB (20 dB between codes 3 and 4); steps between codes 0.31 to 0.71 dB, at most 0.60 dB between codes 2 and 13 (+/-0.30 dB quantisation, the budget of architecture.md). The bias_dac bench: see R7 |
+| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code, and the search, at ss_hot, ff_cold and the opposite resistor pairings) | pass (pytest); `make range` of 2026-12-24 (signoff/range.toml, see D2): ss_hot 15.14 / 15.74 / 21.44 / 21.72 dB at codes 0 / 1 / 14 / 15, ff_cold 17.34 / 17.93 / 24.28 / 24.67 dB; steps between codes 2 and 13 0.25 to 0.57 dB at its four corners (B4). The bias_dac bench: see R7 |
 | R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc in the clean-clone .ci/run of 2026-12-23 (lna_in and lna_vga extracted): the trimmed gain at tt over the eight seeds 19.04 to 20.01 dB, inside 18.5 to 21.5 dB |
-| R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias: `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0` (lna_in and lna_vga extracted), step left after 6 cycles, MSB / LSB: with the PMOS mirror at 8u/1u 30.1% / 4.6% (tt); at 8u/0.5u (now) 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
+| R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias (bias_dac bench, build/fin-lvbd, stage 1 on the reference's trim copy), MSB / LSB step after 6 cycles: 4.42% / 0.34% (tt), 8.32% / 0.91% (ss_cold), 7.81% / 0.67% (ss_hot), 2.21% / 0.14% (ff_cold), 3.96% / 0.10% (ff_hot); before, with both stages on pg: 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
 | R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
-| L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | codes 3 (ff_cold), 6 (ss_cold), 6 (tt), 8 (ff_hot), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.48 to 20.19 dB; `make range`: see R5 |
+| L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | five-corner rf codes 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.55 to 20.42 dB; see D2 for the resistor pairings and the seeds |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
-| L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | mu_min 1.103 (ss_hot) to 1.125 (ff_cold) |
+| L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | five-corner rf: mu_min 1.103 (ss_hot) to 1.125 (ff_cold); seeds at ss_hot 1.102 least |
 | L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners. The clean-clone .ci/run on bfd4caf (the converters' command-line code shared): exit 0 in 1,034 s (17.2 min), the same figures; on 3a03c02 (the converters' module and port checks shared, comments): exit 0 in 1,050 s (17.5 min), the same figures |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
 | L8 detector load differs searching and after | benches/det_load.sp (Sdd21 at 4.5 GHz at code 0110, detector on and off) | with lna_in and lna_vga extracted (`signoff sim signoff/dryad_step.toml det_load --corner C --samples 0 --out build/sim-dlx-C`, 2026-12-23): off minus on +0.006 dB (tt), +0.002 dB (ss_hot), +0.011 dB (ff_cold), within 0.2 dB (the earlier run on the schematic lna_in: +0.005, +0.001, +0.010 dB) |
-| L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | lna_vga: DRC 0, LVS match, step rows on the extracted block alone 3.10 dB (least, ss_cold) to 4.64 dB (greatest, ff_hot) at five corners (SIGNOFF PASS). Wire estimate 2.65 / 2.08 / 1.92 ohm (legs 0 / 1 / 2, one side). On the schematic it moves step_min 3.21 to 3.10 dB (ss_cold), 3.37 to 3.25 dB (ss_hot), 3.37 to 3.28 dB (ff_hot), and step_max 5.38 to 5.05 dB (ff_hot); the extracted netlists that the top simulates leave it out |
+| L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | the legs' estimate now enters the simulated netlists (D1): lna_vga DRC 0, LVS match, step rows on the extracted block alone 3.38 to 4.54 dB at five corners (SIGNOFF PASS); levels with the metal 3.16 to 4.82 dB |
 | L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | runs of 2026-12-23 with lna_in and lna_vga extracted (build/sim-lv-C-apart, build/sim-lv-C-eq): adjacent-level steps with the supplies apart 3.033 to 5.035 dB at ff_cold (equal: 3.028 to 5.030), 2.848 to 3.794 dB at ss_hot (equal: 2.854 to 3.796); no step moved by more than 0.015 dB. Sdd21 at 4.5 GHz at a fixed code moved by at most 0.19 dB (code 5, lowest level, ff_cold), the same at every level within 0.03 dB, so the search's trim takes it out; the gain levels hold |
 | M1 logic as XSPICE gates in the top's benches (docs/design_review.rst) | benches/ctrl.sp: dryad_ctrl_cells (all on transistors) beside dryad_ctrl (the mixed form) on the same inputs and loads, project row logic_mixed at five corners; tests/logic/test_ctrl_mixed.py; one tt rf run with each form | clean-clone .ci/run of 2026-12-24 (b5b5d58): logic_mixed 0 differing figures at five corners (done cycle 34, code 0101, sat, det_en, first strobe's cycle, sh); the mixed form's first strobe -213 to +18 ps and its done -25 to +99 ps from the cells'; after done the cells draw 49 to 81 uW, the pin cells 1.7 to 3.3 uW. The tt rf run with each form: same code and every figure within 2e-4 but power (16.28 against 16.34 mW) and det - rep at the first strobe (4.08 against 4.06 mV); pytest passes |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
+| D1 steps under 2.8 dB once the legs' drawn metal is counted | layout/draw.py prints each leg's series metal; scripts/wire_series.py puts it into the extracted netlists as rwire_* (tests/test_wire_series.py); levels bench at codes 2, 5, 9, 13, project rows steps_codes_min / steps_codes_max at five corners; five-corner rf | legs' metal 0.60 / 0.54 / 0.45 ohm (was 2.65 / 2.08 / 1.92 with the shared strap; now the x strap is 0.38 ohm apart); leg 0 stronger and the legs re-balanced, stage 2 neutralised (docs/failures.md, "Top step tilted across the band"). Levels bench (build/fin-lvbd): 3.16 dB (ss_hot) to 4.82 dB (ff_cold) at codes 2 to 13; five-corner rf: 3.19 (ss_hot) to 4.79 dB (ff_cold); eight seeds at ss_hot: least step 3.14 dB; lna_vga block alone 3.38 to 4.54 dB (SIGNOFF PASS) |
+| D2 trim range spent at resistor corners opposite to the MOS corner | `make range` (signoff/range.toml: range, rf and bias_dac at ss_hot, ff_cold and the two opposite pairings); five-corner rf; rf with 8 seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`) | stage 1 and 30% of stage 2 on a beta-multiplier reference on rppd (docs/failures.md, three attempts). `make range` (9.0 min): codes 11 (ss_hot), 4 (ff_cold), 12 (ss, 1.08 V, 85 C, bcs passives), 4 (ff, 1.32 V, -20 C, wcs passives), sat = 0 at all; Sdd21 at code 15 / 0 there 21.72 / 15.14, 24.67 / 17.34, 21.24 / 15.76, 24.73 / 17.05 dB. Five-corner rf codes 4 to 11. Seeds: ss_hot codes 11 to 12 (20.18 to 20.88 dB), ff_cold 3 to 6 (19.06 to 19.89 dB); all inside 2 to 13 |
+| D3 gate lines add noise that no netlist carries | lna_in's gate lines strapped on TopMetal1 / TopMetal2 and fed from the centre; draw.py prints the gate path's estimate, which goes into the extracted netlist (rwire_gp, rwire_gn); rf at tt | gate path 1.39 ohm (gp) and 1.94 ohm (gn) against 41.8 ohm end to end on Metal1 from one end before; tt rf (build/fin-rf): noise figure 2.64 dB, Sdd11 -10.01 dB over the band (worst over five corners 2.88 dB, -9.71 dB). 12 / 16 taps a line gave 0.49 / 1.05 ohm but Sdd11 -8.54 dB (docs/failures.md) |
+| D4 RF nets between the drawn blocks carry no wire load | wire loads on gap/gan, d1, g2, d2 and the outputs in spice/dryad_step.spice from README's floor plan; five-corner rf | 39, 20, 6, 17 and 36 fF a net; five-corner rf meets every built row (gain after trim 19.55 to 20.42 dB, band 18.44 dB least, Sdd11 -9.71 dB worst, NF 2.88 dB worst, mu 1.103 least, power at tt 20.48 mW, 34 cycles) |
+| D5 gain drifts out of its window when the temperature moves after the search | benches/drift.sp (`make drift`: search at the corner's temperature, Sdd21 at the found code at the other end and on a 5 C grid), ss and ff at both ends | build/fin-drift: +0.27 dB (ss_cold, code 10), -0.19 (ss_hot, 11), +0.69 (ff_cold, 4), -0.69 dB (ff_hot, 4); every grid point inside 19.55 to 20.65 dB. With the bias on iref alone: -2.25 to +2.40 dB, every crossing out of the window (docs/failures.md). README states the drift and when to search again |
+| B1 stage-1 current against lna_in's drawn paths | layout/draw.py prints each DC path (joins, x, d, s bands) against the kit's LEF rating at 8.5 mA a side and stops when one is over (every `make layout`, so every CI run); lna_in SIGNOFF PASS | every path at or under its rating: least margin s bands 4.40 mA against 4.25, x band 4.32 against 4.25; joins 8.0 mA of cuts. lna_vga's paths and the top's wiring are not checked |
+| B2 stage 2 out of saturation at 1.08 V, hot, low poly | operating point at 1.08 V on the extracted stages (scratch script of the bias work); `make range` | at ss, 1.08 V, 85 C with low poly, code 11: stage 2's input device 36 mV over Vdsat, its replica 45 mV, stage 1 79 mV (run before the last lna_in change; not rerun); `make range` there: 0.25 to 0.47 dB a code between codes 2 and 13 |
+| B3 current budgets of architecture.md exceeded | five-corner rf power; bias_dac bench | power at tt 20.48 mW (row 24 mW, tt only); 15.10 (ss_cold) to 29.33 mW (ff_hot) over the five corners; stage 1 3.82 to 6.79 mA a side over the codes at tt (bias_dac, build/fin-lvbd) |
+| B4 step between trim codes over the quantisation budget | `make range` | 0.25 to 0.57 dB between adjacent codes 2 to 13 at the four corners of `make range` |
