@@ -65,9 +65,8 @@ ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/w
 # DC current ratings of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): mA/um
 # of width for the metals, mA a cut for the vias
 JMAX = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "via": 0.4}
-# stage 1's largest current a side where a search lands (bias_dac and rf benches: about 8.3
-# mA at ss, 1.08 V, 85 C with low poly, code 11), with some spare; each drawn path below
-# carries half of it
+# stage 1's largest current a side where a search lands: 8.44 mA at ss, 1.08 V, 85 C with low
+# poly, code 12 (`make range`: rf and bias_dac benches); each drawn path below carries half
 I_SIDE_MA = 8.5
 DENSITY = []  # (path, rating mA, current mA): the drawn paths of lna_in's DC current
 
@@ -464,7 +463,7 @@ def lna_in(lib, cells):
         {"gp": 4, "gn": 8})
 
     # Current density (the kit's LEF, DC: 2 mA/um in Metal3..5, 0.4 mA a Via3 or Via4 cut):
-    # a side carries 4.8 mA at tt and about 8 mA where the hot, slow corners' searches land.
+    # a side carries 4.8 mA at tt and up to I_SIDE_MA where the hot, slow corners' searches land.
     # x joins at the ends (xp on the left, xn on the right) carry the I2 row's half of it:
     # Metal4 and Metal5 2.6 um wide, on Metal3 pads 1.8 um tall at both bands' ends, 20 Via3
     # and 20 Via4 cuts each (8 mA), clear of the gate-bias resistors' Metal3/4 pads
@@ -482,8 +481,7 @@ def lna_in(lib, cells):
         DENSITY.append((f"{side} join: Via3 and Via4 cuts at a pad (least of four)", JMAX["via"] * min(cuts), I_SIDE_MA / 2))
         DENSITY.append((f"{side} join: Metal4 + Metal5", (JMAX["m4"] + JMAX["m5"]) * (b - a), I_SIDE_MA / 2))
     # the x bands strapped on Metal4 and Metal5 along the row, Via3 and Via4 along them: three
-    # metals in parallel. The s bands stay on Metal3 alone:
-    # gn's taps cross them on Metal4/5
+    # metals in parallel (the s bands stay on Metal3 alone: gn's taps cross them on Metal4/5)
     for (lo, hi), name in zip((xn, xp, xp2, xn2), ("xn", "xp", "xp (I2)", "xn (I2)")):
         DENSITY.append((f"{name} band: Metal3 + Metal4 + Metal5", (JMAX["m3"] + JMAX["m4"] + JMAX["m5"]) * (hi - lo), I_SIDE_MA / 2))
         for m in ("m4", "m5"):
@@ -793,22 +791,25 @@ def lna_vga(lib, cells):
     # and Metal5 over the band's half) and down on Metal4 to a Metal5 tab on the bottom plate
     cn = cells["c6"]
     for col, bnd, s in ((gpx, xn, -1), (gnx, xp, +1)):
-        def B(x0, x1):
-            return sorted((s * x0, s * x1))
-        e = XE if s > 0 else -X0                # the row's outer end, |x|
+        e = XE if s > 0 else -X0                 # the row's outer end, |x|
+
+        def B(u0, u1):                           # |x| u0..u1 on this side, as (x0, x1)
+            return tuple(sorted((s * u0, s * u1)))
         a, b = B(e + 0.9, e + 1.9)               # x's Metal4 column
-        rect(c, "m3", *B(e + 0.3, e + 1.9)[:1], bnd[0], B(e + 0.3, e + 1.9)[1], bnd[1])
+        m3 = B(e + 0.3, e + 1.9)                 # the band on past the row's end
+        rect(c, "m3", m3[0], bnd[0], m3[1], bnd[1])
         vias(c, 2, a, bnd[0], b, bnd[1])
         rect(c, "m4", a, -14.6, b, bnd[1])
-        mx = s * (e + 3.0) if s > 0 else s * (e + 9.0)   # MIM's origin: inner edge at |x| e + 3
-        c.add(gdstk.Reference(cn, (mx, -14.0)))
-        rect(c, "m5", *B(e + 3.0, e + 0.9)[:1], -14.6, B(e + 3.0, e + 0.9)[1], -12.6)
-        vias_between(c, 3, (a, -14.6, b, -12.6), (min(B(e + 3.0, e + 0.9)), -14.6, max(B(e + 3.0, e + 0.9)), -12.6))
+        c.add(gdstk.Reference(cn, (B(e + 3.0, e + 9.0)[0], -14.0)))   # MIM at |x| e + 3 .. e + 9
+        tab = B(e + 0.9, e + 3.0)                # Metal5 tab from the bottom plate to the column
+        rect(c, "m5", tab[0], -14.6, tab[1], -12.6)
+        vias_between(c, 3, (a, -14.6, b, -12.6), (tab[0], -14.6, tab[1], -12.6))
         # gate: column down past the ring, stack Metal2..TopMetal1, TopMetal1 onto the top plate
         rect(c, "m2", col, -5.8, col + 0.4, gate_line(0.0, "bot")[0])
         sa, sb = (col - 2.3, col + 0.4) if s < 0 else (col, col + 2.7)
         stack(c, 1, 5, sa, -5.8, sb, -4.0)
-        rect(c, "tm1", *B(e + 3.5, e + 5.2)[:1], -9.0, B(e + 3.5, e + 5.2)[1], -4.0)
+        t0, t1 = B(e + 3.5, e + 5.2)
+        rect(c, "tm1", t0, -9.0, t1, -4.0)
 
     # x out to the legs from the row's middle, where the cascodes take their share: the units'
     # current runs along the band (Metal3) to the middle whichever way it leaves, so only the

@@ -44,7 +44,8 @@ xcpg pg vdd cap_cmim w=20u l=20u
 * stage 1: pg1 x 136/42 (x 136/30 from code 8), into 8 units of the input device (80 per
 * side). 136: stage 2 gives more gain per mA, but it leaves saturation first at 1.08 V
 * (ss_hot_rlo, high codes), so stage 1 carries enough that stage 2 keeps 36 mV over Vdsat
-* at ss_hot_rlo's code 11, where its search lands (79 mV for stage 1). 144 with 34 units
+* at ss_hot_rlo's code 11 (79 mV for stage 1; operating point at 1.08 V before lna_in's bands
+* were widened, after which the search lands at 12 there: not re-measured). 144 with 34 units
 * on stage 2 kept 42 mV and drew 1.4 mW more at ff_hot; 128 with 40 kept 29 mV
 * about 380 uA at code 0 (tt): 1/gm under 0.33 kOhm against the ~8 pF of both gates' DC
 * blocks, tau under 2.7 ns
@@ -56,8 +57,8 @@ xmd1 x1 vb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 * stage 2: pg x 37/42 and pg1 x 16/42 (x 37/30 and 16/30 from code 8), into 2 units of the
 * stage-2 device (30 per side). 30% from the reference: stage 1 on the reference alone
 * left the gain falling 0.5 to 0.7 dB from -20 to 85 C at a fixed code, 32 of 56 made it
-* rise 1.0 to 1.6 dB; with 16 of 53 it rises 0.24 to 0.31 dB (ss) and 0.70 dB (ff) (drift
-* bench), and the hot, low-poly corner still finds its gain by code 11
+* rise 1.0 to 1.6 dB; with 16 of 53 it rises 0.19 to 0.27 dB (ss) and 0.69 dB (ff) (drift
+* bench), and the hot, low-poly corner still finds its gain by code 12
 * replica cascode 4u, two fingers of 2 um as the stage's own cascode (12 of 8 um per 30):
 * at 3.2u (1.6 um fingers, a higher Vth) the replica's drain sat 21 mV under the input
 * device's at 1.08 V and left the replica out of saturation first; at 4u it sits 9 mV
@@ -116,7 +117,7 @@ xmsn st iref gnd gnd sg13_lv_nmos w=2u l=2u
 xmst na st vdd vdd sg13_lv_pmos w=1u l=0.5u
 xmsg ng st vdd vdd sg13_lv_pmos w=1u l=0.5u
 * x 28/4 into ir1, a copy of the iref diode: 74 uA at tt, which centres the corners' codes
-* (found codes 3 to 11 over the five locked corners and the two opposite pairings)
+* (found codes 4 to 12 over the five locked corners and the two opposite pairings, rf bench)
 xmco ir1 nb vdd vdd sg13_lv_pmos w=4u l=2u m=28
 xmr1 ir1 ir1 gnd gnd sg13_lv_nmos w=2u l=2u m=25
 xcr1 ir1 gnd cap_cmim w=20u l=20u

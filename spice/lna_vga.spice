@@ -14,9 +14,10 @@ xm4n dn vcas xn gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=12 rfmode=1
 xrbp vb ip gnd rppd w=1u l=6u
 xrbn vb in gnd rppd w=1u l=6u
 
-* neutralisation, ~55 fF cross-coupled gate to opposite cascode node, about the pair's Cgd:
-* without it each level's x impedance changed the Miller load on stage 1's tank, which tilted
-* the top step by 0.7 dB across the band
+* neutralisation, ~55 fF cross-coupled gate to opposite cascode node, about the pair's Cgd.
+* Meant to hold stage 2's Miller load on stage 1's tank at every level; on the drawn block it
+* raises the top step (2.54 to 2.91 dB at 4.8 GHz, ss_hot, code 2, against near-zero MIMs)
+* but leaves its 0.6 dB tilt across the band (levels bench, extracted; docs/failures.md)
 xcnp ip xn cap_cmim w=6u l=6u
 xcnn in xp cap_cmim w=6u l=6u
 
