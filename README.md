@@ -43,7 +43,7 @@ at the five locked corners (`signoff sim signoff/dryad_step.toml rf --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/fin-rf`), the same with eight
 mismatch seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`), the levels,
 bias_dac, drift and range benches, and `make range`. The clean-clone `.ci/run` on the same
-circuit (commit a9fca3c, exit 0, the same figures at every corner) runs the rows at the five corners and the tt seeds with `signoff run`. In all
+circuit (commits a9fca3c and feb20b2, exit 0, the same figures at every corner) runs the rows at the five corners and the tt seeds with `signoff run`. In all
 of them lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel
 fingers merged, the drawn metal's series resistance added as rwire_* resistors from
 layout/draw.py's estimate, below) and every other block is its schematic with estimated wire
@@ -124,11 +124,11 @@ not draw: the ctrl bench measured 61.4 uW after done at tt for the cells on tran
 against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners; run of
 2026-12-24 before this bias, which the logic does not share).
 
-The clean-clone `.ci/run` on commit a9fca3c (an empty HOME, ../shared beside the clone, 8
-cores) ended with exit 0 in 1,134 s (18.9 minutes): the top's rows took 928 s (13 rf runs,
-the levels, bias_dac, ctrl and strobe benches at five corners) and its comparator fault,
-caught, 163 s; lna_in and lna_vga SIGNOFF PASS, dryad_step SIGNOFF OPEN on the pending rows
-only.
+The clean-clone `.ci/run` on commit feb20b2 (an empty HOME, a copy of ../shared beside the
+clone, 8 cores) ended with exit 0 in 1,198 s (20.0 minutes): the top's rows took 1,005 s (13
+rf runs, the levels, bias_dac, ctrl and strobe benches at five corners) and its comparator
+fault, caught, 151 s; lna_in and lna_vga SIGNOFF PASS, dryad_step SIGNOFF OPEN on the pending
+rows only. On a9fca3c the same run took 1,134 s (18.9 minutes).
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

@@ -28,7 +28,7 @@ belong to the model and logic work and are not covered yet.
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | five-corner rf codes 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.55 to 20.42 dB; see D2 for the resistor pairings and the seeds |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
 | L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | five-corner rf: mu_min 1.103 (ss_hot) to 1.125 (ff_cold); seeds at ss_hot 1.102 least |
-| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners. The clean-clone .ci/run on bfd4caf (the converters' command-line code shared): exit 0 in 1,034 s (17.2 min), the same figures; on 3a03c02 (the converters' module and port checks shared, comments): exit 0 in 1,050 s (17.5 min), the same figures. On a9fca3c (the drawn core's repairs, the new bias, project rows on the levels and bias_dac benches): exit 0 in 1,134 s (18.9 min), the top's rows 928 s, the comparator fault 163 s |
+| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners. The clean-clone .ci/run on bfd4caf (the converters' command-line code shared): exit 0 in 1,034 s (17.2 min), the same figures; on 3a03c02 (the converters' module and port checks shared, comments): exit 0 in 1,050 s (17.5 min), the same figures. On a9fca3c (the drawn core's repairs, the new bias, project rows on the levels and bias_dac benches): exit 0 in 1,134 s (18.9 min), the top's rows 928 s, the comparator fault 163 s; on feb20b2 (comments, the same geometry): exit 0 in 1,198 s (20.0 min), the top's rows 1,005 s, the fault 151 s, the same figures |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
