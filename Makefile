@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift flow datasheet test signoff check clean
 
 all: logic
 
@@ -79,6 +79,20 @@ range: logic venv extracted
 # and on a 5 C grid (benches/drift.sp; printed figures, no row), ss and ff at both ends
 drift: logic venv extracted
 	signoff sim $(CONFIG) drift --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4
+
+# the logic through ORFS's stock flow on ihp-sg13g2 into build/flow (about 70 s); the flow
+# bench runs the same script in its own folder
+flow: logic venv
+	flow/run.sh build/flow
+
+# the datasheet's plots (docs/plots) from an rf run at tt; RUN= an existing rf run folder
+# skips the simulation
+DATASHEET_RUN := build/datasheet/spec/rf/tt
+datasheet: logic venv extracted
+	@if [ -z "$(RUN)" ]; then signoff sim $(CONFIG) rf --corner tt --samples 0 --out build/datasheet; fi
+	$(PYTHON) scripts/datasheet_plots.py $(or $(RUN),$(DATASHEET_RUN)) docs/plots \
+	  --label "rf bench at tt, lna_in and lna_vga extracted, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) layout/draw.py --png
 
 test: logic venv
 	$(PYTHON) -m pytest -q tests

@@ -17,11 +17,23 @@ module dryad_ctrl #(
     output logic       sat
 );
 
+  // gated clock: its harmonics fall in the band, so it stops after done; rst_n low starts it.
+  // The enable changes on the falling edge, while clk is low, so the AND makes no short pulse.
+  logic clk_en;
+  logic gclk;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) clk_en <= 1'b1;
+    else        clk_en <= ~done;
+  end
+
+  assign gclk = clk & clk_en;
+
   // reset synchroniser: asynchronous assert, release after two edges
   logic [1:0] sync;
   logic       run_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) sync <= 2'b00;
     else        sync <= {sync[0], 1'b1};
   end
@@ -46,7 +58,7 @@ module dryad_ctrl #(
     end
   end
 
-  always_ff @(posedge clk or negedge run_n) begin
+  always_ff @(posedge gclk or negedge run_n) begin
     if (!run_n) begin
       search    <= 1'b0;
       cmp_clk   <= 1'b0;

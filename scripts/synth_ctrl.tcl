@@ -1,9 +1,15 @@
-# yosys -c scripts/synth_ctrl.tcl  (from the project root; LOGIC_OUT overrides build/logic)
+# yosys -c scripts/synth_ctrl.tcl  (from the project root; LOGIC_OUT overrides build/logic,
+# LOGIC_RTL rtl/dryad_ctrl.sv)
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 if {[info exists ::env(LOGIC_OUT)]} {
     set out $::env(LOGIC_OUT)
 } else {
     set out build/logic
+}
+if {[info exists ::env(LOGIC_RTL)]} {
+    set rtl $::env(LOGIC_RTL)
+} else {
+    set rtl rtl/dryad_ctrl.sv
 }
 file mkdir $out
 
@@ -13,7 +19,7 @@ set dont_use {}
 foreach cell $avoid { lappend dont_use -dont_use $cell }
 
 yosys read_liberty -lib $lib
-yosys read_slang rtl/dryad_ctrl.sv --top dryad_ctrl
+yosys read_slang $rtl --top dryad_ctrl
 yosys rename dryad_ctrl dryad_ctrl_core
 yosys read_verilog rtl/dryad_ctrl_drive.v
 yosys hierarchy -check -top dryad_ctrl_drive

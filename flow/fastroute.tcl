@@ -1,0 +1,3 @@
+# global routing on Metal2 to Metal5, 30% of each layer's capacity held back
+set_global_routing_layer_adjustment Metal2-Metal5 0.3
+set_routing_layers -signal Metal2-Metal5

@@ -439,3 +439,29 @@ range work (its current rises with temperature and goes as 1/R):
 3. Stage 1 and 16 of stage 2's 53 units on it (the design now): +0.27 (ss_cold), -0.19
    (ss_hot), +0.69 (ff_cold) and -0.69 dB (ff_hot); on the 5 C grid every crossing stays in
    19.55 to 20.65 dB (drift bench, build/fin-drift).
+
+## The logic's clock ran on after done
+The search's flip-flops ran on the free 200 MHz clock after done as well, and its 21st to
+24th harmonics fall in the band. Fix: an enable flip-flop on the falling edge of clk (set
+while rst_n is low, then ~done) ANDed with clk; every other flip-flop runs on the gated
+clock, and rst_n low starts it again. The ctrl bench's supply after done fell to 5.0 to
+9.4 uW (ss_cold, tt, ff_hot; 49 to 81 uW before). In the synthesised netlist that the benches
+simulate the gate (a nor2_1 on the inverted enable) drives the 16 clock pins unbuffered, so
+the cells' first strobe now comes 0.28 to 1.02 ns after the XSPICE form's (ff_hot to ss_cold);
+the routed layout has a clock tree there instead.
+
+## The drive cells through the OpenROAD flow
+Timing-driven global placement (remove_buffers) took out 9 of the 12 drive cells of
+rtl/dryad_ctrl_drive.v: done, sat, cmp_clk and trim were driven straight from their flip-flops,
+and sh and det_en were buffered anew. Holding them with set_dont_touch from the floorplan on
+stopped repair_design with RSZ-3006, because it splits cmp_clk_core (fanout 9 against
+Liberty's limit of 8) and one of the loads was held. Fix: GPL_TIMING_DRIVEN = 0,
+DONT_BUFFER_PORTS = 1 and set_dont_touch after repair_design (POST_RESIZE_TCL,
+flow/keep_drive.tcl). All 12 are in 6_final.v; a buf_1 splits the fanout ahead of
+cmp_clk_drive and det_en_drive.
+
+## Output budget against the gated clock's tree
+A first constraint file asked every output to change within 1.5 ns of clk, which gave
+-0.61 ns on sh at the slow corner: the gated clock's tree takes 0.8 ns and buf_16 into 1 pF
+another 0.4 ns. cmp_clk keeps 2.0 ns, because cmp's input budget counts on it. The levels
+(trim, sh, det_en, done, sat) settle over 3 to 6 cycles and get one cycle.

@@ -17,11 +17,11 @@ belong to the model and logic work and are not covered yet.
 | R1 shunt PMOS carried the cascode's DC current | benches/lna_vga.sp (`signoff sim signoff/dryad_step.toml lna_vga --corner C --samples 0`): cascode DC current at the four levels (zero-volt probes in the drain feeds), steps at trim codes 0 and 15 | with lna_in and lna_vga extracted (leg 0 at 145u / 9.5u), runs of 2026-12-23: cascode DC current the same at all four levels (spread 0%) at tt, ss_hot and ff_cold; steps over the band at codes 0 and 15: 3.08 to 4.47 dB (tt), 3.08 to 3.82 dB (ss_hot), 2.96 to 5.02 dB (ff_cold) |
 | R2 S-parameter ports against scikit-rf's pairing | tests/test_sparams.py, tests/test_networks.py (independent halves: Scc21 = Sdd21; tailed pair: Scc21 = 0; S12 != S21 both orders; doubled S21) | pass (pytest) |
 | R3 detector woke far above its working level | benches/peak_det.sp (det - rep 45 ns after det_en, against its settled value); rf prints det_rep_first_mv | peak_det bench with the kick-cancel dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic): pd_wake_err_mv 0.12 (tt), 0.21 (ss_hot), 0.03 (ff_cold), -0.17 (ff_hot), 0.16 mV (ss_cold), limit 0.5 mV (before: -0.13, 0.04, -0.32, -0.52 mV). Five-corner rf (before the dummies, not rerun): det - rep at the first strobe 6.4 mV at tt, -3.1 at ss_hot, 16.1 at ff_cold, 7.9 at ss_cold, -0.04 at ff_hot, each of the sign its pre-trim gain calls for |
-| R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); rf runs its search with g = 00 | pass (pytest); five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
-| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code, and the search, at ss_hot, ff_cold and the opposite resistor pairings) | pass (pytest); `make range` of 2026-12-24 (signoff/range.toml, see D2): ss_hot 15.14 / 15.74 / 21.44 / 21.72 dB at codes 0 / 1 / 14 / 15, ff_cold 17.34 / 17.93 / 24.28 / 24.67 dB; steps between codes 2 and 13 0.25 to 0.57 dB at its four corners (B4). The bias_dac bench: see R7 |
+| R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); tests/logic/cocotb_ctrl.py (the logic bench, row logic_bench: sh = 111 in every search state for every g, decode(g) in reset and after done); rf runs its search with g = 00 | pass (pytest); logic bench failures 0; five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
+| R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); tests/logic/cocotb_ctrl.py (logic bench: curves all above and all below the threshold, no tone, stuck comparator, each ending at 0000 or 1111 with sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code, and the search, at ss_hot, ff_cold and the opposite resistor pairings) | pass (pytest); `make range` of 2026-12-24 (signoff/range.toml, see D2): ss_hot 15.14 / 15.74 / 21.44 / 21.72 dB at codes 0 / 1 / 14 / 15, ff_cold 17.34 / 17.93 / 24.28 / 24.67 dB; steps between codes 2 and 13 0.25 to 0.57 dB at its four corners (B4). The bias_dac bench: see R7 |
 | R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc in the clean-clone .ci/run of 2026-12-23 (lna_in and lna_vga extracted): the trimmed gain at tt over the eight seeds 19.04 to 20.01 dB, inside 18.5 to 21.5 dB |
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias (bias_dac bench, build/fin-lvbd, stage 1 on the reference's trim copy), MSB / LSB step after 6 cycles: 4.42% / 0.34% (tt), 8.32% / 0.91% (ss_cold), 7.81% / 0.67% (ss_hot), 2.21% / 0.14% (ff_cold), 3.96% / 0.10% (ff_hot); before, with both stages on pg: 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
-| R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
+| R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); tests/logic/cocotb_ctrl.py (logic bench: release at 0, 1, 1250, 2500 and 4999 ps after the edge, the same code, done at edge 34, or 33 to 34 released on the edge); the flow bench times rst_n's release through the synchroniser as recovery and removal at the slow and fast corners; rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
 | R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
