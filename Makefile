@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift flow datasheet test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift flow datasheet model-params test signoff check clean
 
 all: logic
 
@@ -84,6 +84,15 @@ drift: logic venv extracted
 # bench runs the same script in its own folder
 flow: logic venv
 	flow/run.sh build/flow
+
+# the model's parameters at the five corners for the logic bench (tests/cases/model_params,
+# generated here and committed): the model bench's model_params.json of each corner
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-params: logic venv extracted
+	signoff sim $(CONFIG) model --corner $$(echo $(CORNERS) | tr ' ' ,) --samples 0 -j 5 --out build/model-params
+	mkdir -p tests/cases/model_params
+	for corner in $(CORNERS); do \
+	  cp build/model-params/spec/model/$$corner/model_params.json tests/cases/model_params/$$corner.json || exit 1; done
 
 # the datasheet's plots (docs/plots) from an rf run at tt; RUN= an existing rf run folder
 # skips the simulation

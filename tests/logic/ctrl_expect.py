@@ -3,17 +3,25 @@
 The cocotb bench (cocotb_ctrl.py) holds the RTL to these.
 """
 import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from dryad_step import model  # noqa: E402
 
 CODES = 16
 RESET_CODE = 0b1000
 
-# Sdd21 at 4.5 GHz, top level, at codes 0..15, ff_cold, from the range bench on transistors
+# the model's parameters at the five corners (make model-params)
+PARAMS = ROOT / "tests" / "cases" / "model_params"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+# a known curve for hand-worked cases: Sdd21 at 4.5 GHz, top level, codes 0..15, ff_cold,
+# from the range bench on transistors
 FF_COLD_DB = [17.34, 17.93, 18.50, 19.03, 19.54, 20.03, 20.48, 20.92,
               21.44, 21.98, 22.50, 22.98, 23.44, 23.87, 24.28, 24.67]
 THRESHOLD_DB = 20.0
-# tt and ss_hot are not simulated here: the ff_cold curve shifted down so that the search ends
-# at the codes that the rf bench found there (7 at tt, 11 at ss_hot)
-SHIFT_DB = {"ff_cold": 0.0, "tt": -1.2, "ss_hot": -3.2}
 
 
 class CurveError(ValueError):
@@ -35,14 +43,11 @@ def check_curve(gains, threshold):
 
 
 def gain_curves():
-    """The one adapter from the model to the bench: {corner: (16 gains in dB, threshold in dB)}.
-
-    Filled from the typed-in transistor figures above until the model's
-    top_gain_per_code(params) and threshold_db(params) are read here instead.
-    """
+    """The model's curves at each corner: {corner: (16 gains in dB, threshold in dB)}."""
     curves = {}
-    for corner, shift in SHIFT_DB.items():
-        curves[corner] = check_curve([x + shift for x in FF_COLD_DB], THRESHOLD_DB)
+    for corner in CORNERS:
+        params = model.load_params(PARAMS / f"{corner}.json")
+        curves[corner] = check_curve(model.top_gain_per_code(params), model.threshold_db(params))
     return curves
 
 

@@ -15,20 +15,20 @@ def rising(offset=0.0):
 
 def test_ff_cold_path_by_hand():
     # 21.44 > 20 clears bit 3, 19.54 keeps bit 2, 20.48 clears bit 1, 20.03 clears bit 0
-    gains, threshold = ex.gain_curves()["ff_cold"]
+    gains, threshold = ex.FF_COLD_DB, ex.THRESHOLD_DB
     path, code = ex.sar_path(lambda c: ex.comparator(gains, threshold, c))
     assert path == [(8, 1), (4, 0), (6, 1), (5, 1)]
     assert code == 4
 
 
-def test_corner_codes():
-    # the shifts put tt and ss_hot at the rf bench's codes
+def test_corner_curves_from_the_model():
+    # five corners, rising curves, and the same code as the model's own search
     curves = ex.gain_curves()
-    assert {corner: ex.sar_code(*curve) for corner, curve in curves.items()} == \
-        {"ff_cold": 4, "tt": 7, "ss_hot": 11}
-    assert curves["tt"][0][0] == pytest.approx(ex.FF_COLD_DB[0] - 1.2)
-    assert curves["ss_hot"][0][15] == pytest.approx(ex.FF_COLD_DB[15] - 3.2)
-    assert all(threshold == 20.0 for _, threshold in curves.values())
+    assert sorted(curves) == sorted(ex.CORNERS)
+    for corner, (gains, threshold) in curves.items():
+        assert all(b > a for a, b in zip(gains, gains[1:])), corner
+        assert 18.0 < threshold < 22.0, corner
+        assert ex.sar_code(gains, threshold) == ex.model.trim_search(gains, threshold), corner
 
 
 def test_sense_of_the_comparator():

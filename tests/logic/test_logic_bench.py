@@ -29,7 +29,7 @@ def test_clean_rtl(tmp_path):
     assert figures["failures"] == 0, logic.cocotb_failures(tmp_path / "cocotb")[:10]
     assert figures["reset_unknown"] == 0
     assert figures["checks"] > 5000
-    assert figures["cases"] == 33
+    assert figures["cases"] == 35
 
 
 def test_planted_fault_patch(tmp_path):

@@ -136,6 +136,35 @@ transconductance row at five corners, the crossed-drain fault caught). lna_vga p
 on the block alone at five corners: 3.38 to 4.54 dB). What is not met yet, and every part not built
 yet, is listed in signoff/pending, which CI prints.
 
+## Model, logic and flow
+
+dryad_step/model.py is a model of the amplifier at 4.5 GHz on the differential half circuit:
+Sdd21 = 2 A_in (-Gm1 Z1) A_cc (-Gm2 Z2) A_out, where stage 2's transconductance at each level is
+gm2 gm_cas / (gm_cas + y_x + Y_legs), with the noise figure by Friis, the input 1 dB compression
+from large-signal sweeps of each stage, the residual calibration error term by term, and its
+own trim search. benches/model.py (the model bench) takes its parameters from block simulations
+at the corner (each stage at every code and level, the passives, the detector, the bias
+settling, the comparator) and then simulates the top on transistors at the model's code. At
+the five corners (build/model-params, about 100 s a corner) the model and the transistors agree
+within 0.004 dB at all four levels (row model_agree, at most 1 dB), and the model gives an
+input compression point of -16.8 dBm at tt (stretch row p1db, at least -22 dBm). The
+calibration's worst-case error sum is 1.74 to 2.07 dB, over its 1.5 dB budget, with a root sum
+of squares of 0.80 to 0.98 dB (docs/datasheet.md).
+
+The logic bench (benches/logic.py) runs the RTL in Icarus under cocotb with a comparator that
+answers from the model's gain curve at each corner (tests/cases/model_params, made by `make
+model-params`), and checks the search's code and timing, both ends of the range, a missing tone
+and a stuck comparator (sat), the top level forced during the search, the override, rst_n
+released at five phases, and that no flip-flop toggles once done has stopped the clock. It also
+runs a reset test on the RTL and on the cell netlist that fails on any unknown output. Last run:
+0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
+the synthesised netlist through ORFS's stock flow on ihp-sg13g2 and times the routed design at
+the slow and fast Liberty corners with a 5% derate: setup slack 0.223 ns, hold slack 0.116 ns,
+no DRC, antenna or unrouted net. The flow's own `make lvs` fails as installed and is not run.
+
+The datasheet is docs/datasheet.md; its plots in docs/plots are made by
+scripts/datasheet_plots.py (`make datasheet`).
+
 ## Floor plan, wire loads and drawn metal
 
 The top (spice/dryad_step.spice) is not drawn; its RF nets carry wire loads estimated from
@@ -209,10 +238,13 @@ used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga into buil
 power-up search and the bias reference's start-up at ss_hot, ff_cold and the two opposite
 pairings of MOS and resistor corners (signoff/range.toml, outside `make check`), and `make
 drift` runs the search at one end of -20 to 85 C and reads the gain at the other (ss and ff).
+`make flow` takes the logic through the OpenROAD flow into build/flow, `make model-params`
+remakes the model's parameter files that the logic bench reads, and `make datasheet` reruns the
+rf bench at tt and redraws the datasheet's plots.
 
 The project needs these tools of the machine: `signoff` (the project's sign-off command;
 only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all
-that failed is listed in signoff/pending), ngspice, yosys, Icarus Verilog, KLayout (the kit's
+that failed is listed in signoff/pending), ngspice, yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, KLayout (the kit's
 PCells for layout/draw.py), and the IHP
 SG13G2 kit under $PDK_ROOT. The Python packages (numpy, scipy, scikit-rf, gdstk, pytest,
 cocotb, matplotlib) come from PyPI at the versions pinned in requirements.txt.

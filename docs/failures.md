@@ -465,3 +465,20 @@ A first constraint file asked every output to change within 1.5 ns of clk, which
 -0.61 ns on sh at the slow corner: the gated clock's tree takes 0.8 ns and buf_16 into 1 pF
 another 0.4 ns. cmp_clk keeps 2.0 ns, because cmp's input budget counts on it. The levels
 (trim, sh, det_en, done, sat) settle over 3 to 6 cycles and get one cycle.
+
+## Stage 2's drive in the model left out the source on stage 1's input
+The Norton drive at stage 1's drains used a bare y22, which put the large-signal cascade's
+small-signal gain 0.85 dB high (20.78 against 19.93 dB at tt). Fix: y22 - y12 y21 / (y11 +
+Y_source); the two now agree within 0.02 dB.
+
+## Input compression from DC sweeps read about 3 dB low
+Stage 2's DC sweep compressed at a 0.28 V gate swing, giving P1dB = -20.4 dBm at tt, while the
+top on transistors (a scratch transient at code 7) gained +0.13 dB at -20.35 dBm. At 4.5 GHz
+the cascode node is held by its capacitance (the off legs), so the DC curve overstates the
+compression. Fix: a large-signal sweep of each stage at 4.5 GHz in the model bench, which gives
+-16.8 dBm at tt (the scratch transient: -0.55 dB at -18 dBm, the model -0.72 dB).
+
+## The model's large-signal deck did not find its operating point
+With 14 stage copies on one bias_dac the transient's operating point failed at vb1. Fix: vb1,
+vb2 and vcas on sources at bias_dac's operating point for the code, read from the bench's own
+DC run.

@@ -9,8 +9,8 @@ project and what that last showed. "Five-corner rf" means `signoff sim
 signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out
 build/fin-rf` on commit fb325da (2026-12-24), with lna_in and lna_vga extracted, the drawn
 metal's series resistance in them (rwire_*), the RF wire loads of the floor plan, and every
-other block on its schematic; rows whose last result is older say so. L10's clock and L11
-belong to the model and logic work and are not covered yet.
+other block on its schematic; rows whose last result is older say so. The model, logic and flow rows (L10's clock, L11) come from the
+runs named in them, on commit 507616a and after.
 
 | finding | test or run | last result |
 |---|---|---|
@@ -36,6 +36,12 @@ belong to the model and logic work and are not covered yet.
 | L9 shunt-leg resistors not drawable, wiring R not extracted | lna_vga drawn (layout/draw.py) with the legs' rppd at l = 0.5 and 0.6 um; `signoff run signoff/lna_vga.toml`; `python layout/draw.py` prints each leg's series metal resistance from the drawn widths and lengths; benches/lna_vga_step.sp with `--schematic --at rwire=0` and `=1` (the estimate added to each leg's rppd) | the legs' estimate now enters the simulated netlists (D1): lna_vga DRC 0, LVS match, step rows on the extracted block alone 3.38 to 4.54 dB at five corners (SIGNOFF PASS); levels with the metal 3.16 to 4.82 dB |
 | L10 switch gates against vddd (the gate part) | spice/sh_buf.spice drives the gates from vdda; benches/levels.sp (Sdd21 at four levels over 4.2 to 4.8 GHz at codes 2, 5, 9, 13): `signoff sim signoff/dryad_step.toml levels --corner ff_cold --at vddd=1.08` (vddd under vdda 1.32 V) and `--corner ss_hot --at vddd=1.32` (vddd over vdda 1.08 V), each against the same corner with equal supplies | runs of 2026-12-23 with lna_in and lna_vga extracted (build/sim-lv-C-apart, build/sim-lv-C-eq): adjacent-level steps with the supplies apart 3.033 to 5.035 dB at ff_cold (equal: 3.028 to 5.030), 2.848 to 3.794 dB at ss_hot (equal: 2.854 to 3.796); no step moved by more than 0.015 dB. Sdd21 at 4.5 GHz at a fixed code moved by at most 0.19 dB (code 5, lowest level, ff_cold), the same at every level within 0.03 dB, so the search's trim takes it out; the gain levels hold |
 | M1 logic as XSPICE gates in the top's benches (docs/design_review.rst) | benches/ctrl.sp: dryad_ctrl_cells (all on transistors) beside dryad_ctrl (the mixed form) on the same inputs and loads, project row logic_mixed at five corners; tests/logic/test_ctrl_mixed.py; one tt rf run with each form | clean-clone .ci/run of 2026-12-24 (b5b5d58): logic_mixed 0 differing figures at five corners (done cycle 34, code 0101, sat, det_en, first strobe's cycle, sh); the mixed form's first strobe -213 to +18 ps and its done -25 to +99 ps from the cells'; after done the cells draw 49 to 81 uW, the pin cells 1.7 to 3.3 uW. The tt rf run with each form: same code and every figure within 2e-4 but power (16.28 against 16.34 mW) and det - rep at the first strobe (4.08 against 4.06 mV); pytest passes |
+| L10 the logic's clock after done | rtl/dryad_ctrl.sv gates the clock after done (an enable flip-flop on the falling edge, ANDed with clk); tests/logic/cocotb_ctrl.py (the logic bench: after every search no flip-flop toggles and the gated clock has no edge for 24 cycles while cmp, g and trim_in move, and it runs again in reset); benches/ctrl.sp (supply after done); rf at tt | logic bench (`signoff sim signoff/dryad_step.toml logic --corner tt --samples 0 --out build/fin-logic`): failures 0 of 11,150 checks; ctrl at tt / ss_cold / ff_hot: logic_mixed 0, the cells draw 6.3 / 5.0 / 9.4 uW after done (49 to 81 uW before); rf at tt (build/ds-rf): settle_cycles 34, code 7, the same figures as before the gate |
+| L11 calibration tone's accuracy | dryad_step/model.py prints a tone-level term (+/-0.2 dB, stated in docs/datasheet.md) and a source-match term (VSWR 1.5 against Sdd11) with the other terms of the residual calibration error; tests/test_model.py (each term on a known input) | model bench at five corners (build/model-params): tone 0.20 dB, source match 0.45 to 0.51 dB; the worst-case sum of all terms 1.74 to 2.07 dB, over the +/-1.5 dB budget; root sum of squares 0.80 to 0.98 dB (docs/datasheet.md) |
+| model agreement (specification) | benches/model.py: block simulations at the corner, the top on transistors at 4.5 GHz at the model's code, four levels (row model_agree); tests/test_model.py | build/model-params: s21_err_db 0.0028 to 0.0040 dB at five corners; the model's code equals the rf search's at four corners, 9 against 11 at ss_hot |
+| fault leg_on_wrong_decoder_line | [[fault]] in signoff/dryad_step.toml: lna_vga's sh1 on the sha0 line in the top | model bench on a patched copy at tt: s21_err_db 4.10 dB (level 10 reads 11.76 against the model's 15.86 dB); caught in `signoff run` |
+| fault search_keeps_bit | [[fault]] in signoff/dryad_step.toml: the search keeps its bit on cmp = 1 | logic bench on a patched copy: failures 247; caught in `signoff run` |
+| logic's flow (specification) | flow/ (ORFS on ihp-sg13g2 from the synthesised netlist the benches simulate), benches/flow.py (OpenSTA on the routed design at the slow and fast Liberty, 5% derate; DRC, antenna and unrouted nets) | `signoff sim signoff/dryad_step.toml flow`: setup 0.223 ns (slow), hold 0.116 ns (fast), 0 violations; 108 cells; the flow's `make lvs` not run (fails as installed) |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
 | D1 steps under 2.8 dB once the legs' drawn metal is counted | layout/draw.py prints each leg's series metal; scripts/wire_series.py puts it into the extracted netlists as rwire_* (tests/test_wire_series.py); levels bench at codes 2, 5, 9, 13, project rows steps_codes_min / steps_codes_max at five corners; five-corner rf | legs' metal 0.60 / 0.54 / 0.45 ohm (was 2.65 / 2.08 / 1.92 with the shared strap; now the x strap is 0.38 ohm apart); leg 0 stronger and the legs re-balanced, stage 2 neutralised (docs/failures.md, "Top step tilted across the band"). Levels bench (build/fin-lvbd): 3.16 dB (ss_hot) to 4.82 dB (ff_cold) at codes 2 to 13; five-corner rf: 3.19 (ss_hot) to 4.79 dB (ff_cold); eight seeds at ss_hot: least step 3.14 dB; lna_vga block alone 3.38 to 4.54 dB (SIGNOFF PASS) |
 | D2 trim range spent at resistor corners opposite to the MOS corner | `make range` (signoff/range.toml: range, rf and bias_dac at ss_hot, ff_cold and the two opposite pairings); five-corner rf; rf with 8 seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`) | stage 1 and 30% of stage 2 on a beta-multiplier reference on rppd (docs/failures.md, three attempts). `make range` (9.0 min): codes 11 (ss_hot), 4 (ff_cold), 12 (ss, 1.08 V, 85 C, bcs passives), 4 (ff, 1.32 V, -20 C, wcs passives), sat = 0 at all; Sdd21 at code 15 / 0 there 21.72 / 15.14, 24.67 / 17.34, 21.24 / 15.76, 24.73 / 17.05 dB. Five-corner rf codes 4 to 11. Seeds: ss_hot codes 11 to 12 (20.18 to 20.88 dB), ff_cold 3 to 6 (19.06 to 19.89 dB); all inside 2 to 13 |

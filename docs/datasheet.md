@@ -1,0 +1,234 @@
+# dryad-step datasheet
+
+dryad-step is a differential variable-gain low-noise amplifier for the 4.2 to 4.8 GHz
+impulse-radio UWB band on IHP SG13G2. It gives 20 dB of gain at its top level and three more
+levels about 4 dB apart, chosen by a 2-bit code. The steps come from PMOS switches that shunt
+signal current off the second stage's cascode node through AC-coupled legs, so the stages'
+DC current does not change with the level. At power-up a 4-bit successive-approximation
+search, clocked at 200 MHz, trims the bias against a calibration tone so that the top level
+sits at 20 dB at 4.5 GHz whatever the process corner, supply and temperature. Its clock stops
+when the search is done.
+
+The IP is the two amplifier stages (drawn), the bias and trim DAC, the peak detector and
+comparator of the calibration, the switch-gate drivers and the control logic on the kit's
+standard cells. The bondwire gate inductors, the degeneration and load coils are lumped
+Q = 10 models outside the drawn core, and the DC blocks and coupling capacitors are the kit's
+MIM capacitors.
+
+## Where the figures come from
+
+Every figure below names its run and whether it comes from the extracted layout, the
+schematic or the model.
+
+| run | what it is |
+|---|---|
+| rf-5c | `signoff sim signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/ds-rf` on commit 507616a (2026-12-24): the whole circuit with its logic, the power-up search in a transient, then S-parameters at the four levels and .noise at the top level at the code found |
+| rf-mc | the same bench with eight fixed mismatch seeds: at tt in the clean-clone CI (row gain_cal_mc), at ss_hot and ff_cold in `--samples 8 --out build/fin-mc` on commit fb325da (same circuit) |
+| range | `make range` on commit fb325da: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners |
+| drift | `make drift` on commit fb325da: the search at one end of -20 to 85 C, the gain at the other |
+| model-5c | `signoff sim signoff/dryad_step.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/model-params` (2026-12-24, the circuit of rf-5c): block simulations at each corner give the model's parameters, and the top on transistors in sp at 4.5 GHz at the model's trim code is set against it |
+| logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same in the clean-clone CI |
+
+In all of these lna_in and lna_vga are their extracted layouts (capacitance only, with the
+drawn metal's series resistance added from the layout script's estimate) and every other
+block is its schematic with estimated wire loads. The logic is its synthesised cell netlist:
+its pin cells on transistors and the gates between them as XSPICE events.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda, vddd (equal) | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -20 | 27 | 85 | C |
+| iref, into the pin | | 50 | | uA |
+| vref, through up to 2 kOhm | | 0.608 | | V |
+| clk | | 200 | | MHz |
+| calibration tone at rfin, differential, while the search runs | | -30 dBm at 4.5 GHz | | |
+| calibration tone level tolerance | -0.2 | | +0.2 | dB |
+| calibration source VSWR (100 ohm differential) | | | 1.5 | |
+| RF source and load | | 50 each side | | ohm |
+
+The search measures the absolute level of the tone, so any error in the tone's level goes dB
+for dB into the trimmed gain, and so does the mismatch loss between its source and the input.
+The residual calibration error below counts a tone within the tolerance above and a source of
+VSWR 1.5.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| rfin_p, rfin_n | in | RF input, 50 ohm each side |
+| rfout_p, rfout_n | out | RF output, 50 ohm each side |
+| vdda, vddd, gnd | supply | analog and logic supplies (equal), ground |
+| iref | in | 50 uA reference current into the pin |
+| vref | in | detector reference, 0.608 V; the pin draws 2 uA |
+| clk | in | 200 MHz clock |
+| rst_n | in | reset, active low; the search starts when it is released |
+| g1, g0 | in | gain level: 11 top (20 dB), 10, 01, 00 (about 8 dB) |
+| trim_ovr, t3..t0 | in | trim override: trim_ovr = 1 puts t3..t0 on the DAC |
+| done | out | the search has finished and the clock has stopped |
+| sat | out | the search ended at 0000 or 1111 (no tone, a stuck comparator, or a gain beyond the range) |
+| q3..q0 | out | trim code on the DAC |
+
+## Operation
+
+While rst_n is low the trim DAC holds code 1000, the detector is clamped off and the gain
+follows g1 g0. When rst_n rises it is synchronised through two flip-flops, the detector is
+enabled, the top level is forced whatever g1 g0 say, and after three cycles of warm-up the
+search tests the trim bits from t3 down, each after six cycles of settling. A bit is cleared
+when the comparator finds the detected tone above the replica (gain too high). done rises 34
+clock cycles after the rst_n pin at every corner (limit 40). The detector and comparator are
+then powered down, the gain follows g1 g0 again and the logic's clock is gated off, because
+the 21st to 24th harmonics of 200 MHz fall in the band. A new search needs a low pulse on rst_n
+with the tone applied. With trim_ovr = 1 the DAC takes t3..t0 instead of the search's code.
+
+The gain at a fixed code moves by at most 0.7 dB over -20 to 85 C (drift run), so a search at
+either end of the temperature range holds the gain window over the whole range. Repeating the
+search takes out that drift, for instance after the die has moved 50 C or more.
+
+## Performance
+
+Limits are the specification's. The worst corner is the one of the five locked corners (tt
+1.2 V 27 C; ss 1.08 V at -20 C and 85 C with worst-case passives; ff 1.32 V at -20 C and 85 C
+with best-case passives) where the figure is closest to its limit.
+
+| row | limit | tt | worst (corner) | source, run |
+|---|---|---|---|---|
+| Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.42 dB (ss_hot) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.38 to 19.95 dB | ss_hot 20.18 to 20.88 dB, ff_cold 19.06 to 19.89 dB | extracted, rf-mc |
+| least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.44 dB (ss_cold) | extracted, rf-5c |
+| adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot), 4.79 dB (ff_cold) | extracted, rf-5c |
+| greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.71 dB (ss_cold) | extracted, rf-5c |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB (3.5 dB stretch at tt) | 2.64 dB | 2.88 dB (ss_hot) | extracted, rf-5c |
+| mu, differential, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) | extracted, rf-5c |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.48 mW | (row at tt only) 15.10 mW (ss_cold) to 29.33 mW (ff_hot) | extracted, rf-5c |
+| clock cycles from reset release to done | at most 40 | 34 | 34 | extracted, rf-5c |
+| Sdd21 at 4.5 GHz before trim (code 1000) | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) | extracted, rf-5c |
+| model against transistors, Sdd21 at 4.5 GHz, four levels | at most 1 dB | 0.003 dB | 0.004 dB (ss_cold) | model and extracted, model-5c |
+| input 1 dB compression, top level (stretch, at tt) | at least -22 dBm | -16.8 dBm | printed: -24.0 dBm (ss_hot), -21.9 dBm (ss_cold) | model, model-5c |
+| control logic bench, failed checks | 0 | 0 of 11,150 | | RTL in Icarus around the model's gain curves, logic |
+| outputs unknown after reset | 0 | 0 (272 checks) | | RTL and cell netlist in Icarus, logic |
+| logic's worst setup / hold slack, routed, slow and fast, 5% derate | at least 0 ns | 0.223 ns (slow) / 0.116 ns (fast) | | OpenROAD, flow |
+| logic's routing violations (DRC, antenna, open nets) | 0 | 0 | | OpenROAD, flow |
+| common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) | extracted, rf-5c |
+
+The gain at the four levels at tt after trim is 19.93, 15.86, 11.76 and 7.96 dB at 4.5 GHz
+(rf-5c). The plots below show them over 0.5 to 20 GHz.
+
+## Trim code, range and mismatch
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trim code found (rf-5c) | 7 | 10 | 11 | 4 | 4 |
+| Sdd21 before trim, code 1000 (dB) | 20.46 | 18.67 | 19.09 | 21.44 | 21.95 |
+| Sdd21 after trim (dB) | 19.93 | 19.75 | 20.42 | 19.55 | 20.24 |
+| model's trim code (model-5c) | 7 | 10 | 9 | 4 | 4 |
+
+With eight mismatch seeds the search ends at codes 11 to 12 at ss_hot and 3 to 6 at ff_cold
+(rf-mc). At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
+85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
+none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
+
+## Output match, common mode and stability
+
+The output is matched by Co and Ld2 alone: Sdd22 is -2.89 dB at tt and -2.54 dB at worst
+(ff_cold) over the band, so a receiver behind the LNA must tolerate it. The stages are
+pseudo-differential. Scc21 at 4.5 GHz is 17.99 dB at tt (17.52 to 18.54 dB over the corners),
+about 2 dB under the differential gain, and the common-mode two-port is stable (mu above
+1.10 from 0.5 to 20 GHz). All from rf-5c.
+
+## Power
+
+The supply power after trim is 20.48 mW at tt, with the detector and comparator powered
+down (rf-5c). It rises to 29.33 mW at ff_hot, because stage 1 and part of stage 2 are biased
+from a reference that rises with temperature and falls with the poly resistance, which is what
+holds the trimmed gain. The figure leaves out the logic's internal current, which the XSPICE
+gates do not draw; the ctrl bench, with the logic all on transistors, measured 5.0 to 9.4 uW
+after done (ss_cold to ff_hot).
+
+## Residual calibration error
+
+The search trims the gain to the detector's threshold, so what is left after trim is the sum
+of the calibration's own errors. The model prints each term at each corner (model-5c, in dB):
+
+| term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| quantisation (half the code step at the trimmed code) | 0.27 | 0.26 | 0.24 | 0.26 | 0.23 |
+| detection law over -20 to 85 C | 0.18 | 0.21 | 0.21 | 0.46 | 0.46 |
+| offsets, comparator and followers, 3 sigma | 0.53 | 0.45 | 0.57 | 0.51 | 0.66 |
+| bias settling at the strobe | 0.09 | 0.16 | 0.13 | 0.04 | 0.07 |
+| tone level (+/-0.2 dB) | 0.20 | 0.20 | 0.20 | 0.20 | 0.20 |
+| source match (VSWR 1.5 against Sdd11) | 0.48 | 0.51 | 0.47 | 0.49 | 0.45 |
+| sum (worst case) | 1.74 | 1.80 | 1.83 | 1.96 | 2.07 |
+| root sum of squares | 0.81 | 0.80 | 0.84 | 0.90 | 0.98 |
+
+The worst-case sum is over the +/-1.5 dB that the trimmed gain may move, while the root sum
+of squares is under 1 dB at every corner. The rf runs with eight mismatch seeds stay inside
+18.5 to 21.5 dB (rf-mc). The offsets are a Pelgrom estimate from the kit's threshold mismatch
+alone, and the source-match term assumes the worst phase, so both are upper bounds of their
+kind. A calibration source better matched than VSWR 1.5, or a tone level held to 0.1 dB,
+takes the worst-case sum near the budget.
+
+At ss_hot the model's own search ends at code 9 where the transistors' search ends at code 11:
+the model puts code 10 at 20.02 dB against a threshold of 20.00 dB, and det - rep on
+transistors read 0.6 to 2.4 mV lower at the strobes than the model predicts. The cause is not
+found. It does not enter model_agree, which compares the gains at the model's code.
+
+## Area
+
+| block | size | source |
+|---|---|---|
+| lna_in (drawn) | 169.1 x 91.6 um (0.015 mm2) | layout/draw.py |
+| lna_vga with its shunt legs (drawn) | 368.7 x 192.5 um (0.071 mm2) | layout/draw.py |
+| dryad_ctrl (routed by the flow) | 108.3 x 108.3 um die, 108 cells, 1,845 um2 of cells | flow |
+
+The coils (2 nH and 0.3 nH at the input, 3.4 nH and 2 nH loads), the MIM capacitors, bias,
+detector and comparator are not drawn; the whole top is a netlist (spice/dryad_step.spice)
+with wire loads estimated from the floor plan in the README.
+
+## Plots
+
+The plots are made by `scripts/datasheet_plots.py` from the rf run at tt (`make datasheet`
+reruns it; `make datasheet RUN=build/ds-rf/spec/rf/tt` redraws from a run folder). They are
+from the extracted layout, rf-5c at tt.
+
+![Sdd21 at the four levels](plots/sdd21.png)
+![Sdd11 and Sdd22](plots/match.png)
+![Noise figure](plots/nf.png)
+![mu](plots/mu.png)
+![Power-up search](plots/search.png)
+![lna_in layout](layout_lna_in.png)
+![lna_vga layout](layout_lna_vga.png)
+
+The search plot shows det - rep at the comparator's inputs and the trim code after each clock
+edge; the grey lines are the strobes.
+
+## Comparison
+
+The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UWB receivers"
+(0.13 um RF CMOS, 4.2 to 4.8 GHz). Its figures are measured on a board with off-chip baluns
+(Table 1); ours are simulated.
+
+| | the paper (Table 1, measured) | dryad-step (tt, simulated) |
+|---|---|---|
+| process | 0.13 um CMOS | SG13G2 sg13_lv (130 nm) |
+| band | 4.2 to 4.8 GHz | 4.2 to 4.8 GHz |
+| gain levels | 28.5 to 16 dB, about 4 dB steps | 19.93 to 7.96 dB, four levels, 3.76 to 4.31 dB steps |
+| S11 | under -9 dB | under -10.01 dB |
+| noise figure | 2.3 to 3.7 dB (four levels) | 2.64 dB at most, top level |
+| input 1 dB compression | -10 dBm (at its level 100) | -16.8 dBm (model, top level) |
+| IIP3 | -2 dBm | not simulated |
+| power | 21.6 mW | 20.48 mW |
+| gain trim over corners | none | 4-bit search, 19.55 to 20.42 dB over five corners |
+| area | 0.9 mm2 with ESD pads | 0.086 mm2 drawn core, coils outside |
+
+## Not met or not checked
+
+- The bias's MSB step settles to 2.2 to 8.3% after six cycles against the 1% aimed at
+  (signoff/pending, review-R7); the detector's own step settles within it.
+- Power is at most 24 mW at tt only, as the specification sets it; at ff_hot it is 29.33 mW.
+- The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+- IIP3 and the full large-signal response are not simulated; compression comes from the model.
+- The top level is not drawn; wire loads are estimates, and the drawn metal's resistance is an
+  estimate from the layout script at the typical metal corner.
+- The flow's own LVS (`make lvs`) is not run: it fails as installed.
