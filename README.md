@@ -67,7 +67,7 @@ column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff a
 | supply power after trim, detector and comparator off | at most 24 mW at tt | 20.48 mW (see below) | the row is at tt only; printed: 15.10 (ss_cold) to 29.33 mW (ff_hot) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
 | Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | 19.38 to 19.95 dB (CI) |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | 19.48 to 19.95 dB (CI) |
 | noise figure at tt, stretch | at most 3.5 dB | 2.64 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
 | adjacent levels at trim codes 2, 5, 9, 13, with the legs' metal (project rows) | 2.8 to 5.2 dB | 3.66 to 4.35 dB | 3.16 dB (ss_hot) to 4.82 dB (ff_cold) |
@@ -124,11 +124,12 @@ not draw: the ctrl bench measured 61.4 uW after done at tt for the cells on tran
 against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners; run of
 2026-12-24 before this bias, which the logic does not share).
 
-The clean-clone `.ci/run` on commit feb20b2 (an empty HOME, a copy of ../shared beside the
-clone, 8 cores) ended with exit 0 in 1,198 s (20.0 minutes): the top's rows took 1,005 s (13
-rf runs, the levels, bias_dac, ctrl and strobe benches at five corners) and its comparator
-fault, caught, 151 s; lna_in and lna_vga SIGNOFF PASS, dryad_step SIGNOFF OPEN on the pending
-rows only. On a9fca3c the same run took 1,134 s (18.9 minutes).
+The clean-clone `.ci/run` on commit 1ea1e76 (an empty HOME, a copy of ../shared beside the
+clone, 8 cores) ended with exit 0 in 1,665 s (27.8 minutes): pytest 200 passed and 3 listed
+misses (xfail); the top's rows took 1,239 s (13 rf runs, the levels, bias_dac, ctrl, strobe and
+model benches at five corners, the logic and flow benches once) and its three faults, each
+caught, 348 s; lna_in, lna_vga and dryad_step SIGNOFF PASS. The eight tt seeds gave 19.48 to
+19.95 dB there. On feb20b2, before the model, logic and flow benches, the same run took 1,198 s.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

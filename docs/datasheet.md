@@ -23,11 +23,11 @@ schematic or the model.
 | run | what it is |
 |---|---|
 | rf-5c | `signoff sim signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/ds-rf` on commit 507616a (2026-12-24): the whole circuit with its logic, the power-up search in a transient, then S-parameters at the four levels and .noise at the top level at the code found |
-| rf-mc | the same bench with eight fixed mismatch seeds: at tt in the clean-clone CI (row gain_cal_mc), at ss_hot and ff_cold in `--samples 8 --out build/fin-mc` on commit fb325da (same circuit) |
+| rf-mc | the same bench with eight fixed mismatch seeds: at tt in the clean-clone CI on commit 1ea1e76 (row gain_cal_mc), at ss_hot and ff_cold in `--samples 8 --out build/fin-mc` on commit fb325da (same circuit) |
 | range | `make range` on commit fb325da: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners |
 | drift | `make drift` on commit fb325da: the search at one end of -20 to 85 C, the gain at the other |
 | model-5c | `signoff sim signoff/dryad_step.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/model-params` (2026-12-24, the circuit of rf-5c): block simulations at each corner give the model's parameters, and the top on transistors in sp at 4.5 GHz at the model's trim code is set against it |
-| logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same in the clean-clone CI |
+| logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 1ea1e76 |
 
 In all of these lna_in and lna_vga are their extracted layouts (capacitance only, with the
 drawn metal's series resistance added from the layout script's estimate) and every other
@@ -95,7 +95,7 @@ with best-case passives) where the figure is closest to its limit.
 | row | limit | tt | worst (corner) | source, run |
 |---|---|---|---|---|
 | Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.42 dB (ss_hot) | extracted, rf-5c |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.38 to 19.95 dB | ss_hot 20.18 to 20.88 dB, ff_cold 19.06 to 19.89 dB | extracted, rf-mc |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.48 to 19.95 dB | ss_hot 20.18 to 20.88 dB, ff_cold 19.06 to 19.89 dB | extracted, rf-mc |
 | least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.44 dB (ss_cold) | extracted, rf-5c |
 | adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot), 4.79 dB (ff_cold) | extracted, rf-5c |
 | greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.71 dB (ss_cold) | extracted, rf-5c |

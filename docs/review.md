@@ -23,7 +23,7 @@ runs named in them, on commit 507616a and after.
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias (bias_dac bench, build/fin-lvbd, stage 1 on the reference's trim copy), MSB / LSB step after 6 cycles: 4.42% / 0.34% (tt), 8.32% / 0.91% (ss_cold), 7.81% / 0.67% (ss_hot), 2.21% / 0.14% (ff_cold), 3.96% / 0.10% (ff_hot); before, with both stages on pg: 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); tests/logic/cocotb_ctrl.py (logic bench: release at 0, 1, 1250, 2500 and 4999 ps after the edge, the same code, done at edge 34, or 33 to 34 released on the edge); the flow bench times rst_n's release through the synchroniser as recovery and removal at the slow and fast corners; rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4); clean-clone CI on 1ea1e76, with the model, logic and flow benches and three faults at dryad_step: exit 0 in 1,665 s (27.8 min) |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | five-corner rf codes 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.55 to 20.42 dB; see D2 for the resistor pairings and the seeds |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
