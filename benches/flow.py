@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The flow bench: dryad_ctrl through ORFS's stock flow (flow/run.sh) in $SIGNOFF_DIR, then the
 routed design timed in OpenROAD's OpenSTA with each Liberty corner loaded alone (slow, fast),
-flow/constraint.sdc, a 5% derate early and late, and the flow's extracted SPEF. Prints
+flow/constraint.sdc (with its 5% derate early and late) and the flow's extracted SPEF. Prints
 
     setup_slack_ns = X      worst setup-type slack over both corners (setup, recovery,
                             clock gating, max delay)
@@ -100,8 +100,6 @@ STA_TCL = """\
 read_liberty {lib}
 read_db {odb}
 read_sdc {sdc}
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 set_propagated_clock [all_clocks]
 read_spef {spef}
 sta::with_output_to_variable unconstrained {{ check_setup -verbose }}

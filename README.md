@@ -147,7 +147,10 @@ own trim search. benches/model.py (the model bench) takes its parameters from bl
 at the corner (each stage at every code and level, the passives, the detector, the bias
 settling, the comparator) and then simulates the top on transistors at the model's code. At
 the five corners (build/model-params, about 100 s a corner) the model and the transistors agree
-within 0.004 dB at all four levels (row model_agree, at most 1 dB), and the model gives an
+within 0.004 dB at all four levels (row model_agree, at most 1 dB). The agreement is that close
+because the model composes each block's own simulated admittances at 4.5 GHz, so what it
+tests is that the blocks, the passives and the decoder are joined in the top as the model
+says (a leg on the wrong decoder line reads 4.10 dB off). The model gives an
 input compression point of -16.8 dBm at tt (stretch row p1db, at least -22 dBm). The
 calibration's worst-case error sum is 1.74 to 2.07 dB, over its 1.5 dB budget, with a root sum
 of squares of 0.80 to 0.98 dB (docs/datasheet.md).
@@ -157,7 +160,8 @@ answers from the model's gain curve at each corner (tests/cases/model_params, ma
 model-params`), and checks the search's code and timing, both ends of the range, a missing tone
 and a stuck comparator (sat), the top level forced during the search, the override, rst_n
 released at five phases, and that no flip-flop toggles once done has stopped the clock. It also
-runs a reset test on the RTL and on the cell netlist that fails on any unknown output. Last run:
+runs a reset test on the RTL and on the cell netlist that fails on any unknown output. In the
+clean-clone CI on 1ea1e76:
 0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
 the synthesised netlist through ORFS's stock flow on ihp-sg13g2 and times the routed design at
 the slow and fast Liberty corners with a 5% derate: setup slack 0.223 ns, hold slack 0.116 ns,
