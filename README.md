@@ -161,8 +161,7 @@ model-params`), and checks the search's code and timing, both ends of the range,
 and a stuck comparator (sat), the top level forced during the search, the override, rst_n
 released at five phases, and that no flip-flop toggles once done has stopped the clock. It also
 runs a reset test on the RTL and on the cell netlist that fails on any unknown output. In the
-clean-clone CI on 1ea1e76:
-0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
+clean-clone CI on 1ea1e76: 0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
 the synthesised netlist through ORFS's stock flow on ihp-sg13g2 and times the routed design at
 the slow and fast Liberty corners with a 5% derate: setup slack 0.223 ns, hold slack 0.116 ns,
 no DRC, antenna or unrouted net. The flow's own `make lvs` fails as installed and is not run.
