@@ -10,6 +10,7 @@ dryad-step drift bench: power-up search at the corner's temperature, then Sdd21 
 * between grid points), with left_warm / left_cool 1 where it leaves the window inside -20 to
 * 85 C and 0 where it holds to the end of the range.
 
+.include $ROOT/benches/tone_tran.inc
 .param tcyc=5n trel=12.5n
 .param ain=14.142m
 
@@ -75,7 +76,7 @@ if $?temp eq 0
   quit 1
 end
 set tsearch = $temp
-tran 5p 195n 0 8p
+tran 5p 195n 0 $&tone_tmax
 
 * found code, as logic levels of vddd
 let supply = @vddd[dc]

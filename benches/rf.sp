@@ -1,5 +1,6 @@
 dryad-step rf bench: power-up trim on transistors, then S-parameters at four levels and noise
 
+.include $ROOT/benches/tone_tran.inc
 .param tcyc=5n trel=12.5n
 .param ain=14.142m
 
@@ -70,7 +71,7 @@ save v(clk) v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk) v(xd
 + v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) i(vdda) i(vddd)
 
 * power-up search, g = 00
-tran 5p 195n 0 8p
+tran 5p 195n 0 $&tone_tmax
 wrdata tran.txt v(clk) v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk) v(xdut.det) v(xdut.rep) i(vdda) i(vddd)
 
 * found code, as logic levels of vddd

@@ -1,6 +1,7 @@
 dryad-step strobe bench: the search's first two decisions, tone 6 dB above its level, then 6 dB below
 
 * strobes at 60 and 95 ns; q3 from 65 ns, q2 from 100 ns; the tone drops at the zero crossing at 62.22 ns
+.include $ROOT/benches/tone_tran.inc
 .param tcyc=5n trel=2.5n
 .param ain=28.21m
 
@@ -66,7 +67,7 @@ option klu
 * ngspice cuts the transient's trtol from 7 to 1; xtrtol keeps 7, the value that the bench had
 * with the logic on transistors
 set xtrtol=7
-tran 5p 102n 0 8p
+tran 5p 102n 0 $&tone_tmax
 let dr = v(xdut.det) - v(xdut.rep)
 meas tran dr_high find dr at=60n
 meas tran dr_low find dr at=95n
