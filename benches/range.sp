@@ -2,7 +2,10 @@ dryad-step range bench: Sdd21 at 4.5 GHz at every trim code, top level, trim thr
 * The whole top with its logic held in reset (rst_n = 0), trim_ovr = 1 and the code on t3..t0,
 * as in the sp part of benches/rf.sp. Both inputs are driven at once, +1 and -1, so that
 * v(rfout_p) - v(rfout_n) is Sdd21 = (S31 - S32 - S41 + S42) / 2 with 50 ohm everywhere.
-* Prints s21_codeN_db for N = 0..15, and the LSB in gain at both ends of the range.
+* Prints s21_codeN_db for N = 0..15, and the LSB in gain at both ends of the range; then
+* Sdd11 over 4.2 to 4.8 GHz at codes 0 and 15 (Re Zin = wT Ls moves with the trim), at all four
+* levels: with the ports driven +1 and -1 through 50 ohm, a_d = 1 and
+* Sdd11 = v(rfin_p) - v(rfin_n) - 1 (a matched input reads 0, i.e. minus infinity in dB).
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -53,7 +56,7 @@ cq1 q1 0 10f
 cq0 q0 0 10f
 
 .control
-save v(rfout_p) v(rfout_n)
+save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n)
 let supply = @vddd[dc]
 set supply = "$&supply"
 set s21_0 = 0
@@ -94,5 +97,29 @@ let lsb_lo = $s21_1 - $s21_0
 let lsb_hi = $s21_15 - $s21_14
 echo "lsb_code0_db = $&lsb_lo"
 echo "lsb_code14_db = $&lsb_hi"
+
+* Sdd11 at codes 0 and 15, levels g = 11, 10, 01, 00; the greatest over the band and levels
+foreach code 0 15
+  let vt = floor($code / 8) * $supply
+  alter vt3 dc = $&vt
+  alter vt2 dc = $&vt
+  alter vt1 dc = $&vt
+  alter vt0 dc = $&vt
+  set s11_worst = -1000
+  foreach level 3 2 1 0
+    let l1 = floor($level / 2) * $supply
+    let l0 = ($level - 2 * floor($level / 2)) * $supply
+    alter vg1 dc = $&l1
+    alter vg0 dc = $&l0
+    ac lin 7 4.2e9 4.8e9
+    let s11 = db(v(rfin_p) - v(rfin_n) - 1)
+    let s11_max = vecmax(s11)
+    echo "s11_code{$code}_g{$level}_max_db = $&s11_max"
+    if s11_max > $s11_worst
+      set s11_worst = "$&s11_max"
+    end
+  end
+  echo "s11_code{$code}_max_db = $s11_worst"
+end
 .endc
 .end
