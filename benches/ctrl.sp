@@ -13,7 +13,9 @@ vsup vddd 0 {vdd}
 vsupm vdddm 0 {vdd}
 
 * clock and inputs through 100 ohm, 100 ps edges
-vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+* the clock runs to 215 ns, then the bench stops it (low) to read the logic's static power
+vclk clk_run 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2 - tedge} {tclk})
+bclk clk_src 0 v = v(clk_run) * (1 - u(time - 215n))
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 12.45n 0 12.55n {vdd})
 rrst rst_src rst_n 100
@@ -66,8 +68,8 @@ cmsat m_sat 0 5f
 .control
 save v(vddd) v(clk) v(rst_n) v(cmp_clk) v(done) v(sat) v(det_en) v(det_en_b)
 + v(trim3) v(trim2) v(trim1) v(trim0) v(sh2) v(sh1) v(sh0)
-+ i(vsup) i(vsupm) v(m_cmp_clk) v(m_done) v(m_sat) v(m_det_en) v(m_trim3) v(m_trim2) v(m_trim1) v(m_trim0) v(m_sh2) v(m_sh1) v(m_sh0)
-tran 20p 215n
++ v(xctrl.n47) v(xctrl.n46) v(xctrl.core_gclk) i(vsup) i(vsupm) v(m_cmp_clk) v(m_done) v(m_sat) v(m_det_en) v(m_trim3) v(m_trim2) v(m_trim1) v(m_trim0) v(m_sh2) v(m_sh1) v(m_sh0)
+tran 20p 240n
 meas tran supply find v(vddd) at=210n
 let half = supply / 2
 let low = supply / 10
@@ -130,6 +132,19 @@ let ctrl_mixed_differs = (m_done_cycles ne ctrl_done_cycles) + (m_code ne ctrl_c
 meas tran i_cells avg i(vsup) from=190n to=210n
 meas tran i_mixed avg i(vsupm) from=190n to=210n
 let ctrl_idle_uw = -i_cells * supply * 1e6
+* what still toggles after done with the clock running: peak-to-peak over the same window of
+* the clk pin's inverter, the clock-enable flip-flop's output and the gated clock, on transistors
+* (n47, n46: the synthesised netlist's names for them, build/logic/dryad_ctrl_cells.spice; a
+* resynthesis that renames them makes these measures fail, not pass)
+meas tran pp_clk_inv pp v(xctrl.n47) from=190n to=210n
+meas tran pp_clk_en pp v(xctrl.n46) from=190n to=210n
+meas tran pp_gclk pp v(xctrl.core_gclk) from=190n to=210n
+let ctrl_after_done_clk_inv_toggles = pp_clk_inv gt half
+let ctrl_after_done_clk_en_toggles = pp_clk_en gt half
+let ctrl_after_done_gclk_toggles = pp_gclk gt half
+* the same cells with the clock stopped low (220 to 240 ns)
+meas tran i_stopped avg i(vsup) from=220n to=240n
+let ctrl_clock_stopped_uw = -i_stopped * supply * 1e6
 let ctrl_mixed_idle_uw = -i_mixed * supply * 1e6
 let ctrl_mixed_strobe_ps = (m_t_strobe - t_strobe) * 1e12
 let ctrl_mixed_done_ps = (m_t_done - t_done) * 1e12
@@ -145,6 +160,10 @@ echo "ctrl_sh_fall_ns = $&ctrl_sh_fall_ns"
 echo "ctrl_mixed_differs = $&ctrl_mixed_differs"
 echo "ctrl_idle_uw = $&ctrl_idle_uw"
 echo "ctrl_mixed_idle_uw = $&ctrl_mixed_idle_uw"
+echo "ctrl_after_done_clk_inv_toggles = $&ctrl_after_done_clk_inv_toggles"
+echo "ctrl_after_done_clk_en_toggles = $&ctrl_after_done_clk_en_toggles"
+echo "ctrl_after_done_gclk_toggles = $&ctrl_after_done_gclk_toggles"
+echo "ctrl_clock_stopped_uw = $&ctrl_clock_stopped_uw"
 echo "ctrl_mixed_strobe_ps = $&ctrl_mixed_strobe_ps"
 echo "ctrl_mixed_done_ps = $&ctrl_mixed_done_ps"
 .endc

@@ -120,9 +120,13 @@ fell by about 0.022 dB per degree (2.3 to 2.4 dB over the range at ss and ff), a
 searched at one end left 18.5 to 21.5 dB at the other (docs/failures.md).
 
 The power figure leaves out the logic's internal supply current, which the XSPICE gates do
-not draw: the ctrl bench measured 61.4 uW after done at tt for the cells on transistors
-against 2.1 uW for the pin cells alone (49 to 81 uW over the five corners; run of
-2026-12-24 before this bias, which the logic does not share).
+not draw: the ctrl bench measured 6.3 uW after done at tt for the cells on transistors with
+the 200 MHz clock running, against 2.1 uW for the pin cells alone, and 0.04 uW with the clock
+stopped (5.0 to 9.4 uW running over ss_cold to ff_hot, earlier ctrl runs). After done the only
+cell that still toggles is the clk pin's input inverter; the clock-enable flip-flop and the
+gated clock stay still (ctrl at tt, `signoff sim signoff/dryad_step.toml ctrl --corner tt
+--samples 0 --out build/x/ctrl-tt`: ctrl_after_done_clk_inv_toggles 1, _clk_en_toggles 0,
+_gclk_toggles 0, peak-to-peak over 190 to 210 ns against half the supply).
 
 The clean-clone `.ci/run` on commit 1ea1e76 (an empty HOME, a copy of ../shared beside the
 clone, 8 cores) ended with exit 0 in 1,665 s (27.8 minutes): pytest 200 passed and 3 listed

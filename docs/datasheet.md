@@ -6,8 +6,8 @@ levels about 4 dB apart, chosen by a 2-bit code. The steps come from PMOS switch
 signal current off the second stage's cascode node through AC-coupled legs, so the stages'
 DC current does not change with the level. At power-up a 4-bit successive-approximation
 search, clocked at 200 MHz, trims the bias against a calibration tone so that the top level
-sits at 20 dB at 4.5 GHz whatever the process corner, supply and temperature. Its clock stops
-when the search is done.
+sits at 20 dB at 4.5 GHz whatever the process corner, supply and temperature. When the search is
+done the logic gates off its own clock.
 
 The IP is the two amplifier stages (drawn), the bias and trim DAC, the peak detector and
 comparator of the calibration, the switch-gate drivers and the control logic on the kit's
@@ -65,8 +65,8 @@ VSWR 1.5.
 | clk | in | 200 MHz clock |
 | rst_n | in | reset, active low; the search starts when it is released |
 | g1, g0 | in | gain level: 11 top (20 dB), 10, 01, 00 (about 8 dB) |
-| trim_ovr, t3..t0 | in | trim override: trim_ovr = 1 puts t3..t0 on the DAC |
-| done | out | the search has finished and the clock has stopped |
+| trim_ovr, t3..t0 | in | trim override: trim_ovr = 1 puts t3..t0 on the DAC (codes 0 to 9 at ff_hot; see Trim code) |
+| done | out | the search has finished and the logic's internal clock is gated off |
 | sat | out | the search ended at 0000 or 1111 (no tone, a stuck comparator, or a gain beyond the range) |
 | q3..q0 | out | trim code on the DAC |
 
@@ -129,6 +129,25 @@ With eight mismatch seeds the search ends at codes 11 to 12 at ss_hot and 3 to 6
 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
 none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
 
+Stage 1's current a side over the 16 codes (bias_dac bench on the schematic,
+`signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0 --out build/x/bias-C`, in mA):
+
+| code | 0 | 4 | 8 | 9 | 10 | 12 | 15 |
+|---|---|---|---|---|---|---|---|
+| tt | 3.82 | 4.50 | 5.19 | 5.42 | 5.65 | 6.11 | 6.79 |
+| ss_cold | 2.55 | 3.02 | 3.48 | 3.64 | 3.80 | 4.11 | 4.58 |
+| ss_hot | 3.98 | 4.70 | 5.43 | 5.67 | 5.92 | 6.40 | 7.12 |
+| ff_cold | 3.96 | 4.62 | 5.30 | 5.52 | 5.75 | 6.20 | 6.86 |
+| ff_hot | 6.01 | 7.00 | 8.02 | 8.36 | 8.70 | 9.37 | 10.37 |
+
+lna_in's drawn DC paths are rated for 8.5 mA a side (layout/draw.py prints each path against
+the kit's LEF rating and stops above it; its narrowest path is rated 8.64 mA). The search
+never goes there: its codes are 3 to 12 over the corners and seeds above. The override is
+limited: with trim_ovr = 1, a code above 9 at the fast corner hot (1.32 V, 85 C) puts stage 1
+over 8.5 mA a side (8.70 mA at code 10, 10.37 mA at code 15), so at a fast, hot, high-supply
+part the override must stay at codes 0 to 9. At the other four corners every code is inside
+the rating.
+
 ## Output match, common mode and stability
 
 The output is matched by Co and Ld2 alone: Sdd22 is -2.89 dB at tt and -2.54 dB at worst
@@ -143,8 +162,11 @@ The supply power after trim is 20.48 mW at tt, with the detector and comparator 
 down (rf-5c). It rises to 29.33 mW at ff_hot, because stage 1 and part of stage 2 are biased
 from a reference that rises with temperature and falls with the poly resistance, which is what
 holds the trimmed gain. The figure leaves out the logic's internal current, which the XSPICE
-gates do not draw; the ctrl bench, with the logic all on transistors, measured 5.0 to 9.4 uW
-after done (ss_cold to ff_hot).
+gates do not draw; the ctrl bench, with the logic all on transistors, measured 6.3 uW at tt
+(5.0 to 9.4 uW from ss_cold to ff_hot) after done with the 200 MHz clock running, and 0.04 uW
+at tt with the clock stopped. After done only the clk pin's input inverter still toggles:
+the clock-enable flip-flop and the gated clock stay still (ctrl at tt, build/x/ctrl-tt), so
+the clock may run on or stop; stopping it saves the last few uW.
 
 ## Residual calibration error
 

@@ -482,3 +482,18 @@ compression. Fix: a large-signal sweep of each stage at 4.5 GHz in the model ben
 With 14 stage copies on one bias_dac the transient's operating point failed at vb1. Fix: vb1,
 vb2 and vcas on sources at bias_dac's operating point for the code, read from the bench's own
 DC run.
+## The search's transient damped the calibration tone
+At ss_hot, code 11, a -40 dBm tone read 20.02 dB at the outputs in gear with the rf bench's
+8 ps step ceiling against 20.46 dB AC Sdd21: gear's numerical damping at 36 points a period
+took 0.4 dB off the tone that the search detects, and the threshold had been centred on that
+damped gain. The tone bench (benches/tone.sp, code 1000, -40 dBm, 4.5 GHz fundamental
+against AC Sdd21) tried, at tt unless named, each as (error, time alone): gear 8 ps -0.150 dB,
+50 s; gear 4 ps -0.022 dB, 55 s; gear 2 ps +0.004 dB, 93 s; trapezoidal 8 ps -0.003 dB, 35 s;
+trapezoidal 4 ps +0.006 dB, 42 s; trapezoidal 2 ps +0.009 dB, 55 s. Trapezoidal at 8 ps at the
+five corners: tt -0.003, ss_cold -0.023, ss_hot -0.062 (outside 0.05 dB), ff_cold +0.009,
+ff_hot -0.000 dB. At ss_hot the residual did not shrink with a finer step (trapezoidal 2 ps
+-0.017, 1 ps -0.014 dB; gear 1 ps -0.017 dB; a -50 dBm tone -0.019 dB), so it is the tone
+bench's own read of the fundamental, not the integration. Fix: trapezoidal with a 4 ps
+ceiling, in one file (benches/tone_tran.inc) that every transient carrying the tone includes
+(rf, strobe, drift, and the new benches); row tone_tran at five corners: tt +0.0062, ss_cold
+-0.0055, ss_hot -0.0255, ff_cold +0.0105, ff_hot +0.0009 dB (tone runs of commit e3625ab).
