@@ -128,6 +128,11 @@ With eight mismatch seeds the search ends at codes 11 to 12 at ss_hot and 3 to 6
 (rf-mc). At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
 none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
+The input match holds over the whole trim range: the greatest Sdd11 over 4.2 to 4.8 GHz at
+the four levels is -9.54 dB at code 0 and -10.66 dB at code 15 at tt, and -9.16 and -10.05 dB
+at ss_cold, the corner of the worst Sdd11 after trim (range bench on the extracted core,
+`signoff sim signoff/dryad_step.toml range --corner C --samples 0 --out build/x/range-C`;
+`make range` prints them at its four corners).
 
 Stage 1's current a side over the 16 codes (bias_dac bench on the schematic,
 `signoff sim signoff/dryad_step.toml bias_dac --corner C --samples 0 --out build/x/bias-C`, in mA):

@@ -52,3 +52,8 @@ runs named in them, on commit 507616a and after.
 | B2 stage 2 out of saturation at 1.08 V, hot, low poly | operating point at 1.08 V on the extracted stages (scratch script of the bias work); `make range` | at ss, 1.08 V, 85 C with low poly, code 11: stage 2's input device 36 mV over Vdsat, its replica 45 mV, stage 1 79 mV (run before the last lna_in change; not rerun); `make range` there: 0.25 to 0.47 dB a code between codes 2 and 13 |
 | B3 current budgets of architecture.md exceeded | five-corner rf power; bias_dac bench | power at tt 20.48 mW (row 24 mW, tt only); 15.10 (ss_cold) to 29.33 mW (ff_hot) over the five corners; stage 1 3.82 to 6.79 mA a side over the codes at tt (bias_dac, build/fin-lvbd) |
 | B4 step between trim codes over the quantisation budget | `make range` | 0.25 to 0.57 dB between adjacent codes 2 to 13 at the four corners of `make range` |
+| C1 the search's transient damped the tone | benches/tone_tran.inc (trapezoidal, 4 ps ceiling), included by every transient that carries the tone (rf, strobe, drift, kick, powerup, the model's search); benches/tone.sp with benches/tone_post.py (fundamental by a fit over whole periods; tests/test_tone.py), project row tone_tran at five corners; the settings tried in docs/failures.md ("The search's transient damped the calibration tone") | tone runs at five corners (`signoff sim signoff/dryad_step.toml tone --corner C --samples 0`): -40 dBm at code 1000 against AC Sdd21, tt +0.006, ss_cold -0.006, ss_hot -0.026, ff_cold +0.011, ff_hot +0.001 dB (row: within 0.05 dB) |
+| C6 ideal supplies, no decoupling, no package | not built here: on-chip decoupling and a package model with a stability check are a later part of the work | open: listed in signoff/pending |
+| C8 Sdd11 not read at codes 0 and 15 | benches/range.sp prints the greatest Sdd11 over 4.2 to 4.8 GHz at the four levels at codes 0 and 15; `make range` runs it at its four corners | range at tt (build/x/range-tt): -9.54 dB at code 0, -10.66 dB at code 15; at ss_cold (build/x/range-ss_cold): -9.16 and -10.05 dB; limit -7 dB |
+| C9 the clock-stop claim and the logic's power after done | benches/ctrl.sp: the clock stops at 215 ns; peak-to-peak of the clk pin's inverter, the clock-enable flip-flop and the gated clock after done with the clock running, and the supply with it stopped; project row gclk_after_done at five corners | ctrl at tt (build/x/ctrl-tt): only the clk pin's inverter toggles after done (1, 0, 0); 6.31 uW with the clock running, 0.043 uW stopped; README and the datasheet say so |
+| C10 the override's stage-1 current against lna_in's drawn paths | bias_dac bench (stage 1's current a side at the 16 codes) at five corners against the drawn paths' rating that layout/draw.py prints | bias_dac (build/x/bias-C): the most at code 15 is 6.79 (tt), 4.58 (ss_cold), 7.12 (ss_hot), 6.86 (ff_cold) and 10.37 mA (ff_hot), against 8.5 mA a side; at ff_hot codes 10 to 15 pass it, so the datasheet limits the override there to codes 0 to 9; the search's codes over corners and seeds stay under it |
