@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout extracted layout-png gmid demo blocks range drift flow datasheet model-params test signoff check clean
+.PHONY: all venv logic layout extracted layout-png gmid demo blocks range offset drift flow datasheet model-params test signoff check clean
 
 all: logic
 
@@ -74,6 +74,12 @@ blocks: logic venv extracted
 range: logic venv extracted
 	signoff sim signoff/range.toml range rf bias_dac \
 	  --corner ss_hot,ff_cold,ss_hot_rlo,ff_cold_rhi --samples 0 -j 2
+
+# the comparator's input offset with the detector as its source, eight mismatch seeds at tt,
+# ss_hot and ff_cold (benches/det_offset.sp; printed figures, no row)
+offset: logic venv extracted
+	signoff sim signoff/range.toml det_offset --corner tt,ss_hot,ff_cold --samples 8 -j 8 \
+	  --out build/offset
 
 # the power-up search at one end of -20 to 85 C, then Sdd21 at the found code at the other end
 # and on a 5 C grid (benches/drift.sp; printed figures, no row), ss and ff at both ends

@@ -6,7 +6,7 @@ dryad-step det_load bench: Sdd21 at 4.5 GHz with the detector on (searching) and
 
 vdda vdda 0 {vdd}
 iref vdda iref 50u
-vvref vref_s 0 0.608
+vvref vref_s 0 0.650
 rvref vref_s vref 1k
 vt3 q3 0 0
 vt2 q2 0 {vdd}

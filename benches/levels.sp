@@ -10,7 +10,7 @@ dryad-step levels bench: Sdd21 at the four gain levels over 4.2 to 4.8 GHz at tr
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 50u
-vvref vref_s 0 0.608
+vvref vref_s 0 0.650
 rvref vref_s vref 1k
 
 * logic inputs through 100 ohm: clock low, reset held, top level, override on

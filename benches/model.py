@@ -1,5 +1,14 @@
 #!/usr/bin/env python3
-"""Command bench model: block simulations give the model's parameters; the top on transistors is set against it."""
+"""Command bench model: block simulations give the model's parameters; the top on transistors is set against it.
+
+Two comparisons with the top on transistors: Sdd21 at four levels at the model's first code
+(s21_err_db), and the power-up search itself (model_search deck: the rf bench's sources and
+tone, benches/tone_tran.inc's integration, the code it lands on and Sdd21 at that code) against
+the model's own search, which uses the large-signal term that its stage sweeps predict at the
+tone and the comparator's offset from its own deck (model_code_diff, model_gain_diff_db). The
+search's det - rep at its strobes gives the measured large-signal term, which goes into the
+residual calibration error (cal_*_db; cal_worst_db and cal_onchip_db the worst-case sums).
+"""
 import concurrent.futures
 import json
 import math
@@ -41,10 +50,17 @@ DETECTOR_STEP_DB = 0.5
 
 SETTLE_CYCLES_NS = 30
 
+# det - rep and the outputs' fundamental read over 40 to 50 ns after det_en (model_det_tone)
+DETECTOR_WINDOW_S = (50e-9, 60e-9)
+
+# the search's clock period (benches/rf.sp: tcyc)
+SEARCH_CYCLE_S = 5e-9
+
 BIAS_NODES = ("vb1", "vb2", "vcas")
 
 # tone levels of the large-signal sweeps (available, differential)
-LARGE_SIGNAL_DBM = (-40, -26, -22, -19, -16, -13, -9)
+# (-30: the calibration tone, for the model's own large-signal term at it)
+LARGE_SIGNAL_DBM = (-40, -30, -26, -22, -19, -16, -13, -9)
 
 
 FAILURES = ("simulation interrupted", "doanalyses", "aborted", "timestep too small", " failed!")
@@ -185,6 +201,7 @@ class Decks:
     def __init__(self, environ):
         self.header = environ["SIGNOFF_HEADER"]
         self.netlist = environ["SIGNOFF_NETLIST"]
+        self.vddd = environ["SIGNOFF_VDDD"]
         self.top = cell(read_subckts(TOP), "dryad_step", TOP)
         self.cells = read_subckts(self.netlist)
         for name in ("lna_in", "lna_vga", "bias_dac", "peak_det", "strongarm"):
@@ -321,7 +338,7 @@ class Decks:
     def detector_ac(self):
         """peak_det's input admittance, off and on, and its devices' operating point while on."""
         lines = self.start("model: peak_det input admittance off and on, devices' operating point")
-        lines += ["vdd vdd 0 {vdd}", "vvref vref_s 0 0.608", "rvref vref_s vref 1k",
+        lines += ["vdd vdd 0 {vdd}", "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
                   "* off: det_en low, as in the sp runs", "vofp ofp 0 dc 0 ac 1", "vofn ofn 0 dc 0 ac 1 180",
                   "iidof vdd idof dc 0",
                   "xoff ofp ofn vref idof 0 vdd dof rof vdd 0 peak_det",
@@ -351,7 +368,7 @@ class Decks:
         # the detector loads a 25 ohm source by about 3%
         emf = model.tone_emf() / 2 * 10 ** (model.TARGET_DB / 20) * 1.03
         lines = self.start(f"model: peak_det threshold at {temperature:g} C")
-        lines += [".param ten=10n", "vsup vdd 0 {vdd}", "vvref vref_s 0 0.608", "rvref vref_s vref 1k",
+        lines += [".param ten=10n", "vsup vdd 0 {vdd}", "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
                   "* det_en and det_en_b as from logic cells: 100 ps edges through 100 ohm",
                   "ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})",
                   "venb enb_s 0 pwl(0 {vdd} {ten} {vdd} {ten+100p} 0)",
@@ -411,16 +428,35 @@ class Decks:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def preamp_gates(self):
+        """The preamp pair's gate nodes (p, n): inp and inn themselves, or the nodes that a
+        sampling switch joins to them (a MOS with its channel between the pin and a gate node)."""
+        devices = mos(self.cells, "strongarm")
+        gates = {g for d, g, s, b, kind, _ in devices.values()}
+        found = []
+        for pin in ("inp", "inn"):
+            if pin in gates:
+                found.append(pin)
+                continue
+            sampled = sorted({(s if d == pin else d) for d, g, s, b, kind, _ in devices.values()
+                              if pin in (d, s)} & gates)
+            if len(sampled) != 1:
+                raise BenchError(f"strongarm: {pin} reaches the gates {sampled}, expected one node")
+            found.append(sampled[0])
+        return tuple(found)
+
     def preamp_outputs(self):
-        """The preamp's output nodes: the drains of the devices on inp and inn."""
-        outputs = sorted({d for d, g, s, b, kind, _ in mos(self.cells, "strongarm").values() if g in ("inp", "inn")})
+        """The preamp's output nodes: the drains of the devices on its gate nodes."""
+        gates = self.preamp_gates()
+        outputs = sorted({d for d, g, s, b, kind, _ in mos(self.cells, "strongarm").values() if g in gates})
         if len(outputs) != 2:
             raise BenchError(f"strongarm: preamp outputs {outputs}, expected two")
         return outputs
 
     def comparator_devices(self):
         outputs = self.preamp_outputs()
-        preamp = find_mos(self.cells, "strongarm", "preamp device on inp", lambda d, g, s, b, kind: g == "inp")
+        gate = self.preamp_gates()[0]
+        preamp = find_mos(self.cells, "strongarm", "preamp device on inp", lambda d, g, s, b, kind: g == gate)
         latch = find_mos(self.cells, "strongarm", "latch input",
                          lambda d, g, s, b, kind: kind == "nmos" and g == outputs[0])
         return preamp, latch
@@ -444,11 +480,73 @@ class Decks:
                   "let gain = d_fire / 1m", 'echo "preamp_gain = $&gain"', ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def comparator_offset(self, common_mode):
+        """The comparator's own input offset (ideal sources at the detector's level): the input
+        difference where q flips, by bisection over +/-5 mV in ten strobes (10 uV). Shell
+        variables carry the bisection across the transients' plots."""
+        lines = self.start("model: comparator input offset by bisection")
+        lines += ["vsup vdds 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)", "rck ck_s ck 100",
+                  f"vip inp 0 dc {common_mode:.6f}", f"vin inn 0 dc {common_mode:.6f}",
+                  "xsa inp inn ck q vdds 0 strongarm", "cq q 0 10f", "",
+                  ".control", "let supply = @vsup[dc]", 'set supply = "$&supply"']
+
+        def strobe(difference, result):
+            return [f"let vp = {common_mode:.6f} + ({difference}) / 2",
+                    f"let vn = {common_mode:.6f} - ({difference}) / 2",
+                    "alter vip dc = $&vp", "alter vin dc = $&vn", "tran 2p 4.5n",
+                    f"let {result} = v(q)[length(v(q)) - 1] gt $supply / 2"]
+        lines += strobe("-5m", "q_low") + ['echo "q_low = $&q_low"']
+        lines += strobe("5m", "q_high") + ['echo "q_high = $&q_high"']
+        lines += ["set lo = -5m", "set hi = 5m", "repeat 10", "  let mid = ($lo + $hi) / 2", '  set mid = "$&mid"']
+        lines += ["  " + line for line in strobe("$mid", "qm")]
+        lines += ["  if qm", '    set hi = "$mid"', "  else", '    set lo = "$mid"', "  end", "end",
+                  "let offset = ($lo + $hi) / 2 * 1e3", 'echo "comparator_offset_mv = $&offset"', ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def search(self):
+        """The power-up search on transistors as the rf bench runs it (its sources, the tone's
+        integration setting, g = 00), then Sdd21 at 4.5 GHz, top level, at the code it found."""
+        lines = ["model: the top's power-up search on transistors, then Sdd21 at its code",
+                 f".include {self.header}", f".include {self.netlist}",
+                 f".include {ROOT / 'benches' / 'tone_tran.inc'}", f".include {TOP}", "",
+                 ".param tcyc=5n trel=12.5n", f".param ain={model.tone_emf():.6e}",
+                 "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "iref vdda iref 50u",
+                 "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
+                 "* clock and logic inputs through 100 ohm, 100 ps edges",
+                 "vclk clk_s 0 pulse(0 {vddd} 0 100p 100p {tcyc/2-100p} {tcyc})", "rclk clk_s clk 100",
+                 "vrst rst_s 0 pwl(0 0 {trel} 0 {trel+100p} {vddd})", "rrst rst_s rst_n 100"]
+        for pin in ("g1", "g0", "trim_ovr", "t3", "t2", "t1", "t0"):
+            lines += [f"v{pin} {pin}_s 0 dc 0", f"r{pin} {pin}_s {pin} 100"]
+        lines += ["* the calibration tone, differential, 50 ohm a side; ac for Sdd21 after the search",
+                  "vp1 e1 0 dc 0 ac 1 sin(0 {ain} 4.5e9)", "vp2 e2 0 dc 0 ac 1 180 sin(0 {-ain} 4.5e9)",
+                  "rp1 e1 rfin_p 50", "rp2 e2 rfin_n 50", "rp3 rfout_p 0 50", "rp4 rfout_n 0 50",
+                  "xdut rfin_p rfin_n rfout_p rfout_n vdda vddd 0 iref vref clk rst_n g1 g0 trim_ovr t3 t2 t1 t0",
+                  "+ done sat q3 q2 q1 q0 dryad_step",
+                  "cdone done 0 10f", "csat sat 0 10f", "cq3 q3 0 10f", "cq2 q2 0 10f", "cq1 q1 0 10f",
+                  "cq0 q0 0 10f", "",
+                  ".control", "option klu", "set xtrtol=7",
+                  "save v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk) v(xdut.cmp)",
+                  "+ v(xdut.det) v(xdut.rep) v(rfout_p) v(rfout_n)",
+                  "tran 5p 195n 0 $&tone_tmax",
+                  "let out = v(rfout_p) - v(rfout_n)",
+                  "wrdata search_tran.txt v(rst_n) v(done) v(sat) v(q3) v(q2) v(q1) v(q0) v(xdut.cmp_clk)",
+                  "+ v(xdut.cmp) v(xdut.det) v(xdut.rep) out",
+                  "let supply = @vddd[dc]", "let last = length(v(done)) - 1"]
+        for bit in (3, 2, 1, 0):
+            lines += [f"let b{bit} = (v(q{bit})[last] gt supply / 2) * supply", f'set b{bit} = "$&b{bit}"']
+        lines += ['set supply = "$&supply"',
+                  "* found code through the override, top level, logic held in reset (rst_n low at DC)",
+                  "alter vtrim_ovr dc = $supply", "alter vg1 dc = $supply", "alter vg0 dc = $supply"]
+        lines += [f"alter vt{bit} dc = $b{bit}" for bit in (3, 2, 1, 0)]
+        lines += ["ac lin 1 4.5e9 4.5e9", "let s21 = db(v(rfout_p) - v(rfout_n))",
+                  'echo "search_s21_db = $&s21"', ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
     def top_sp(self, code):
         lines = ["model: the top on transistors, Sdd21 at 4.5 GHz at four levels",
                  f".include {self.header}", f".include {self.netlist}", f".include {TOP}", "",
                  "vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "iref vdda iref 50u",
-                 "vvref vref_s 0 0.608", "rvref vref_s vref 1k",
+                 "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
                  "* logic inputs through 100 ohm: clock low, reset held, override on"]
         for pin, value in (("clk", "0"), ("rst_n", "0"), ("g1", "{vddd}"), ("g0", "{vddd}"),
                            ("trim_ovr", "{vddd}"), ("t3", "0"), ("t2", "0"), ("t1", "0"), ("t0", "0")):
@@ -495,13 +593,43 @@ class Decks:
         for name in ("xld2p", "xld2n", "xwd2p", "xwd2n", "xcop", "xcon", "xwop", "xwon", "xrop", "xron"):
             lines.append(self.top_line(name))
         lines += ["* port loads noiseless, as in the rf bench", "rlp rfout_p 0 50 noisy=0", "rln rfout_n 0 50 noisy=0",
-                  "* detector off, as in the sp runs", "vvref vref_s 0 0.608", "rvref vref_s vref 1k",
+                  "* detector off, as in the sp runs", "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
                   "xdet rfout_p rfout_n vref idet 0 vdda det rep vdda 0 peak_det",
                   "cdet det 0 0.25p", "crep rep 0 0.25p", ""]
         lines += [".control", "let supply = @vdda[dc]", 'set supply = "$&supply"'] + self.fixed_code(code)
         lines += ["ac lin 1 4.5e9 4.5e9", "wrdata noise2_h.txt v(rfout_p) v(rfout_n)",
                   "noise v(rfout_p, rfout_n) isp lin 1 4.5e9 4.5e9 1", "setplot noise1",
                   "print all > noise2_s.txt", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def detector_at_tone(self, bias, current, y22):
+        """Stage 2 driven at stage 1's drains by the tone's current (stage 1's output admittance
+        beside it), into its output network, the 50 ohm ports and peak_det switched on as in the
+        search: det - rep and the outputs' waveform with stage 2's harmonics, at the tone's
+        integration setting (benches/tone_tran.inc)."""
+        lines = self.start("model: peak_det on stage 2's output at the calibration tone")
+        lines[2:2] = [f".include {ROOT / 'benches' / 'tone_tran.inc'}"]
+        lines += ["vdda vdda 0 {vdd}"] + [f"v{node} {node} 0 dc {bias[node]:.9f}" for node in BIAS_NODES]
+        lines += [f"isp 0 d1p dc 0 sin(0 {current:.6e} 4.5e9)", f"isn 0 d1n dc 0 sin(0 {-current:.6e} 4.5e9)"]
+        lines += admittance("o1p", "d1p", y22) + admittance("o1n", "d1n", y22)
+        lines += [self.top_line(name) for name in ("xld1p", "xld1n", "xrq1p", "xrq1n", "xwd1p", "xwd1n",
+                                                     "xccp", "xccn", "xwg2p", "xwg2n", "xld2p", "xld2n",
+                                                     "xwd2p", "xwd2n", "xcop", "xcon", "xwop", "xwon",
+                                                     "xrop", "xron")]
+        lines += ["xvga g2p g2n d2p d2n vb2 vcas vdda vdda vdda vdda 0 lna_vga",
+                  "rlp rfout_p 0 50", "rln rfout_n 0 50",
+                  "* the detector as in the search: det_en from logic cells at 10 ns, 20 uA",
+                  ".param ten=10n", "vvref vref_s 0 0.650", "rvref vref_s vref 1k",
+                  "ven en_s 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})",
+                  "venb enb_s 0 pwl(0 {vdd} {ten} {vdd} {ten+100p} 0)",
+                  "ren en_s en 100", "renb enb_s enb 100",
+                  "iid vdda idet pwl(0 0 {ten} 0 {ten+100p} 20u)",
+                  "xdet rfout_p rfout_n vref idet en enb det rep vdda 0 peak_det",
+                  "* comparator input and wire", "cdet det 0 0.25p", "crep rep 0 0.25p", "",
+                  ".control", "save v(det) v(rep) v(rfout_p) v(rfout_n)",
+                  "tran 5p 60n 0 $&tone_tmax",
+                  "let dr = v(det) - v(rep)", "let out = v(rfout_p) - v(rfout_n)",
+                  "wrdata detector_tone.txt dr out", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def large_signal(self, code, bias, emfs, currents, y_in2, y22, y_port):
@@ -757,7 +885,9 @@ def pass_two(decks, folder, pool, params, code, operating):
             "noise2": pool.submit(run_deck, folder, "model_noise2", decks.noise_stage2(code, y22)),
             "large": pool.submit(run_deck, folder, "model_large", decks.large_signal(
                 code, params["stage1"]["bias_v"][code], emfs, currents, y_in2, y22, y_det)),
-            "cmp": pool.submit(run_deck, folder, "model_cmp", decks.comparator(operating["rep_level"]))}
+            "cmp": pool.submit(run_deck, folder, "model_cmp", decks.comparator(operating["rep_level"])),
+            "cmp_offset": pool.submit(run_deck, folder, "model_cmp_offset",
+                                      decks.comparator_offset(operating["rep_level"]))}
     logs = {name: job.result() for name, job in jobs.items()}
 
     top = echoed(logs["top"][0], [f"top{kind}_l{level}" for level in model.LEVELS for kind in ("", "_s11")],
@@ -779,6 +909,28 @@ def pass_two(decks, folder, pool, params, code, operating):
                               "current_a": currents, "stage2_out_v": amplitude[len(emfs):], **room}
 
     comparator = echoed(logs["cmp"][0], ["latch_vth", "preamp_gain"], "model_cmp")
+    offset = echoed(logs["cmp_offset"][0], ["q_low", "q_high", "comparator_offset_mv"], "model_cmp_offset")
+    if (offset["q_low"], offset["q_high"]) != (0, 1):
+        raise BenchError(f"model_cmp_offset: q is {offset['q_low']:g} at -5 mV and {offset['q_high']:g} "
+                         f"at +5 mV, expected 0 and 1 (no flip within +/-5 mV, or a swapped sense)")
+    # the model's own search terms: its large-signal prediction at the tone, the gain's from the
+    # stages' sweeps and the detector's from stage 2's own output at the tone (the detected
+    # level against the fundamental there), and the comparator's offset
+    gain_part = model.tone_compression_db(params, code)
+    c1 = model.compression_db(np.array(emfs), np.array(amplitude[:len(emfs)]), model.tone_emf())
+    tone_current = abs(model.drain_current_per_emf(params, code)) * model.tone_emf() * 10 ** (c1 / 20)
+    _, seconds = pool.submit(run_deck, folder, "model_det_tone", decks.detector_at_tone(
+        params["stage1"]["bias_v"][code], tone_current, y22)).result()
+    logs["det_tone"] = (None, seconds)
+    time_s, values = wrdata_read(folder / "detector_tone.txt", 2, None, complex_values=False)
+    start, stop = DETECTOR_WINDOW_S
+    dr_mv = 1e3 * model.window_mean(time_s, values[:, 0], start, stop)
+    # the fundamental as a top gain against the tone's EMF: the same E on both sides
+    detector_part = (model.detected_level_db(params, dr_mv)
+                     - model.tone_gain_db(time_s, values[:, 1], start, stop, model.tone_emf()))
+    params["search"] = {"large_signal_db": gain_part + detector_part, "large_signal_gain_db": gain_part,
+                        "large_signal_detector_db": detector_part,
+                        "comparator_offset_mv": offset["comparator_offset_mv"]}
     avt = kit_mismatch(decks.header)
     detector = decks.detector_devices()
     preamp, latch = decks.comparator_devices()
@@ -796,6 +948,20 @@ def pass_two(decks, folder, pool, params, code, operating):
         "preamp_gain": comparator["preamp_gain"],
     }
     return top, {name: log[1] for name, log in logs.items()}
+
+
+def search_pass(decks, folder, pool):
+    """The top's search on transistors: its code, its strobes and Sdd21 at its code."""
+    log, seconds = pool.submit(run_deck, folder, "model_search", decks.search()).result()
+    s21 = echoed(log, ["search_s21_db"], "model_search")["search_s21_db"]
+    names = ["rst_n", "done", "sat", "q3", "q2", "q1", "q0", "cmp_clk", "cmp", "det", "rep", "out"]
+    time_s, values = wrdata_read(folder / "search_tran.txt", len(names), None, complex_values=False)
+    # a repeated time point (a breakpoint written twice) keeps its last sample
+    keep = np.append(np.diff(time_s) > 0, True)
+    waves = {name: values[keep, k] for k, name in enumerate(names)}
+    found = model.transistor_search(time_s[keep], waves, float(decks.vddd), SEARCH_CYCLE_S, model.tone_emf())
+    found["s21_db"] = s21
+    return found, seconds
 
 
 def figure(name, value):
@@ -821,6 +987,7 @@ def main(environ):
             threshold = model.threshold_db(params)
             code = model.trim_search(gains, threshold)
             top, times2 = pass_two(decks, folder, pool, params, code, operating)
+            found, times2["search"] = search_pass(decks, folder, pool)
         params["code"] = code
         (folder / "model_params.json").write_text(json.dumps(encode(params), indent=1))
         params = model.load_params(folder / "model_params.json")
@@ -829,10 +996,27 @@ def main(environ):
         agreement = model.agreement_db(levels, {level: top[f"top_l{level}"] for level in model.LEVELS})
         nf, nf_terms = model.noise_figure(params, code)
         compression = model.p1db(params, code)
-        cal = model.calibration(params)
         gm2, gm_cas, y_x, legs = model.x_node(params, code)
         factors = model.chain(params, code, 3)
         sigma = model.offsets(params)
+
+        # the model's own search against the transistors' (code, trimmed Sdd21 with the
+        # detector off, as after done)
+        model_code = model.model_search(params)
+        model_s21 = model.sdd21_db(params, model_code, 3, "off")
+        code_diff = model.code_diff(model_code, found["code"])
+        gain_diff = abs(model_s21 - found["s21_db"])
+        for strobe in found["strobes"]:
+            strobe["model_det_rep_mv"] = model.det_rep_mv(params, strobe["trial"])
+            strobe["large_signal"] = model.large_signal_parts(params, strobe["trial"], strobe["det_rep_mv"],
+                                                              strobe["tone_gain_db"])
+        # the measured large-signal term: at the strobe nearest the decision (det - rep nearest
+        # 0), where the detector's law is fitted (0.5 dB either side of the threshold)
+        nearest = min(found["strobes"], key=lambda strobe: abs(strobe["det_rep_mv"]))
+        measured = nearest["large_signal"]
+        cal = model.calibration(params, measured["total"])
+        sums = model.calibration_sums(cal)
+        lower = model.lower_tone(measured["total"], model.offset_db(params))
     except (BenchError, ModelError, MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -874,9 +1058,45 @@ def main(environ):
     for name, value in sigma.items():
         figure(f"offset_{name}_mv", value)
     figure("settle_residual_pct", params["settling"]["msb_residual_pct"])
-    for name, value in cal.items():
-        figure(f"cal_{name}_db", value)
-    figure("cal_rss_db", math.sqrt(sum(v ** 2 for k, v in cal.items() if k != "total")))
+    # the transistors' search (model_search deck) and the model's
+    figure("search_code", found["code"])
+    figure("search_sat", found["sat"])
+    figure("search_s21_db", found["s21_db"])
+    figure("model_code", model_code)
+    figure("model_s21_db", model_s21)
+    figure("model_code_diff", code_diff)
+    figure("model_gain_diff_db", gain_diff)
+    figure("model_ls_predicted_db", params["search"]["large_signal_db"])
+    figure("model_ls_gain_db", params["search"]["large_signal_gain_db"])
+    figure("model_ls_detector_db", params["search"]["large_signal_detector_db"])
+    figure("comparator_offset_mv", params["search"]["comparator_offset_mv"])
+    figure("decision_threshold_db", model.decision_threshold_db(params))
+    for k, strobe in enumerate(found["strobes"]):
+        figure(f"strobe{k}_trial", strobe["trial"])
+        figure(f"strobe{k}_decision", strobe["decision"])
+        figure(f"strobe{k}_det_rep_mv", strobe["det_rep_mv"])
+        figure(f"strobe{k}_model_det_rep_mv", strobe["model_det_rep_mv"])
+        figure(f"strobe{k}_tone_gain_db", strobe["tone_gain_db"])
+        for part, value in strobe["large_signal"].items():
+            figure(f"strobe{k}_ls_{part}_db", value)
+    figure("det_rep_err_max_mv", max(abs(s["det_rep_mv"] - s["model_det_rep_mv"]) for s in found["strobes"]))
+    figure("ls_trial", nearest["trial"])
+    for part, value in measured.items():
+        figure(f"ls_{part}_db", value)
+    if lower is not None:
+        # estimate: the term as the tone's power, the offset term as 1 / the tone's amplitude
+        figure("ls_tone_needed_dbm", lower[0])
+        figure("ls_offset_cost_db", lower[1])
+    for name, (low, high) in cal.items():
+        figure(f"cal_{name}_low_db", low)
+        figure(f"cal_{name}_high_db", high)
+    for name, (low, high, worst) in sums.items():
+        figure(f"cal_{name}_low_db", low)
+        figure(f"cal_{name}_high_db", high)
+        figure(f"cal_{name}_db", worst)
+    onchip = {name: cal[name] for name in model.ON_CHIP}
+    print(f"model: largest term {model.largest_term(cal)} (all), {model.largest_term(onchip)} (on-chip)",
+          file=sys.stderr)
     figure("ngspice_s", sum(times1.values()) + sum(times2.values()))
     figure("run_s", time.monotonic() - started)
     return 0

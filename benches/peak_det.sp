@@ -3,10 +3,10 @@ peak_det bench: wake-up, detection law at -20/27/85 C, 1 dB steps (det and det -
 * emf is set so the node amplitude at inp is 71 mV at tt, 27 C (the detector loads it).
 * det_en rises at 10 ns; 1 dB up at 110 ns, 1 dB down at 190 ns, both on zero crossings.
 
-.param emf=73.1m vrefv=0.608 idetv=20u ten=10n up=1.12202
+.param emf=73.1m vrefv=0.650 idetv=20u ten=10n up=1.12202
 
 vsup vdd 0 {vdd}
-* vref source 0.608 V through 1 kOhm: 0.606 V at the pin (2 uA into the divider)
+* vref source 0.650 V through 1 kOhm: 0.648 V at the pin (2 uA into the divider)
 vvref vref_s 0 {vrefv}
 rvref vref_s vref 1k
 

@@ -11,7 +11,7 @@ dryad-step range bench: Sdd21 at 4.5 GHz at every trim code, top level, trim thr
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 50u
-vvref vref_s 0 0.608
+vvref vref_s 0 0.650
 rvref vref_s vref 1k
 
 * logic inputs through 100 ohm: clock low, reset held, top level, override on

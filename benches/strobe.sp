@@ -9,7 +9,7 @@ dryad-step strobe bench: the search's first two decisions, tone 6 dB above its l
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 50u
-vvref vref_s 0 0.608
+vvref vref_s 0 0.650
 rvref vref_s vref 1k
 
 * clock and logic inputs through 100 ohm, 100 ps edges

@@ -4,12 +4,13 @@ strongarm bench: offset by slow ramps, decision time at 1 mV beyond it, idle cur
 * 2: the same instance, driven directly, +-1 mV about its own offset, sign flipped every
 *    strobe, at vcm = 0.3 V; 3: the same at 0.45 V.
 * xidle strobes six times, then holds clk low for its idle current.
-* Strobes: clk rises at 2 ns + k 5 ns, 100 ps edges, 2.4 ns high, through 100 ohm.
+* Strobes: clk rises at 2 ns + k 10 ns, 100 ps edges, 5 ns high (as the top's cmp_clk, one
+* 200 MHz period), through 100 ohm: the sampling caps track for 5 ns between strobes.
 
 vsup vdds 0 {vdd}
 vsi vddi 0 {vdd}
 
-vck ck_s 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
+vck ck_s 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rck ck_s ck 100
 vcki cki_s 0 pwl(0 0 2n 0 2.1n {vdd} 4.5n {vdd} 4.6n 0 7n 0 7.1n {vdd} 9.5n {vdd} 9.6n 0
 + 12n 0 12.1n {vdd} 14.5n {vdd} 14.6n 0 17n 0 17.1n {vdd} 19.5n {vdd} 19.6n 0
@@ -18,7 +19,7 @@ rcki cki_s cki 100
 
 * difference = ramp + alternating part + offset; strobe k sees -4 mV + 0.1 mV k on the way up
 vcm cm 0 dc 0.3
-vdr dr 0 pwl(0 -4.0m 402.05n 4.0m 802.05n -4.0m)
+vdr dr 0 pwl(0 -4.0m 802.05n 4.0m 1602.05n -4.0m)
 vdf df 0 pwl(0 0 1n 0)
 vos os 0 dc 0
 bsp sp 0 v = v(cm) + (v(dr) + v(df) + v(os)) / 2
@@ -42,16 +43,16 @@ let half = 0
 
 * --- 1: offset and hysteresis; idle current of xidle 0.67 to 0.77 us after its last
 * strobe (its tail node leaks down for ~0.3 us, so earlier windows read that decay)
-tran 2p 805n 0 10p
+tran 2p 1605n 0 10p
 let half = mean(v(vdds)) / 2
 meas tran tu when v(q)=$&half rise=1 from=4n
-meas tran td when v(q)=$&half fall=1 from=404n
-let ku = floor((tu - 2.05n) / 5n)
-let kd = floor((td - 2.05n) / 5n)
-let tu1 = 2.05n + 5n * ku
-let tu0 = tu1 - 5n
-let td1 = 2.05n + 5n * kd
-let td0 = td1 - 5n
+meas tran td when v(q)=$&half fall=1 from=804n
+let ku = floor((tu - 2.05n) / 10n)
+let kd = floor((td - 2.05n) / 10n)
+let tu1 = 2.05n + 10n * ku
+let tu0 = tu1 - 10n
+let td1 = 2.05n + 10n * kd
+let td0 = td1 - 10n
 let dif = v(inp) - v(inn)
 meas tran du1 find dif at=$&tu1
 meas tran du0 find dif at=$&tu0
@@ -73,9 +74,9 @@ set halfv = "$&half"
 alter rrp r = 1m
 alter rrn r = 1m
 alter @vdr[pwl] = [ 0 0 1n 0 ]
-alter @vdf[pwl] = [ 0 1m 6n 1m 6.1n -1m 11n -1m 11.1n 1m 16n 1m 16.1n -1m 21n -1m 21.1n 1m 26n 1m 26.1n -1m ]
+alter @vdf[pwl] = [ 0 1m 11n 1m 11.1n -1m 21n -1m 21.1n 1m 31n 1m 31.1n -1m 41n -1m 41.1n 1m 51n 1m 51.1n -1m ]
 alter vos dc = $offv
-tran 2p 30n 0 10p
+tran 2p 60n 0 10p
 meas tran c3 when v(ck)=$halfv rise=3
 meas tran c4 when v(ck)=$halfv rise=4
 meas tran q3 when v(q)=$halfv rise=1 from=c3
@@ -89,7 +90,7 @@ end
 print sa_tdec_ps
 
 alter vcm dc = 0.45
-tran 2p 30n 0 10p
+tran 2p 60n 0 10p
 meas tran h3 when v(ck)=$halfv rise=3
 meas tran h4 when v(ck)=$halfv rise=4
 meas tran g3 when v(q)=$halfv rise=1 from=h3

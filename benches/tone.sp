@@ -11,7 +11,7 @@ dryad-step tone bench: output fundamental of a -40 dBm tone against AC Sdd21 at 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 50u
-vvref vref_s 0 0.608
+vvref vref_s 0 0.650
 rvref vref_s vref 1k
 
 * logic inputs through 100 ohm: clock low, reset held, top level, no override

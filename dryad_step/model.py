@@ -11,6 +11,8 @@ import pathlib
 import numpy as np
 from scipy.constants import k as BOLTZMANN
 
+from dryad_step.transient import crossings
+
 FREQ = 4.5e9
 RS = 50.0
 RL = 50.0
@@ -25,9 +27,10 @@ LEVEL_LEGS = {3: (), 2: (0,), 1: (0, 1), 0: (0, 1, 2)}
 TONE_DBM = -30.0
 TARGET_DB = 20.0
 
-# tone level tolerance the datasheet states, and the source's VSWR
-TONE_TOLERANCE_DB = 0.2
-SOURCE_VSWR = 1.5
+# the calibration source that the datasheet asks for: tone level within +/-0.1 dB, VSWR at
+# most 1.25 (about 0.3 dB against Sdd11 near -10 dB): 0.4 dB of the 1.5 dB budget off-chip
+TONE_TOLERANCE_DB = 0.1
+SOURCE_VSWR = 1.25
 
 PASSIVES = ("Lg", "Cgap", "Cb", "Ld1", "Rq1", "Cd1", "Cc", "Cg2", "Ld2", "Cd2", "Co", "Cout", "Ro")
 
@@ -215,9 +218,9 @@ def top_gain_per_code(params):
 
 # calibration
 
-def tone_emf():
-    """Peak EMF a side of the calibration tone."""
-    return math.sqrt(200 * 10 ** (TONE_DBM / 10) * 1e-3)
+def tone_emf(dbm=TONE_DBM):
+    """Peak EMF a side of a tone of this available power (the calibration tone by default)."""
+    return math.sqrt(200 * 10 ** (dbm / 10) * 1e-3)
 
 
 def threshold_gain_db(amplitude_mv):
@@ -256,16 +259,86 @@ def trim_search(gains, threshold):
     return code
 
 
-def quantisation_db(gains, code):
-    """Half the larger gain step next to the trimmed code."""
+# the search as the circuit runs it: the detector sees the level that the tone gives (the
+# small-signal gain plus the large-signal term), and the comparator clears a bit when
+# det - rep exceeds its own offset. params.search holds the model's own terms: the
+# large-signal term predicted from the stages' sweeps (tone_compression_db) and the
+# comparator's offset from its own bench, neither taken from the top's search
+
+def search_terms(params):
+    """(large-signal term in dB, comparator offset in mV) from params.search."""
+    return (_real(need(params, "search", "large_signal_db"), "search.large_signal_db"),
+            _real(need(params, "search", "comparator_offset_mv"), "search.comparator_offset_mv"))
+
+
+def detected_level_db(params, det_rep_mv):
+    """The tone's level at the outputs, as a top gain in dB, that gives this det - rep."""
+    return threshold_db(params) + det_rep_mv / detector_slope(params)
+
+
+def det_rep_mv(params, code):
+    """det - rep that the model predicts with the tone at a trim code (top level, detector on)."""
+    large_signal, _ = search_terms(params)
+    return detector_slope(params) * (sdd21_db(params, code, 3, "on") + large_signal - threshold_db(params))
+
+
+def decision_threshold_db(params):
+    """Detected level at which det - rep equals the comparator's offset: where a bit is cleared."""
+    _, offset = search_terms(params)
+    return threshold_db(params) + offset / detector_slope(params)
+
+
+def search_threshold_db(params, large_signal_db=None):
+    """The decision threshold as a small-signal top gain (detector on): less the large-signal
+    term (the model's own unless given)."""
+    if large_signal_db is None:
+        large_signal_db, _ = search_terms(params)
+    return decision_threshold_db(params) - large_signal_db
+
+
+def model_search(params):
+    """The model's trim code: bit cleared when det - rep > the comparator's offset."""
+    return trim_search(top_gain_per_code(params), search_threshold_db(params))
+
+
+def large_signal_parts(params, code, det_rep_measured_mv, tone_gain_db):
+    """Large-signal term at a code from the chain at the tone: {total, gain, detector} in dB.
+
+    total: the detected level (det - rep through the detector's threshold and slope) less the
+    model's small-signal top gain with the detector on; gain: the outputs' fundamental at the
+    tone less that small-signal gain; detector: the rest (harmonics, the detector's drive).
+    """
+    small_signal = sdd21_db(params, code, 3, "on")
+    total = detected_level_db(params, det_rep_measured_mv) - small_signal
+    gain = tone_gain_db - small_signal
+    return {"total": total, "gain": gain, "detector": total - gain}
+
+
+# residual calibration error: each term is a window (low, high) in dB of the trimmed top gain
+# about the 20 dB target; the worst-case sum adds the lows and the highs
+
+def adjacent_step_db(gains, code):
+    """The larger gain step next to a code."""
     steps = [abs(gains[code + 1] - gains[code])] if code < CODES - 1 else []
     steps += [abs(gains[code] - gains[code - 1])] if code > 0 else []
-    return max(steps) / 2
+    return max(steps)
 
 
-def law_db(params):
-    """Greatest distance of the threshold from the target over the detector's temperatures."""
-    return max(abs(threshold_gain_db(mv) - TARGET_DB) for mv in _detector_temperatures(params).values())
+def quantisation_window(gains, code, threshold):
+    """The search leaves the detected level 0 to one code step under its threshold: (low, high)
+    about the target. A threshold half a step above the target gives +/- half a step."""
+    if len(gains) != CODES or not 0 <= code < CODES:
+        raise ModelError(f"code {code} of {len(gains)} gains")
+    step = adjacent_step_db(gains, code)
+    return threshold - step - TARGET_DB, threshold - TARGET_DB
+
+
+def law_window(params):
+    """How far the detector's threshold moves over its temperatures from where it sits at the
+    corner's own: (low, high) in dB."""
+    here = threshold_db(params)
+    shifts = [threshold_gain_db(mv) - here for mv in _detector_temperatures(params).values()]
+    return min(shifts + [0.0]), max(shifts + [0.0])
 
 
 def pelgrom_mv(avt_mv_um, *areas_um2):
@@ -316,20 +389,76 @@ def source_match_db(sdd11, vswr=SOURCE_VSWR):
     return max(abs(20 * math.log10(1 + gamma * abs(sdd11))), abs(20 * math.log10(1 - gamma * abs(sdd11))))
 
 
-def calibration(params):
-    """Residual calibration error terms in dB, and their sum."""
+# the terms that the part's own circuit makes; the tone's level and the source's match are the
+# calibration source's
+ON_CHIP = ("quantisation", "law", "offsets", "settling", "large_signal")
+
+
+def worst_case(windows):
+    """(low sum, high sum, worst |sum|) of {name: (low, high)} windows."""
+    if not windows:
+        raise ModelError("no calibration terms")
+    for name, (low, high) in windows.items():
+        if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+            raise ModelError(f"calibration term {name}: window ({low}, {high})")
+    low = sum(window[0] for window in windows.values())
+    high = sum(window[1] for window in windows.values())
+    return low, high, max(-low, high)
+
+
+def calibration(params, large_signal_db):
+    """Residual calibration error: {term: (low, high)} in dB of the trimmed top gain about 20 dB.
+
+    The search stops with the detected level 0 to one step under the decision threshold (where
+    det - rep equals the comparator's offset at the corner); the trimmed small-signal gain lies
+    the large-signal term (large_signal_db: detected level less small-signal gain, measured on
+    the top's search) under the detected level.
+    """
+    large_signal_db = _real(large_signal_db, "large-signal term")
     gains = top_gain_per_code(params)
-    code = trim_search(gains, threshold_db(params))
-    terms = {
-        "quantisation": quantisation_db(gains, code),
-        "law": law_db(params),
-        "offsets": offset_db(params),
-        "settling": settling_db(params, gains),
-        "tone_level": TONE_TOLERANCE_DB,
-        "source_match": source_match_db(chain(params, code, 3, "on")["sdd11"]),
+    code = trim_search(gains, search_threshold_db(params, large_signal_db))
+    offset = offset_db(params)
+    settling = settling_db(params, gains)
+    source = source_match_db(chain(params, code, 3, "on")["sdd11"])
+    return {
+        "quantisation": quantisation_window(gains, code, decision_threshold_db(params)),
+        "law": law_window(params),
+        "offsets": (-offset, offset),
+        "settling": (-settling, settling),
+        "large_signal": (-large_signal_db, -large_signal_db),
+        "tone_level": (-TONE_TOLERANCE_DB, TONE_TOLERANCE_DB),
+        "source_match": (-source, source),
     }
-    terms["total"] = sum(terms.values())
-    return terms
+
+
+def largest_term(terms):
+    """Name of the term of the widest reach from zero, max(|low|, |high|)."""
+    if not terms:
+        raise ModelError("no calibration terms")
+    return max(terms, key=lambda name: max(abs(terms[name][0]), abs(terms[name][1])))
+
+
+def lower_tone(large_signal_db, offset_db_now, limit_db=0.2, tone_dbm=TONE_DBM):
+    """(tone in dBm, added offset term in dB) that brings the large-signal term to limit_db.
+
+    The large-signal term is taken to go as the tone's power (third order: dB for dB of a
+    square of the amplitude); the detector's slope in mV/dB as the tone's amplitude, so the
+    offset term (mV over that slope) grows by the amplitude's ratio. None when already within.
+    """
+    if limit_db <= 0:
+        raise ModelError(f"limit {limit_db} dB")
+    if abs(large_signal_db) <= limit_db:
+        return None
+    drop_db = 10 * math.log10(abs(large_signal_db) / limit_db)
+    return tone_dbm - drop_db, offset_db_now * (10 ** (drop_db / 20) - 1)
+
+
+def calibration_sums(terms):
+    """cal_worst (every term) and cal_onchip (the part's own terms): {name: (low, high, worst)}."""
+    missing = [name for name in ON_CHIP if name not in terms]
+    if missing:
+        raise ModelError(f"calibration term {missing[0]} missing")
+    return {"worst": worst_case(terms), "onchip": worst_case({k: terms[k] for k in ON_CHIP})}
 
 
 # noise figure
@@ -406,6 +535,21 @@ def cubic(drive, out):
 def dbm(emf_peak):
     """Available power of a differential source of this peak EMF a side, in dBm."""
     return 10 * math.log10(emf_peak ** 2 / 200 / 1e-3)
+
+
+def tone_compression_db(params, code, tone_dbm=TONE_DBM):
+    """The top's gain at a tone of this level against the sweeps' lowest level, in dB, from
+    each stage's sweep: c1(E) + c2(I_N c1(E) E), as in p1db (positive: expansion)."""
+    emf, out1 = _sweep(params, "emf_v", "stage1_out_v")
+    current, out2 = _sweep(params, "current_a", "stage2_out_v")
+    e = tone_emf(tone_dbm)
+    if not emf[0] <= e <= emf[-1]:
+        raise ModelError(f"tone {tone_dbm} dBm outside the sweeps ({dbm(emf[0]):.1f} to {dbm(emf[-1]):.1f} dBm)")
+    c1 = compression_db(emf, out1, e)
+    drive = abs(drain_current_per_emf(params, code)) * 10 ** (c1 / 20) * e
+    if not current[0] <= drive <= current[-1]:
+        raise ModelError("stage 2's drive at the tone outside its sweep")
+    return c1 + compression_db(current, out2, drive)
 
 
 def p1db(params, code):
@@ -490,6 +634,110 @@ def fundamental(time, value, freq=FREQ):
     basis = np.column_stack([np.cos(2 * np.pi * freq * time), np.sin(2 * np.pi * freq * time), np.ones_like(time)])
     (c, d, _), *_ = np.linalg.lstsq(basis, value, rcond=None)
     return math.hypot(c, d)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop], ends interpolated (trapezoids)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise ModelError("window mean: fewer than two samples or unequal lengths")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ModelError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns outside the run "
+                         f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def tone_gain_db(time, out_diff, start, stop, emf, freq=FREQ):
+    """Top gain at the tone from a transient: the differential output's fundamental over
+    [start, stop] against the EMF a side (Sdd21 = v_diff / E)."""
+    if emf <= 0:
+        raise ModelError(f"tone EMF {emf}")
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    amplitude = fundamental(time[inside], np.asarray(out_diff, dtype=float)[inside], freq)
+    if amplitude <= 0:
+        raise ModelError("no tone at the outputs")
+    return 20 * math.log10(amplitude / emf)
+
+
+# waveforms of the search transient on transistors, by name
+SEARCH_WAVES = ("rst_n", "done", "sat", "q3", "q2", "q1", "q0", "cmp_clk", "cmp", "det", "rep", "out")
+SEARCH_BITS = (8, 4, 2, 1)
+# det - rep is read over the last ns before each strobe: nine periods of the full-wave ripple
+STROBE_WINDOW_S = 1e-9
+# the tone's gain over the last 10 ns before each strobe (45 periods)
+TONE_WINDOW_S = 10e-9
+
+
+def transistor_search(time, waves, vddd, cycle_s, emf):
+    """The search as the top ran it: found code, sat, done's rise, and at each strobe the code
+    on the DAC, the comparator's decision (1: det > rep, bit cleared), det - rep in mV over the
+    last ns before it and the tone's top gain over the 10 ns before it.
+
+    waves: {name: samples} for SEARCH_WAVES (out is rfout_p - rfout_n); logic threshold vddd / 2.
+    The run must end at least two cycles after done, hold four strobes between the reset's
+    release and done, and decide each bit as the code shows.
+    """
+    time = np.asarray(time, dtype=float)
+    missing = [name for name in SEARCH_WAVES if name not in waves]
+    if missing:
+        raise ModelError(f"search: waveform {missing[0]} missing")
+    waves = {name: np.asarray(waves[name], dtype=float) for name in SEARCH_WAVES}
+    if len(time) < 2 or any(len(w) != len(time) for w in waves.values()) or np.any(np.diff(time) <= 0):
+        raise ModelError("search: waveforms of unequal length or time not rising")
+    half = vddd / 2
+    releases = crossings(time, waves["rst_n"], half, +1)
+    if releases.size == 0:
+        raise ModelError("search: rst_n never rises")
+    dones = crossings(time, waves["done"], half, +1)
+    dones = dones[dones > releases[0]]
+    if dones.size == 0:
+        raise ModelError("search: done never rises after the release")
+    done = dones[0]
+    if time[-1] - done < 2 * cycle_s - 1e-12:
+        raise ModelError(f"search: the run ends {(time[-1] - done) * 1e9:.2f} ns after done, "
+                         f"under two cycles")
+    rises = crossings(time, waves["cmp_clk"], half, +1)
+    falls = crossings(time, waves["cmp_clk"], half, -1)
+    rises = rises[(rises > releases[0]) & (rises < done)]
+    if rises.size != len(SEARCH_BITS):
+        raise ModelError(f"search: {rises.size} strobes between release and done, expected {len(SEARCH_BITS)}")
+
+    def bits_at(t):
+        return sum(bit * int(np.interp(t, time, waves[f"q{k}"]) > half)
+                   for bit, k in zip(SEARCH_BITS, (3, 2, 1, 0)))
+
+    strobes, kept = [], 0
+    for bit, rise in zip(SEARCH_BITS, rises):
+        trial = bits_at(rise)
+        if trial != kept | bit:
+            raise ModelError(f"search: code {trial:04b} on the DAC at the strobe of bit {bit}, "
+                             f"expected {kept | bit:04b}")
+        after = falls[falls > rise]
+        if after.size == 0:
+            raise ModelError("search: a strobe that never ends")
+        decision = int(np.interp(after[0], time, waves["cmp"]) > half)
+        kept |= 0 if decision else bit
+        offset = waves["det"] - waves["rep"]
+        strobes.append({"time_s": float(rise), "trial": trial, "decision": decision,
+                        "det_rep_mv": 1e3 * window_mean(time, offset, rise - STROBE_WINDOW_S, rise),
+                        "tone_gain_db": tone_gain_db(time, waves["out"], rise - TONE_WINDOW_S, rise, emf)})
+    code = sum(bit * int(waves[f"q{k}"][-1] > half) for bit, k in zip(SEARCH_BITS, (3, 2, 1, 0)))
+    if code != kept:
+        raise ModelError(f"search: code {code:04b} at the end, the decisions give {kept:04b}")
+    return {"code": code, "sat": int(waves["sat"][-1] > half), "done_s": float(done), "strobes": strobes}
+
+
+def code_diff(model_code, transistor_code):
+    """|model's trim code - transistors'|."""
+    codes = (model_code, transistor_code)
+    if any(not isinstance(c, (int, np.integer)) or isinstance(c, bool) or not 0 <= c < CODES for c in codes):
+        raise ModelError(f"trim codes {codes}")
+    return abs(int(model_code) - int(transistor_code))
 
 
 def settle_residual_pct(before, late, end):

@@ -34,12 +34,14 @@ Xcvdb vdb gnd cap_cmim w=81.6u l=81.6u
 * unit, source = drain = vax, step vax down from vdd to vref at the same edge. Overlap
 * against overlap, and vdd - vref against vdd - vdb, so the two track over process and vdd.
 * 24 units on vdb against the followers' 60 drains (each dummy has two overlaps; the
-* sources' fall and the clamps' release take back 1/5); 18 on vr2 against the replica's 38
-* drains, set by the replica's own net kick (scratch runs at five corners).
+* sources' fall and the clamps' release take back 1/5); 15 on vr2 against the replica's 38
+* drains, set by the replica's own net kick (18 from scratch runs at five corners with the
+* 17.4 kOhm tap; 15 with the 40.6 kOhm tap, whose slower relaxation leaves more of the net
+* kick: peak_det bench at tt, det - rep step errors 0.006% / 0.002%).
 * Off: vax = vdd, Vgs -0.5 V, no channel; on: vax = vref, Vgs -40 mV (det) and 0 (rep):
 * no DC path, the vref pin only charges vax (0.15 pF) once at each edge.
 Xdmy vax vdb vax gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=24 rfmode=1
-Xdmr vax vr2 vax gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=18 rfmode=1
+Xdmr vax vr2 vax gnd sg13_lv_nmos w=5u l=0.5u ng=1 m=15 rfmode=1
 * vax to vdd while off; a transmission gate to vref while on: an NMOS alone (Vgs 0.48 V
 * at ss_hot) left vax 0.2 V high 90 ns later, which is a slow kick of its own
 Xaxp vax det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -47,9 +49,12 @@ Xaxn vax det_en vref gnd sg13_lv_nmos w=2u l=0.13u
 Xaxq vax det_en_b vref vdd sg13_lv_pmos w=4u l=0.13u
 
 * replica gate network: the followers' scaled by 19/30 (decoupling, Rb, Cd),
-* so both sides take the same enable kick and settle together;
-* 17.4 kOhm tap: the divider's 18.4 kOhm at vdb less a 1 kOhm source
-Xds vref vr2 gnd rppd w=1u l=67u
+* so both sides take the same enable kick;
+* tap 40.6 kOhm (l = 156u, 17.4 kOhm at 67u): vr2 then relaxes with vdb's time constant
+* while in reset (det and rep held at vdb add their 2 x 2.45 pF to vdb, so vdb is 2.26x
+* slower than the caps' 30/19 alone): both about 0.40 us, the threshold det - rep then
+* settles at the pair's common rate after power-up; vr2 has no DC load, its level is vref's
+Xds vref vr2 gnd rppd w=1u l=156u
 Xcvr2 vr2 gnd cap_cmim w=65u l=65u
 Xrbr1 grp vr2 gnd rppd w=1u l=11.84u
 Xrbr2 grn vr2 gnd rppd w=1u l=11.84u

@@ -148,27 +148,36 @@ def test_tone_crossing():
 
 # calibration terms
 
-def test_quantisation_takes_the_larger_step_in_either_order():
+def test_quantisation_is_one_sided_under_the_threshold():
     gains = [18 + 0.25 * code for code in range(16)]
-    gains[8] += 0.2
-    assert model.quantisation_db(gains, 8) == pytest.approx(0.225)
-    gains = [18 + 0.25 * code for code in range(16)]
+    assert model.adjacent_step_db(gains, 8) == pytest.approx(0.25)
+    # the detected level ends 0 to one step under the threshold, never above
+    assert model.quantisation_window(gains, 8, 20.1) == pytest.approx((-0.15, 0.1))
+    # a threshold half a step above 20 dB centres it: +/- half a step
+    assert model.quantisation_window(gains, 8, 20.125) == pytest.approx((-0.125, 0.125))
+    # the larger step next to the code, in either order
     gains[9] += 0.4
-    assert model.quantisation_db(gains, 8) == pytest.approx(0.325)
+    assert model.quantisation_window(gains, 8, 20.0) == pytest.approx((-0.65, 0.0))
     gains = [18 + 0.25 * code for code in range(16)]
     gains[7] -= 0.4
-    assert model.quantisation_db(gains, 8) == pytest.approx(0.325)
-    assert model.quantisation_db(gains, 0) == pytest.approx(0.125)
-    assert model.quantisation_db(gains, 15) == pytest.approx(0.125)
+    assert model.quantisation_window(gains, 8, 20.0) == pytest.approx((-0.65, 0.0))
+    assert model.adjacent_step_db(gains, 0) == pytest.approx(0.25)
+    assert model.adjacent_step_db(gains, 15) == pytest.approx(0.25)
+    with pytest.raises(ModelError, match="code 16"):
+        model.quantisation_window(gains, 16, 20.0)
+    with pytest.raises(ModelError, match="of 15 gains"):
+        model.quantisation_window(gains[:15], 8, 20.0)
 
 
-def test_law_takes_the_worst_temperature(tmp_path, chain):
-    assert model.law_db(chain) == pytest.approx(0.4, abs=1e-4)
+def test_law_window_from_the_corner_temperature(tmp_path, chain):
+    # thresholds 19.7 (-20 C), 20.0 (27 C, the corner's) and 20.4 dB (85 C)
+    assert model.law_window(chain) == pytest.approx((-0.3, 0.4), abs=1e-4)
 
     def swap(params):
         table = params["detector"]["threshold_mv"]
-        table["-20"], table["85"] = 70.7107 * 10 ** (-0.4 / 20), 70.7107 * 10 ** (0.3 / 20)
-    assert model.law_db(model.load_params(edited(tmp_path, swap))) == pytest.approx(0.4, abs=1e-4)
+        table["-20"], table["85"] = 70.7107 * 10 ** (0.4 / 20), 70.7107 * 10 ** (0.3 / 20)
+    # both above the corner's: the window holds 0 (the corner's own temperature)
+    assert model.law_window(model.load_params(edited(tmp_path, swap))) == pytest.approx((0.0, 0.4), abs=1e-4)
 
 
 def test_offsets(chain):
@@ -195,16 +204,95 @@ def test_settling(chain):
 
 def test_source_match():
     # VSWR 1.5: |Gamma| = 0.2; |Sdd11| 0.316: 20 log(1 - 0.0632)
-    assert model.source_match_db(0.3162) == pytest.approx(0.5671, abs=1e-3)
+    assert model.source_match_db(0.3162, vswr=1.5) == pytest.approx(0.5671, abs=1e-3)
+    # VSWR 1.25 (the datasheet's source): |Gamma| = 0.1111; 20 log(1 - 0.03513)
+    assert model.source_match_db(0.3162, vswr=1.25) == pytest.approx(0.3106, abs=1e-3)
+    assert model.source_match_db(0.3162) == pytest.approx(0.3106, abs=1e-3)
     assert model.source_match_db(0.0) == 0
     assert model.source_match_db(0.3162j, vswr=1.0) == 0
 
 
-def test_calibration_total(chain):
-    terms = model.calibration(chain)
-    assert terms["tone_level"] == model.TONE_TOLERANCE_DB
-    assert terms["law"] == pytest.approx(0.4, abs=1e-4)
-    assert terms["total"] == pytest.approx(sum(v for k, v in terms.items() if k != "total"))
+def test_the_models_search(tmp_path, chain):
+    # params.search: +0.25 dB large-signal, +0.5 mV offset at 5 mV/dB
+    assert model.search_terms(chain) == (0.25, 0.5)
+    assert model.decision_threshold_db(chain) == pytest.approx(20.1, abs=1e-4)
+    assert model.search_threshold_db(chain) == pytest.approx(19.85, abs=1e-4)
+    assert model.search_threshold_db(chain, 1.0) == pytest.approx(19.1, abs=1e-4)
+    assert model.detected_level_db(chain, 5.0) == pytest.approx(21.0, abs=1e-4)
+    assert model.detected_level_db(chain, -2.5) == pytest.approx(19.5, abs=1e-4)
+    # code 0: 12.04 dB small-signal, +0.25 detected: 5 mV/dB x (12.29 - 20)
+    assert model.det_rep_mv(chain, 0) == pytest.approx(5 * (20 * math.log10(4) + 0.25 - 20), abs=1e-3)
+    # the chain tops out at 16.9 dB: every bit kept
+    assert model.model_search(chain) == 15
+
+    def large(params):
+        params["search"]["large_signal_db"] = 6.0
+    # small-signal threshold 20.1 - 6 = 14.1 dB: 4 (1 + 0.05 code) up to code 5 (13.98 dB)
+    assert model.model_search(model.load_params(edited(tmp_path, large))) == 5
+    with pytest.raises(ModelError, match="search.comparator_offset_mv missing"):
+        model.model_search(model.load_params(edited(tmp_path, lambda p: p["search"].pop("comparator_offset_mv"))))
+
+
+def test_large_signal_parts(chain):
+    small = 20 * math.log10(4)
+    # detected 0.5 dB over the small-signal gain, the fundamental 0.2 dB over
+    det_rep = 5 * (small + 0.5 - 20)
+    parts = model.large_signal_parts(chain, 0, det_rep, small + 0.2)
+    assert parts["total"] == pytest.approx(0.5, abs=1e-4)
+    assert parts["gain"] == pytest.approx(0.2, abs=1e-6)
+    assert parts["detector"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_worst_case_sums():
+    assert model.worst_case({"a": (-0.1, 0.2), "b": (-0.3, -0.3)}) == pytest.approx((-0.4, -0.1, 0.4))
+    assert model.worst_case({"a": (-0.1, 0.2), "b": (0.3, 0.3)}) == pytest.approx((0.2, 0.5, 0.5))
+    with pytest.raises(ModelError, match="no calibration terms"):
+        model.worst_case({})
+    with pytest.raises(ModelError, match="term b"):
+        model.worst_case({"a": (-0.1, 0.2), "b": (0.3, -0.3)})
+    with pytest.raises(ModelError, match="term a"):
+        model.worst_case({"a": (float("nan"), 0.2)})
+    assert model.largest_term({"a": (-0.1, 0.2), "b": (-0.3, -0.3), "c": (0.0, 0.25)}) == "b"
+
+
+def test_calibration_terms_and_sums(chain):
+    gains = model.top_gain_per_code(chain)
+    terms = model.calibration(chain, 0.25)
+    # code 15 (the chain's top): the detected level 0 to one step under 20.1 dB
+    step = gains[15] - gains[14]
+    assert terms["quantisation"] == pytest.approx((0.1 - step, 0.1), abs=1e-4)
+    assert terms["law"] == pytest.approx((-0.3, 0.4), abs=1e-4)
+    offset = model.offset_db(chain)
+    assert terms["offsets"] == pytest.approx((-offset, offset))
+    settling = 0.05 * (gains[8] - gains[4])
+    assert terms["settling"] == pytest.approx((-settling, settling))
+    # +0.25 dB detected over the small-signal gain: the trimmed gain lies 0.25 dB lower
+    assert terms["large_signal"] == (-0.25, -0.25)
+    assert terms["tone_level"] == (-model.TONE_TOLERANCE_DB, model.TONE_TOLERANCE_DB)
+    assert terms["source_match"] == pytest.approx((0.0, 0.0), abs=1e-6)
+
+    sums = model.calibration_sums(terms)
+    low = 0.1 - step - 0.3 - offset - settling - 0.25
+    high = 0.1 + 0.4 + offset + settling - 0.25
+    assert sums["onchip"] == pytest.approx((low, high, max(-low, high)), abs=1e-4)
+    tone = model.TONE_TOLERANCE_DB
+    assert tone == 0.1
+    assert sums["worst"] == pytest.approx((low - tone, high + tone, max(tone - low, high + tone)), abs=1e-4)
+    with pytest.raises(ModelError, match="large_signal missing"):
+        model.calibration_sums({k: v for k, v in terms.items() if k != "large_signal"})
+    with pytest.raises(ModelError, match="large-signal term"):
+        model.calibration(chain, "none")
+
+
+def test_lower_tone():
+    # 0.8 dB at -30 dBm goes as the power: 0.2 dB at -36.02 dBm; the offset term doubles
+    tone, cost = model.lower_tone(0.8, 0.5)
+    assert tone == pytest.approx(-30 - 10 * math.log10(4))
+    assert cost == pytest.approx(0.5, rel=1e-6)
+    assert model.lower_tone(-0.8, 0.5)[0] == pytest.approx(tone)
+    assert model.lower_tone(0.15, 0.5) is None
+    with pytest.raises(ModelError, match="limit"):
+        model.lower_tone(0.8, 0.5, limit_db=0)
 
 
 # noise and compression
@@ -274,6 +362,21 @@ def test_p1db_sweep_garbled(chain):
         model.p1db(dict(chain, large_signal=sweep), 0)
 
 
+def test_tone_compression(chain):
+    k = 20.0
+    sweep = large_signal(k)
+    emf0, emf = sweep["emf_v"][0], model.tone_emf()
+    expected = 20 * math.log10((1 - k * emf ** 2) / (1 - k * emf0 ** 2))
+    result = model.tone_compression_db(dict(chain, large_signal=sweep), 0)
+    assert result == pytest.approx(expected, abs=0.005)
+    assert result < 0
+    # an expanding stage reads positive
+    sweep = large_signal(-k)
+    assert model.tone_compression_db(dict(chain, large_signal=sweep), 0) == pytest.approx(-expected, abs=0.005)
+    with pytest.raises(ModelError, match="outside the sweeps"):
+        model.tone_compression_db(dict(chain, large_signal=large_signal(k, top_dbm=-35)), 0)
+
+
 # parameters from simulations
 
 def test_two_port_from_two_excitations():
@@ -325,7 +428,9 @@ def test_params_missing_or_garbled(tmp_path):
     with pytest.raises(ModelError, match="threshold at 27.0 C missing"):
         model.threshold_db(params)
     with pytest.raises(ModelError, match="settling missing"):
-        model.calibration(model.load_params(edited(tmp_path, lambda p: p.pop("settling"))))
+        model.calibration(model.load_params(edited(tmp_path, lambda p: p.pop("settling"))), 0.0)
+    with pytest.raises(ModelError, match="search missing"):
+        model.model_search(model.load_params(edited(tmp_path, lambda p: p.pop("search"))))
     with pytest.raises(ModelError, match="mismatch.preamp_gain missing"):
         model.offsets(model.load_params(edited(tmp_path, lambda p: p["mismatch"].pop("preamp_gain"))))
 
@@ -382,3 +487,115 @@ def test_top_passives_by_role(bench):
     assert bench.top_instance(top, "xrq1p")[1] == "rppd"
     line = bench.instance_line("xa", (["vdda", "d1p", "gnd"], "rppd", {"w": "2u"}), {"vdda": "f"})
     assert line == "xa f d1p 0 rppd w=2u"
+
+
+# the search on transistors, read from its waveforms
+
+def test_window_mean_and_tone_gain():
+    time = np.linspace(0, 20e-9, 20001)
+    assert model.window_mean(time, 3 * time / 20e-9, 5e-9, 15e-9) == pytest.approx(1.5, rel=1e-9)
+    # a ripple over whole periods averages out
+    ripple = 0.002 + 0.01 * np.sin(2 * np.pi * 9e9 * time)
+    assert model.window_mean(time, ripple, 1e-9, 2e-9) == pytest.approx(0.002, abs=1e-6)
+    with pytest.raises(ModelError, match="outside the run"):
+        model.window_mean(time, ripple, -1e-9, 2e-9)
+    # 141.4 mV differential at the outputs from 14.142 mV EMF a side: Sdd21 = 20 dB
+    out = 0.14142 * np.sin(2 * np.pi * 4.5e9 * time + 0.3) + 0.01
+    assert model.tone_gain_db(time, out, 5e-9, 15e-9, model.tone_emf()) == pytest.approx(20.0, abs=1e-3)
+    assert model.tone_gain_db(time, 2 * out, 5e-9, 15e-9, model.tone_emf()) == pytest.approx(26.0206, abs=1e-3)
+    with pytest.raises(ModelError, match="EMF"):
+        model.tone_gain_db(time, out, 5e-9, 15e-9, 0.0)
+
+
+def search_waves(decisions=(0, 1, 0, 1), det_rep=(-1.5e-3, 2e-3, -0.5e-3, 1e-3), end=100e-9):
+    """A search as the top runs it: release at 12.5 ns, strobes rising at 40, 50, 60, 70 ns
+    (2.5 ns high), each bit set 8 ns before its strobe and cleared 1 ns after it on cmp = 1,
+    done at 80 ns; det - rep of each phase, a 20 dB tone at the outputs."""
+    vdd = 1.2
+    time = np.arange(0, end, 10e-12)
+    waves = {name: np.zeros_like(time) for name in model.SEARCH_WAVES}
+    waves["rst_n"][time >= 12.5e-9] = vdd
+    waves["done"][time >= 80e-9] = vdd
+    waves["rep"][:] = 0.5
+    waves["det"][:] = 0.5
+    waves["out"] = 0.14142 * np.sin(2 * np.pi * 4.5e9 * time)
+    kept = 0
+    code = np.zeros_like(time, dtype=int)
+    for k, (bit, decision) in enumerate(zip(model.SEARCH_BITS, decisions)):
+        strobe = 40e-9 + 10e-9 * k
+        code[time >= strobe - 8e-9] = kept | bit
+        waves["cmp_clk"][(time >= strobe) & (time < strobe + 2.5e-9)] = vdd
+        waves["cmp"][time >= strobe + 0.2e-9] = vdd * decision
+        waves["det"][(time >= strobe - 5e-9) & (time < strobe + 5e-9)] = 0.5 + det_rep[k]
+        kept |= 0 if decision else bit
+        code[time >= strobe + 1e-9] = kept
+    for bit, k in zip(model.SEARCH_BITS, (3, 2, 1, 0)):
+        waves[f"q{k}"] = vdd * ((code & bit) > 0)
+    return time, waves, kept
+
+
+def test_transistor_search_reads_a_known_search():
+    time, waves, kept = search_waves()
+    found = model.transistor_search(time, waves, 1.2, 5e-9, model.tone_emf())
+    assert kept == 0b1010
+    assert found["code"] == 10 and found["sat"] == 0
+    assert found["done_s"] == pytest.approx(80e-9, abs=20e-12)
+    assert [s["trial"] for s in found["strobes"]] == [8, 12, 10, 11]
+    assert [s["decision"] for s in found["strobes"]] == [0, 1, 0, 1]
+    assert [s["det_rep_mv"] for s in found["strobes"]] == pytest.approx([-1.5, 2.0, -0.5, 1.0], abs=1e-6)
+    assert all(s["tone_gain_db"] == pytest.approx(20.0, abs=1e-3) for s in found["strobes"])
+    # every bit cleared: code 0
+    time, waves, kept = search_waves(decisions=(1, 1, 1, 1))
+    assert model.transistor_search(time, waves, 1.2, 5e-9, model.tone_emf())["code"] == 0
+
+
+def test_transistor_search_missing_or_garbled():
+    time, waves, _ = search_waves()
+    with pytest.raises(ModelError, match="waveform cmp missing"):
+        model.transistor_search(time, {k: v for k, v in waves.items() if k != "cmp"}, 1.2, 5e-9, 0.01)
+    # the run stops under two cycles after done
+    short = time < 85e-9
+    with pytest.raises(ModelError, match="under two cycles"):
+        model.transistor_search(time[short], {k: v[short] for k, v in waves.items()}, 1.2, 5e-9, 0.01)
+    # done never rises
+    with pytest.raises(ModelError, match="done never rises"):
+        model.transistor_search(time, dict(waves, done=np.zeros_like(time)), 1.2, 5e-9, 0.01)
+    # a code that the decisions do not give (q0 stuck high at the end)
+    q0 = waves["q0"].copy()
+    q0[time > 90e-9] = 1.2
+    with pytest.raises(ModelError, match="the decisions give 1010"):
+        model.transistor_search(time, dict(waves, q0=q0), 1.2, 5e-9, 0.01)
+    # a strobe missing
+    clk = waves["cmp_clk"].copy()
+    clk[(time > 69e-9) & (time < 73e-9)] = 0
+    with pytest.raises(ModelError, match="3 strobes"):
+        model.transistor_search(time, dict(waves, cmp_clk=clk), 1.2, 5e-9, 0.01)
+
+
+def test_code_diff():
+    assert model.code_diff(7, 9) == 2
+    assert model.code_diff(np.int64(11), 11) == 0
+    with pytest.raises(ModelError, match="trim codes"):
+        model.code_diff(16, 0)
+    with pytest.raises(ModelError, match="trim codes"):
+        model.code_diff(True, 0)
+
+
+def test_search_decks(bench, tmp_path):
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.header, decks.netlist, decks.vddd = "/h.spice", "/n.spice", "1.2"
+    decks.cells = {"strongarm": {"ports": [], "instances": {}}}
+    text = decks.search()
+    # the rf bench's tone, integration setting and run length
+    assert f".include {bench.ROOT / 'benches' / 'tone_tran.inc'}" in text
+    assert "tran 5p 195n 0 $&tone_tmax" in text
+    assert ".param ain=1.414214e-02" in text
+    assert "alter vtrim_ovr dc = $supply" in text
+    offset = decks.comparator_offset(0.5)
+    assert "repeat 10" in offset and "comparator_offset_mv" in offset
+    decks.top = bench.cell(bench.read_subckts(bench.TOP), "dryad_step", bench.TOP)
+    tone = decks.detector_at_tone({"vb1": 0.6, "vb2": 0.6, "vcas": 1.0}, 1e-3, 0.01 + 0.002j)
+    assert f".include {bench.ROOT / 'benches' / 'tone_tran.inc'}" in tone
+    assert "tran 5p 60n 0 $&tone_tmax" in tone
+    assert "xdet rfout_p rfout_n vref idet en enb det rep vdda 0 peak_det" in tone
+    assert "isp 0 d1p dc 0 sin(0 1.000000e-03 4.5e9)" in tone

@@ -39,6 +39,9 @@ def main():
                      "threshold_mv": {"-20": 70.7107 * 10 ** (-0.3 / 20), "27": 70.7107, "85": 70.7107 * 10 ** (0.4 / 20)},
                      "slope_mv_per_db": {"-20": 4.5, "27": 5.0, "85": 5.5}},
         "settling": {"msb_residual_pct": 5.0},
+        # the model's search: +0.25 dB of large-signal expansion, +0.5 mV of comparator offset
+        # (0.1 dB at 5 mV/dB): decision threshold 20.1 dB detected, 19.85 dB small-signal
+        "search": {"large_signal_db": 0.25, "comparator_offset_mv": 0.5},
         "mismatch": {"avt_nmos": 4.0, "avt_pmos": 2.0, "follower_det_um2": 100.0, "follower_rep_um2": 100.0,
                      "sink_um2": 50.0, "sink_gm_id": 10.0, "follower_gm_id": 20.0,
                      "preamp_um2": 50.0, "latch_um2": 8.0, "preamp_gain": 4.0},

@@ -497,3 +497,39 @@ bench's own read of the fundamental, not the integration. Fix: trapezoidal with 
 ceiling, in one file (benches/tone_tran.inc) that every transient carrying the tone includes
 (rf, strobe, drift, and the new benches); row tone_tran at five corners: tt +0.0062, ss_cold
 -0.0055, ss_hot -0.0255, ff_cold +0.0105, ff_hot +0.0009 dB (tone runs of commit e3625ab).
+## The comparator's strobe kicked the hold nodes
+Each strobe moved det and rep by 16 to 63 mV and det - rep by 0.1 to 4.9 mV within 0.5 ns
+(kick bench at tt before the change: kick_mv 2.34 mV, det itself 57.4 mV): the preamp pair's
+gate and channel charge went straight onto the two hold nodes, which are driven unlike each
+other (det a peak-holding follower, rep a replica), so equal charge gave unequal voltage. Fix:
+the preamp's gates sit on two equal 2 pF sampling caps behind NMOS switches that open before
+the preamp's tail turns on and close about 1 ns after it is reset; the pair's charge lands
+common mode on the isolated caps. A first cut with 0.5 pF caps and 1 um switches kept only 0.4
+of the signal (the floating gates followed the tail up by 0.2 to 0.3 V) and gave no decision
+within the 2.4 ns strobe that the comparator's own benches then used at vcm 0.45 V; 2 pF caps
+and 4 um switches keep about 3/4. The strongarm and strongarm_check benches now strobe as the
+top does (5 ns high, one 200 MHz period; ctrl bench at tt: 4.92 ns). kick.sp first did not save
+v(vdd), so its vdd/2 threshold could not be computed.
+## vdb and vr2 matched on their capacitors only
+vr2's capacitor had been scaled 19/30 of vdb's but not its resistance, and in reset det and rep
+are held on vdb, which adds their 2 x 2.45 pF to it: vdb relaxed with 416 ns and vr2 with 184 ns
+after a step of vref (scratch fit at tt), so det - rep after power-up carried the difference of
+two exponentials. Fix: the tap to vr2 is 40.6 kOhm (rppd l = 156 um, was 17.4 kOhm): 399 and
+409 ns in reset. With the detector on, vr2 is now the slower (410 against 294 ns); one tap cannot
+match both states. The slower vr2 then undid the enable-kick cancel (det - rep 0.55 mV high,
+step error on det - rep 1.2%); 15 dummies on vr2 in place of 18 restore it (peak_det bench at
+tt: step errors 0.006% / 0.002%).
+## A power-up run at the search's integration setting would not finish
+ngspice holds one step ceiling for a whole transient, and the search needs 4 ps: a ramp of 1 us
+and a hold of 1.7 us of the whole top at 4 ps ran over 27 CPU-minutes at tt without reaching
+done (a 20 ps ceiling before release does not exist in one run). Fix: the power-up bench
+restarts: one deck runs the ramp and hold with a coarse ceiling and writes every node's
+voltage, a second starts from them (.ic) and runs the search at the search's setting.
+## The model's search missed the detected level
+The model searched on the small-signal gain alone. At the -30 dBm tone stage 2 expands by up to
+0.25 dB and the detector reads the real output, harmonics included, 0.06 to 0.16 dB above its
+pure-tone law, so at ss_cold the model kept a bit that the transistors cleared (code 10 against
+9). Fix: the model's search adds the gain part from its large-signal sweeps and the detector
+part from a deck that drives stage 2's output network and peak_det with the tone (model
+bench, model_det_tone). The bench had also found the comparator's preamp by its gate on inp;
+with the sampling switches it follows the switch to the gate.

@@ -23,9 +23,9 @@ without a second resistor kind.
 The divider is 15 equal rppd units of 19.7 kOhm (296 kOhm, 2 uA from the pin). The pin
 sees a high impedance, so the threshold does not depend on what drives vref: a 2 kOhm source
 moves the pin by 0.7% and det - rep by (1 - k) of that. vdb is decoupled by 10 pF; the
-replica's gate node vr2 is fed from the pin through a 17.4 kOhm tap (about the divider's
-Thevenin resistance at vdb less a 1 kOhm source) and decoupled by 19/30 of 10 pF, so both
-gate nodes relax alike.
+replica's gate node vr2 is fed from the pin through a 40.6 kOhm tap and decoupled by 19/30
+of 10 pF, so both take the same enable kick and, in reset, relax at one time constant (see
+"Reference nodes after power-up" below).
 
 While det_en = 0: a PMOS header cuts the followers' drains, the mirror gate is held at gnd,
 and det and rep are held at vdb. The followers then sit at Vgs = 0 with their gates at vdb,
@@ -50,7 +50,7 @@ decoupling, scaled alike on both sides. What is left is a slow relaxation of vdb
 | Rb | 2.0 kOhm rppd | Rb Cd 4.5 ns; 0.5 mS of the 0.64 mS input conductance |
 | divider | 15 x 19.7 kOhm rppd (w=1u l=76u), k = 14/15 | ratio from equal units; 2 uA from the pin: a 2 kOhm source moves det - rep by 0.18 mV |
 | vdb, vr2 decoupling | 10 pF (81.6 um square MIM), 6.34 pF (65 um, 19/30) | take the enable kick; equal relaxation on both sides |
-| replica tap | 17.4 kOhm rppd (w=1u l=67u) | the divider's 18.4 kOhm at vdb less a 1 kOhm source |
+| replica tap | 40.6 kOhm rppd (w=1u l=156u) | vr2's time constant equal to vdb's in reset (both about 0.40 us at tt), see below |
 | one-shot | 0.3 pF MIM into 26 kOhm rppd, clamps NMOS 4u/0.13u | 8 ns pulse; 2u clamps left det above its level at ss_cold |
 | hold caps | 2.2 pF each (2.5 pF with the comparator input) | 20 uA: 8 uA/pF, tau 3.3 ns, ripple 0.3 mV; equal, so the comparator's kick is common mode |
 | mirror | diode, det sink and rep sink each 4 x 3.1u/5.6u | 5 uA a unit, gm/ID 8 (nmos_l2 at equal J L); 69 um2 a sink |
@@ -119,3 +119,57 @@ The previous version (low-impedance divider, det and rep clamped to gnd) had, on
 0.32, pd_step_err_pct 0.25 to 0.51, ripple 0.28 to 0.38 mV, slope 4.33 to 5.20 mV/dB,
 law at -20 / 85 C -0.12 / +0.07 dB; mismatch at tt over 8 seeds: det - rep sigma 0.66 mV.
 The mismatch figures have not been run again on this version.
+
+## Reference nodes after power-up: one time constant, and the reset hold
+
+The threshold det - rep rests on vdb (the followers' gate level, k vref from the divider) and
+on vr2 (the replicas' gate level, vref through the tap). After power-up both relax toward
+their levels; if they relax at different rates, det - rep carries their difference when the
+search starts.
+
+Measured time constants (a step of the vref source from 0 V, detector held off as in reset,
+and a 5% step of vref with the detector on; an exponential fitted to 20 to 700 ns; scratch
+deck beside the tt corner, schematic):
+
+| node | reset (det_en = 0) | on (det_en = 1) |
+|---|---|---|
+| vdb, before and after (divider, 10 pF, Cd, and in reset det and rep held on it) | 416 ns / 399 ns | 300 ns / 294 ns |
+| vr2, tap 17.4 kOhm (before) | 184 ns | 184 ns |
+| vr2, tap 40.6 kOhm (after) | 409 ns | 410 ns |
+
+vdb sees more than its 10 pF and the two Cd: in reset the off-state holds tie det and rep
+(2 x 2.45 pF with the comparator's input) to vdb, which makes it 2.26x slower than vr2 rather
+than the 30/19 of the caps alone. The power-up hold is spent in reset, so the tap was raised to
+match vdb there: 40.6 kOhm (rppd w=1u l=156u) against the divider's 18.4 kOhm Thevenin at vdb
+plus the 1 kOhm source. The caps are unchanged, so both sides still take the same enable kick
+(vdb's 10 pF takes it, vr2's 19/30 of it); vr2 has no DC load, so its level is still vref's.
+With the detector on, vr2 is now the slower of the two (410 against 294 ns); the enable kick's
+relaxation is what that changes (see the peak_det bench below).
+
+Least reset hold: with both nodes at one time constant tau (about 0.41 us at tt), what is left
+of det - rep at release is about (1 - k) of the ramp's lag, 0.6 V/us x tau, decaying as
+exp(-t/tau): about 16.6 mV x exp(-t/tau), under 0.3 mV (0.06 dB) after about 1.65 us. Before
+the change vdb's own lag (0.23 V x exp(-t/0.42 us)) stood in det - rep unmatched and needed
+about 2.8 us.
+
+What the new tap costs with the detector on: the enable kick on vr2 now relaxes at 410 ns
+against vdb's 294 ns, so less of it has gone when det - rep is read. peak_det bench at tt,
+`signoff sim ... peak_det --corner tt --samples 0`, 17.4 kOhm tap (build/hB/pd0-tt) against
+40.6 kOhm (build/hB/pd-tt): pd_wake_err_mv 0.12 / 0.19 (budget 0.5), pd_law_corner_mv
+-0.02 / +0.55, pd_step_dr_up_pct 0.17 / 1.20, pd_step_dr_down_pct 0.10 / 0.90,
+pd_vref_diff_mv -0.08 / +0.37, pd_law_m20_db -0.11 / -0.12, pd_law_85_db +0.13 / +0.15. The
+dummies' cancel still bounds the wake error, but det - rep 80 to 100 ns after enable sits
+about 0.57 mV (0.12 dB) higher. The dummies on vr2 were then cut from 18 to 15 units, since the
+slower relaxation leaves more of vr2's net kick (build/hB/pd15-tt, 40.6 kOhm tap, 15 units):
+pd_wake_err_mv 0.11, pd_law_corner_mv -0.08, pd_step_dr_up_pct 0.006, pd_step_dr_down_pct
+0.002, pd_step_err_pct 0.04, pd_vref_diff_mv +0.35 (0.07 dB). Only tt has been run with 15
+units; the other four corners are still to run. One time constant in both states needs vr2's capacitance to
+change with the state as vdb's does (the off-state holds put det and rep on vdb); with the
+tap alone, the reset state and the on state cannot both match.
+
+The power-up bench (benches/powerup.sp: 1 us ramp of vdda, vddd, iref and vref from 0 V,
+the clock running, rst_n released after the hold, the search to done, against the search from
+a settled start) has not yet given a figure: the ramp, the hold and the search at the tone's
+4 ps step ceiling are about 2.9 us of the whole top, and even with a 20 ps ceiling before
+and during run (a) one tt run had not ended after 15 minutes. The least reset hold above
+(about 1.65 us at tt) is the estimate from the measured time constants, not yet a run.

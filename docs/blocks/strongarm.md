@@ -5,15 +5,29 @@ q is valid after the clk rising edge and held while clk is low.
 
 ## How it works
 
-The block is a StrongARM latch with a dynamic preamplifier in front of it. With only a
-PMOS-input StrongARM at 0.3 V common mode, the offset could not be made small enough (see
-below).
+The block is a StrongARM latch with a dynamic preamplifier in front of it, whose gates sit on
+two sampling capacitors. With only a PMOS-input StrongARM at 0.3 V common mode, the offset
+could not be made small enough (see below).
+
+- **Sampling front (against the strobe's kick).** While clk is low, two NMOS switches (4u/0.13u)
+  join det and rep to two equal 2 pF MIM caps (sp, sn), which hold the preamp's gates. As clk
+  rises, the switches open first (trk = nor(clk, clkl) falls at once); the preamp tail turns on
+  two inverter delays later (clkdb). The pair's channel charge and drain swing (about 90 fC a
+  side) then land on the two equal isolated caps, where they are common mode, and not on the
+  detector's hold nodes, which are driven unlike (det by a peak-holding follower, rep by a
+  replica follower that conducts all the time). After clk falls, the tail and dn/dp are reset
+  first; trk rises about 1 ns later (clkl falls through a weak 0.5u/2u NMOS on 54 fF), so the
+  switches close on a preamp already at rest. Before this front, each strobe moved det and rep
+  by 16 to 63 mV and det - rep by 0.1 to 4.9 mV; now det moves by 1.0 to 1.7 mV (the
+  switches' own charge and overlap) and det - rep by 0.05 to 0.09 mV (kick bench, below).
+  The caps track with a 1 ns constant; the top leaves them 30 ns between strobes.
 
 - **Preamp (integrator).** While clk is high, a PMOS tail (a current-limiting switch) feeds
   a large PMOS pair. The pair charges dn/dp upward from gnd, so their difference grows with
   gm dVin t / C. At 0.3 V common mode the pair stays saturated, because dn/dp only need to
-  reach about 0.55 V. While clk is low, NMOS resets hold dn/dp at gnd, and the tail floats
-  down.
+  reach about 0.55 V. While clk is low, NMOS resets hold dn/dp and the tail at gnd. The
+  gates float on 2 pF against the pair's ~0.7 pF of Cgs, so 3/4 of the sampled difference
+  stays on them as the channel forms; the latch's terms are divided by that much less gain.
 - **Latch.** An NMOS StrongARM (inputs dp/dn, cross-coupled NMOS and PMOS, PMOS precharge on
   clk, NMOS tail on clk). It starts as dn/dp pass the NMOS threshold. The preamp's gain of
   about 6 (gm/ID x 0.55 V) divides the latch's own offset. The latch tail keeps the latch
@@ -32,20 +46,27 @@ decays from 0.2 uA.
 |---|---|---|
 | preamp pair | 8 x 20u/0.5u a side (160u) | 0.36 mA a side at tt, 2.25 uA/um, gm/ID 10.5 (pmos_l0.5); 80 um2: 0.35 mV for the pair; eight instances because the kit draws one 2 nm L error per instance (a single 160u device gave 0.46 mV from L alone) |
 | preamp tail | 24u/0.5u | 0.72 mA while integrating: sets the integration speed (dn/dp reach the latch threshold in ~0.3 ns at tt) |
+| tail reset | 2u/0.13u | tail at gnd while clk is low: the pair's gate charge the same at every strobe |
+| sampling switches | 4u/0.13u | ~0.4 kOhm: 1 ns track constant on 2.2 pF; 1u (0.5 pF caps) tracked too slowly at 5 ns strobe periods |
+| sampling caps | 2 pF MIM (36.5u square) | against ~0.7 pF of pair Cgs: 3/4 of the signal kept; 0.5 pF kept 0.4 of it, and the gates rose 0.2 to 0.3 V with the tail, slowing the decision past 2 ns at 0.45 V |
+| trk delay | 0.5u/2u NMOS on 54 fF | switches close ~1 ns after clk falls, after the tail and dn/dp are reset |
 | preamp resets | 2u/0.13u | clear dn/dp and the tail's charge within 1 ns (1u left them high into the next strobe) |
 | latch inputs | 4 x 4u/0.5u a side | gm/ID 9 at 13 uA/um (nmos_l0.5) as they fire; 8 um2: 1.95 mV, / 6.7 = 0.29 mV |
 | latch cross NMOS | 4u/0.3u | referred by a gain of 19: 0.26 mV |
 | latch cross PMOS | 8u/0.13u | fast restore of the winner; gain 28: 0.11 mV |
 | latch tail | 8u/0.13u | no path to gnd while clk is low |
 | precharge, buffers, SR latch, output | minimum logic sizes | referred gains above 250, or none (measured) |
-| clock inverter | 8u/4u | drives ~0.1 pF of tail and reset gates; a clkb edge of 0.25 ns with 2u/1u cost 0.1 ns |
+| clock inverters | 2u/1u, 2u/1u, 8u/4u | clkb, clkd, clkdb: the last drives ~0.1 pF of tail and reset gates; two delays behind the switches' trk |
 
-Load on det and rep: 0.23 pF at rest and about 0.54 pF while integrating. The kick when the
-tail starts is common mode if det and rep have equal capacitance, and peak_det's are equal.
+Load on det and rep: about 2.2 pF while clk is low (the sampling cap and the switch), and
+only the open switch while clk is high. Before the sampling front the load was 0.23 pF at
+rest and 0.54 pF while integrating, and the kick was not common mode: det and rep have equal
+capacitance but unequal drive.
 
 ## Bench results
 
-benches/strongarm.sp:
+benches/strongarm.sp (strobes every 10 ns, 5 ns high, as the top's cmp_clk, one 200 MHz
+period; the caps track for 5 ns between strobes):
 1. The input difference is ramped -4 -> +4 -> -4 mV at 0.1 mV a strobe, through 1.3 kOhm
    and 2.7 pF (the detector's output). The offset is the mean of the two flip points,
    taken at the comparator's pins; the hysteresis is their difference.
@@ -55,7 +76,22 @@ benches/strongarm.sp:
 3. As 2, at 0.45 V.
 4. The idle current is taken from a second instance 0.67 to 0.77 us after its last strobe.
 
-Run: `signoff sim signoff/dryad_step.toml strongarm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`
+With the sampling front, tt, run folder build/hA/sa_v3_tt (`signoff sim build/hA.toml
+strongarm --corner tt --samples 0`, the configuration with the kick and det_offset benches):
+
+| figure | tt |
+|---|---|
+| sa_tdec_ps (1 mV, vcm 0.3 V) | 1215 |
+| sa_tdec_cm045_ps (vcm 0.45 V) | 1362 |
+| sa_offset_mv (no mismatch) | 0.005 |
+| sa_hyst_mv | -0.053 |
+| sa_idle_ua | 0.0026 |
+
+The decision is 0.3 to 0.36 ns slower than before (the tail now starts from gnd, and the gates
+float up with it), within the 5 ns strobe. The other corners are not rerun yet.
+
+Before the sampling front (strobes every 5 ns, 2.4 ns high):
+`signoff sim signoff/dryad_step.toml strongarm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 1`
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -72,9 +108,9 @@ memory.
 
 Known-answer check, benches/strongarm_check.sp: the same ramp arithmetic with 1.5 mV in
 series between the measured pin and the comparator read sa_check_offset_mv = -1.484 at tt
-(expected -1.49 +- 0.06).
+before the sampling front (expected -1.49 +- 0.06); with the sampling front it is not rerun yet.
 
-Mismatch, tt, 8 seeds (`signoff sim ... strongarm --corner tt --samples 8 -j 1`): every
+Mismatch, tt, 8 seeds, before the sampling front (`signoff sim ... strongarm --corner tt --samples 8 -j 1`): every
 sample decided at 1 mV beyond its own offset.
 
 | figure | range | sigma |
@@ -89,3 +125,43 @@ sensitivities, from injected gate offsets, give 0.35 (preamp Vt), 0.29 (latch in
 With peak_det's det - rep sigma (0.66 mV over signoff's 8 seeds, 0.5 to 0.7 mV in scratch
 runs), the total sigma is 0.75 to 0.93 mV against the 0.8 mV budget: at or just over it.
 At 4.8 mV/dB, 0.85 mV is 0.18 dB sigma, 0.53 dB at 3 sigma, against 0.45 dB budgeted.
+
+## The strobe's kick on det and rep, and the offset with the detector as source
+
+benches/kick.sp: two copies of peak_det, each driving a strongarm as the top joins them, one
+strobed (60, 90, 120 ns, 5 ns high) and one never; the tone's level moves between strobes.
+kick_mv is the largest move of (det - rep) strobed less (det - rep) quiet within 1 ns after a
+rising edge; kick_det_mv the same for det alone. Runs: `signoff sim build/hA.toml kick
+--corner C --samples 0 --out build/hA/kick_v3_C`.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| kick_mv | 0.2 | 0.060 | 0.049 | 0.066 | 0.087 | 0.076 |
+| kick_fall_mv | | 0.050 | 0.078 | 0.110 | 0.067 | 0.061 |
+| kick_det_mv | | 1.31 | 1.04 | 1.06 | 1.70 | 1.65 |
+| kick_left_mv | | 0.005 | 0.009 | 0.009 | 0.004 | 0.005 |
+
+Before the sampling front, the same bench at tt (build/hA/kick_base_tt): kick_mv 2.34,
+kick_fall_mv 3.31, kick_det_mv 57.4. A first cut with 0.5 pF caps and 1u switches
+(build/hA/kick_v1_*) read 0.015 (tt), 0.011 (ss_cold) and 0.017 mV (ss_hot), but kept only
+0.4 of the signal on the gates and decided too slowly at 0.45 V.
+
+benches/det_offset.sp: one peak_det drives the comparator; the tone's level walks 0.05 dB
+steps (0.21 to 0.22 mV of det - rep) up and down, one strobe a step, 20 ns apart, 5 ns high;
+the flip points are taken at the comparator's pins. At tt, samples 0:
+
+| netlist | do_offset_mv | do_hyst_mv | run folder |
+|---|---|---|---|
+| with the sampling front | -0.136 | 0.053 | build/hA/do_v3_tt |
+| before it | +0.510 | -0.040 | build/hA/do_orig_tt (build/hA_orig.toml) |
+
+Before the change the detector's own kick moved the threshold by half a millivolt; with the
+sampling front the threshold is within about one step (0.2 mV) of zero.
+
+Mismatch, tt, 8 seeds, with the sampling front (`signoff sim build/hA.toml det_offset --corner tt
+--samples 8 -j 2`, build/hA/do_v3_tt_mc8): do_offset_mv -0.09, +0.65, -0.54, -0.15, -0.59,
+-1.64, +0.07, -0.01; range -1.64 .. +0.65, sigma 0.67 mV (3 sigma 2.0 mV); do_hyst_mv
+-0.12 .. +0.08. The sigma equals the 0.66 mV that the strongarm bench read before the change
+(its own 8 seeds, ideal source), but the same det_offset walk on the nominal netlist over 8
+seeds is not run yet, so the two are not yet compared on one bench.
+
