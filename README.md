@@ -38,12 +38,15 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-24 on commit fb325da: the rf bench
-at the five locked corners (`signoff sim signoff/dryad_step.toml rf --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/fin-rf`), the same with eight
-mismatch seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`), the levels,
-bias_dac, drift and range benches, and `make range`. The clean-clone `.ci/run` on the same
-circuit (commits a9fca3c and feb20b2, exit 0, the same figures at every corner) runs the rows at the five corners and the tt seeds with `signoff run`. In all
+The figures below come from `signoff sim` runs of 2026-12-24 on the circuit of commit cdcfdc5
+(the comparator's sampling front, vdb and vr2 at one time constant, vref 0.650 V, the search's
+transient at benches/tone_tran.inc's setting): the rf bench at the five locked corners
+(`signoff sim signoff/dryad_step.toml rf --corner C --samples 0 --out build/x/rf-C`), the
+same with eight mismatch seeds at ss_hot and ff_cold (`--samples 8 --out build/x/rf-mc`) and
+the model bench (`--out build/x/model-C`). The levels rows, the drift figures and `make range`
+are from commit fb325da, before that change (the trim DAC and the stages are the same; the
+codes the search finds moved). The clean-clone `.ci/run` runs the rows at the five corners
+and the tt seeds with `signoff run`. In all
 of them lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel
 fingers merged, the drawn metal's series resistance added as rwire_* resistors from
 layout/draw.py's estimate, below) and every other block is its schematic with estimated wire
@@ -58,31 +61,31 @@ column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff a
 
 | row (specification) | limit | tt | over five corners |
 |---|---|---|---|
-| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.93 dB (code 7) | 19.55 dB (ff_cold, code 4) to 20.42 dB (ss_hot, code 11) |
-| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.06 dB | 18.44 dB (ss_cold) |
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.93 dB (code 7) | 19.55 dB (ff_cold, code 4) to 20.80 dB (ss_hot, code 12) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.06 dB | 18.89 dB (ff_cold) |
 | adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot) to 4.79 dB (ff_cold) |
-| Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.71 dB (ss_cold) |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.64 dB | 2.88 dB (ss_hot) |
+| Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.78 dB (ss_cold) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.64 dB | 2.85 dB (ff_hot, ss_hot) |
 | mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.48 mW (see below) | the row is at tt only; printed: 15.10 (ss_cold) to 29.33 mW (ff_hot) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW (see below) | the row is at tt only; printed: 15.60 (ss_cold) to 29.37 mW (ff_hot) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
-| Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | 19.48 to 19.95 dB (CI) |
+| Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.66 dB (ss_cold) to 21.95 dB (ff_hot) |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | see the clean-clone CI below |
 | noise figure at tt, stretch | at most 3.5 dB | 2.64 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
 | adjacent levels at trim codes 2, 5, 9, 13, with the legs' metal (project rows) | 2.8 to 5.2 dB | 3.66 to 4.35 dB | 3.16 dB (ss_hot) to 4.82 dB (ff_cold) |
 | stage bias reference's start-up, 1 us after a 1 us supply ramp (project row) | at least 95% | 100% | 100% |
 | Sdd22 over the band, four levels (printed) | | -2.89 dB | -2.54 dB (ff_cold) |
-| Scc21 at 4.5 GHz, top level (printed) | | 17.99 dB | 17.52 (ss_cold) to 18.54 dB (ff_hot) |
+| Scc21 at 4.5 GHz, top level (printed) | | 17.99 dB | 17.85 (ff_cold) to 18.58 dB (ss_hot) |
 
 Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.93, 15.86, 11.76 and 7.96 dB. The
 stages are pseudo-differential; the cross-coupled neutralisation MIMs of stage 2 lower the
 common-mode gain (Scc21) about 2 dB under the differential, and the output is matched only by
 Co and Ld2 (Sdd22 about -2.5 to -3 dB); a receiver behind the LNA sees that.
 
-The trim codes over the corners are 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold) and 11
-(ss_hot). Eight mismatch seeds at ss_hot end at codes 11 to 12 (Sdd21 20.18 to 20.88 dB, least
-step 3.14 dB) and at ff_cold at codes 3 to 6 (19.06 to 19.89 dB). At the MOS corners paired
+The trim codes over the corners are 4 (ff_cold), 4 (ff_hot), 7 (tt), 11 (ss_cold) and 12
+(ss_hot). Eight mismatch seeds at ss_hot end at codes 12 to 14 (Sdd21 20.36 to 21.13 dB, least step 3.13 dB) and at ff_cold at codes 4 to 6 (19.37 to 20.07 dB) (build/x/rf-mc). On commit fb325da, before the comparator and threshold change, the
+codes were 4, 4, 7, 10 and 11. At the MOS corners paired
 with the opposite resistor corners (signoff/range.toml: ss, 1.08 V, 85 C with res, cap and hbt
 at bcs; ff, 1.32 V, -20 C with them at wcs) the search ends at code 12 (20.61 dB, 28.06 mW)
 and code 4 (19.34 dB, 17.97 mW), none saturated. `make range` (signoff/range.toml: Sdd21 at 4.5 GHz at every
@@ -155,9 +158,39 @@ within 0.004 dB at all four levels (row model_agree, at most 1 dB). The agreemen
 because the model composes each block's own simulated admittances at 4.5 GHz, so what it
 tests is that the blocks, the passives and the decoder are joined in the top as the model
 says (a leg on the wrong decoder line reads 4.10 dB off). The model gives an
-input compression point of -16.8 dBm at tt (stretch row p1db, at least -22 dBm). The
-calibration's worst-case error sum is 1.74 to 2.07 dB, over its 1.5 dB budget, with a root sum
-of squares of 0.80 to 0.98 dB (docs/datasheet.md).
+input compression point of -17.6 dBm at tt (stretch row p1db, at least -22 dBm; model-C).
+
+### The calibration as a part runs it
+
+- The search's transient. Every transient that carries the calibration tone includes
+  benches/tone_tran.inc (trapezoidal integration, 4 ps step ceiling). The tone bench reads a
+  -40 dBm tone's output fundamental at code 1000 against AC Sdd21 within 0.05 dB at five
+  corners (row tone_tran: -0.026 to +0.011 dB). Gear at 8 ps, which the rf bench had, read
+  up to 0.4 dB low at ss_hot (docs/failures.md).
+- The comparator's kick. The comparator samples det and rep onto two equal 2 pF caps and
+  opens its switches before its preamp turns on, so a strobe moves det - rep by 0.053 to
+  0.085 mV within 1 ns at the five corners (kick bench, row kick_tran, at most 0.2 mV; 2.34 mV
+  at tt before).
+- The threshold. vref = 0.650 V puts the threshold half a step and the tone's large-signal
+  term above 20 dB: trimmed Sdd21 19.93 (tt), 20.24 (ss_cold), 20.80 (ss_hot), 19.55
+  (ff_cold) and 20.24 dB (ff_hot), mean 20.15 dB over the five corners (rf-C). With eight mismatch seeds at ss_hot (20.36 to 21.13 dB, mean 20.70) and at ff_cold (19.37 to 20.07 dB, mean 19.74; build/x/rf-mc), the 21 runs have a mean of 20.20 dB and a standard deviation of 0.52 dB; the tt seeds are in the clean-clone CI below.
+- The model's search. The model bench also runs the top's search on transistors and sets the
+  model's own search against it: the same code at tt, ff_cold and ff_hot, one code lower at
+  ss_cold and ss_hot (row model_code met; row model_gain missed there by 0.48 and 0.37 dB).
+  The residual calibration error has a measured large-signal term (-0.50 to +0.34 dB over the
+  corners) and a one-sided quantisation term; its on-chip worst-case sum is 1.12 to 1.64 dB
+  (row cal_onchip, at most 1.0) and the whole sum with the datasheet's calibration source
+  (tone within +/-0.1 dB, VSWR 1.25) 1.48 to 1.99 dB (row cal_worst, at most 1.5, met at tt).
+  Both rows are on signoff/pending: the offsets at 3 sigma (0.47 to 0.75 dB) and the
+  large-signal term's spread over the corners leave more than 1.0 dB on the chip
+  (docs/datasheet.md, "Residual calibration error").
+- Power-up. The tap to vr2 is 40.6 kOhm, so vdb and vr2 relax with one time constant in reset
+  (about 0.40 us after a step of vref at tt). The powerup bench ramps vdda, vddd, iref and vref
+  from 0 V in 1 us, releases rst_n after the datasheet's least reset hold of 4.0 us and runs
+  the search, as a restart (a coarse deck for the ramp and hold, then the search from its
+  node voltages at the search's setting), against the search from a settled start: the same
+  code at tt (7) and ss_cold (11) (build/x/pu-C; row powerup_code at five corners in CI).
+  After a 2.0 us hold ss_cold searched two codes high, after 3.0 us one (docs/failures.md).
 
 The logic bench (benches/logic.py) runs the RTL in Icarus under cocotb with a comparator that
 answers from the model's gain curve at each corner (tests/cases/model_params, made by `make

@@ -22,11 +22,12 @@ schematic or the model.
 
 | run | what it is |
 |---|---|
-| rf-5c | `signoff sim signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/ds-rf` on commit 507616a (2026-12-24): the whole circuit with its logic, the power-up search in a transient, then S-parameters at the four levels and .noise at the top level at the code found |
-| rf-mc | the same bench with eight fixed mismatch seeds: at tt in the clean-clone CI on commit 1ea1e76 (row gain_cal_mc), at ss_hot and ff_cold in `--samples 8 --out build/fin-mc` on commit fb325da (same circuit) |
-| range | `make range` on commit fb325da: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners |
-| drift | `make drift` on commit fb325da: the search at one end of -20 to 85 C, the gain at the other |
-| model-5c | `signoff sim signoff/dryad_step.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/model-params` (2026-12-24, the circuit of rf-5c): block simulations at each corner give the model's parameters, and the top on transistors in sp at 4.5 GHz at the model's trim code is set against it |
+| rf-5c | `signoff sim signoff/dryad_step.toml rf --corner C --samples 0 --out build/x/rf-C` at the five corners, on the circuit of commit cdcfdc5 (2026-12-24): the whole circuit with its logic, the power-up search in a transient at benches/tone_tran.inc's setting, then S-parameters at the four levels and .noise at the top level at the code found |
+| rf-mc | the same bench with eight fixed mismatch seeds: at ss_hot and ff_cold in `--samples 8 --out build/x/rf-mc` on the circuit of cdcfdc5; at tt in the clean-clone CI (row gain_cal_mc) |
+| range | `make range` on commit fb325da, before the comparator's sampling front and vref 0.650 V: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners; Sdd11 at codes 0 and 15 from the range bench at tt and ss_cold on the circuit of 6909cbd (build/x/range-C) |
+| drift | `make drift` on commit fb325da, before the comparator's sampling front and vref 0.650 V: the search at one end of -20 to 85 C, the gain at the other |
+| model-5c | `signoff sim signoff/dryad_step.toml model --corner C --samples 0 --out build/x/model-C` at the five corners on the circuit of cdcfdc5: block simulations at each corner give the model's parameters; the top on transistors in sp at 4.5 GHz at the model's trim code is set against it; the bench also runs the top's search on transistors and sets the model's own search against it |
+| tone, kick, ctrl, bias_dac, powerup | `signoff sim signoff/dryad_step.toml BENCH --corner C --samples 0 --out build/x/BENCH-C` (powerup: build/x/pu-C, tt and ss_cold, on the circuit of cdcfdc5): tone on commit e3625ab, kick on the circuit of cdcfdc5, ctrl at tt on 6909cbd, bias_dac on 6909cbd (the bias is unchanged since) |
 | logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 1ea1e76 |
 
 In all of these lna_in and lna_vga are their extracted layouts (capacitance only, with the
@@ -41,17 +42,20 @@ its pin cells on transistors and the gates between them as XSPICE events.
 | vdda, vddd (equal) | 1.08 | 1.2 | 1.32 | V |
 | junction temperature | -20 | 27 | 85 | C |
 | iref, into the pin | | 50 | | uA |
-| vref, through up to 2 kOhm | | 0.608 | | V |
+| vref, through up to 2 kOhm | | 0.650 | | V |
 | clk | | 200 | | MHz |
 | calibration tone at rfin, differential, while the search runs | | -30 dBm at 4.5 GHz | | |
-| calibration tone level tolerance | -0.2 | | +0.2 | dB |
-| calibration source VSWR (100 ohm differential) | | | 1.5 | |
+| calibration tone level tolerance | -0.1 | | +0.1 | dB |
+| calibration source VSWR (100 ohm differential) | | | 1.25 | |
 | RF source and load | | 50 each side | | ohm |
 
 The search measures the absolute level of the tone, so any error in the tone's level goes dB
 for dB into the trimmed gain, and so does the mismatch loss between its source and the input.
 The residual calibration error below counts a tone within the tolerance above and a source of
-VSWR 1.5.
+VSWR 1.25: together about 0.4 dB of the +/-1.5 dB that the trimmed gain may move, which leaves
+1.0 dB for the chip's own terms. The search trims the gain into the load present while it
+runs: the detector reads the outputs as they are loaded, so a receiver that loads rfout other
+than 50 ohm a side during the search moves the trimmed gain with it.
 
 ## Ports
 
@@ -61,7 +65,7 @@ VSWR 1.5.
 | rfout_p, rfout_n | out | RF output, 50 ohm each side |
 | vdda, vddd, gnd | supply | analog and logic supplies (equal), ground |
 | iref | in | 50 uA reference current into the pin |
-| vref | in | detector reference, 0.608 V; the pin draws 2 uA |
+| vref | in | detector reference, 0.650 V (sets the search's threshold; 15 mV moves it about 0.2 dB); the pin draws 2 uA |
 | clk | in | 200 MHz clock |
 | rst_n | in | reset, active low; the search starts when it is released |
 | g1, g0 | in | gain level: 11 top (20 dB), 10, 01, 00 (about 8 dB) |
@@ -81,6 +85,11 @@ clock cycles after the rst_n pin at every corner (limit 40). The detector and co
 then powered down, the gain follows g1 g0 again and the logic's clock is gated off, because
 the 21st to 24th harmonics of 200 MHz fall in the band. A new search needs a low pulse on rst_n
 with the tone applied. With trim_ovr = 1 the DAC takes t3..t0 instead of the search's code.
+After power-up, hold rst_n low for at least 4.0 us after vdda, vddd, iref and vref have
+reached their values (the detector's reference nodes settle with about 0.4 to 0.9 us): the
+powerup bench ramps them from 0 V in 1 us, releases rst_n 4.0 us later and finds the same
+code as a search from a settled start at tt and ss_cold (run powerup); after 2.0 us the code
+at ss_cold was two high. The tone must be applied before rst_n rises.
 
 The gain at a fixed code moves by at most 0.7 dB over -20 to 85 C (drift run), so a search at
 either end of the temperature range holds the gain window over the whole range. Repeating the
@@ -94,23 +103,25 @@ with best-case passives) where the figure is closest to its limit.
 
 | row | limit | tt | worst (corner) | source, run |
 |---|---|---|---|---|
-| Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.42 dB (ss_hot) | extracted, rf-5c |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.48 to 19.95 dB | ss_hot 20.18 to 20.88 dB, ff_cold 19.06 to 19.89 dB | extracted, rf-mc |
-| least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.44 dB (ss_cold) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.80 dB (ss_hot) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | TT_SEEDS | ss_hot 20.36 to 21.13 dB, ff_cold 19.37 to 20.07 dB | extracted, rf-mc |
+| least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.89 dB (ff_cold) | extracted, rf-5c |
 | adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot), 4.79 dB (ff_cold) | extracted, rf-5c |
-| greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.71 dB (ss_cold) | extracted, rf-5c |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB (3.5 dB stretch at tt) | 2.64 dB | 2.88 dB (ss_hot) | extracted, rf-5c |
+| greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.78 dB (ss_cold) | extracted, rf-5c |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB (3.5 dB stretch at tt) | 2.64 dB | 2.85 dB (ff_hot, ss_hot) | extracted, rf-5c |
 | mu, differential, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) | extracted, rf-5c |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.48 mW | (row at tt only) 15.10 mW (ss_cold) to 29.33 mW (ff_hot) | extracted, rf-5c |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW | (row at tt only) 15.60 mW (ss_cold) to 29.37 mW (ff_hot) | extracted, rf-5c |
 | clock cycles from reset release to done | at most 40 | 34 | 34 | extracted, rf-5c |
 | Sdd21 at 4.5 GHz before trim (code 1000) | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) | extracted, rf-5c |
 | model against transistors, Sdd21 at 4.5 GHz, four levels | at most 1 dB | 0.003 dB | 0.004 dB (ss_cold) | model and extracted, model-5c |
-| input 1 dB compression, top level (stretch, at tt) | at least -22 dBm | -16.8 dBm | printed: -24.0 dBm (ss_hot), -21.9 dBm (ss_cold) | model, model-5c |
+| input 1 dB compression, top level (stretch, at tt) | at least -22 dBm | -17.6 dBm | printed: -25.2 dBm (ss_hot), -22.9 dBm (ss_cold) | model, model-5c |
 | control logic bench, failed checks | 0 | 0 of 11,150 | | RTL in Icarus around the model's gain curves, logic |
 | outputs unknown after reset | 0 | 0 (272 checks) | | RTL and cell netlist in Icarus, logic |
 | logic's worst setup / hold slack, routed, slow and fast, 5% derate | at least 0 ns | 0.223 ns (slow) / 0.116 ns (fast) | | OpenROAD, flow |
 | logic's routing violations (DRC, antenna, open nets) | 0 | 0 | | OpenROAD, flow |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) | extracted, rf-5c |
+| a -40 dBm tone's output fundamental in the search's transient less AC Sdd21 (project row) | within 0.05 dB | +0.006 dB | -0.026 dB (ss_hot) | extracted, tone |
+| det - rep moved by a comparator strobe within 1 ns (project row) | at most 0.2 mV | 0.060 mV | 0.085 mV (ff_cold) | schematic, kick |
 
 The gain at the four levels at tt after trim is 19.93, 15.86, 11.76 and 7.96 dB at 4.5 GHz
 (rf-5c). The plots below show them over 0.5 to 20 GHz.
@@ -119,13 +130,15 @@ The gain at the four levels at tt after trim is 19.93, 15.86, 11.76 and 7.96 dB 
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trim code found (rf-5c) | 7 | 10 | 11 | 4 | 4 |
-| Sdd21 before trim, code 1000 (dB) | 20.46 | 18.67 | 19.09 | 21.44 | 21.95 |
-| Sdd21 after trim (dB) | 19.93 | 19.75 | 20.42 | 19.55 | 20.24 |
-| model's trim code (model-5c) | 7 | 10 | 9 | 4 | 4 |
+| trim code found (rf-5c) | 7 | 11 | 12 | 4 | 4 |
+| Sdd21 before trim, code 1000 (dB) | 20.46 | 18.66 | 19.09 | 21.44 | 21.95 |
+| Sdd21 after trim (dB) | 19.93 | 20.24 | 20.80 | 19.55 | 20.24 |
+| the top's search in the model bench: code, Sdd21 (model-5c) | 7, 19.93 | 11, 20.24 | 12, 20.80 | 4, 19.55 | 4, 20.24 |
+| the model's own search: code (model-5c) | 7 | 10 | 11 | 4 | 4 |
 
-With eight mismatch seeds the search ends at codes 11 to 12 at ss_hot and 3 to 6 at ff_cold
-(rf-mc). At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
+With eight mismatch seeds the search ends at codes 12 to 14 at ss_hot and 4 to 6 at ff_cold
+(rf-mc). The trimmed gain's mean over the five corners and those sixteen seeds is 20.20 dB,
+its standard deviation 0.52 dB (19.37 to 21.13 dB). TT_SEEDS_SENTENCE At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
 none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
 The input match holds over the whole trim range: the greatest Sdd11 over 4.2 to 4.8 GHz at
@@ -147,7 +160,7 @@ Stage 1's current a side over the 16 codes (bias_dac bench on the schematic,
 
 lna_in's drawn DC paths are rated for 8.5 mA a side (layout/draw.py prints each path against
 the kit's LEF rating and stops above it; its narrowest path is rated 8.64 mA). The search
-never goes there: its codes are 3 to 12 over the corners and seeds above. The override is
+never goes there: its codes are 4 to 14 over the corners and seeds above (4 at ff_hot). The override is
 limited: with trim_ovr = 1, a code above 9 at the fast corner hot (1.32 V, 85 C) puts stage 1
 over 8.5 mA a side (8.70 mA at code 10, 10.37 mA at code 15), so at a fast, hot, high-supply
 part the override must stay at codes 0 to 9. At the other four corners every code is inside
@@ -164,7 +177,7 @@ about 2 dB under the differential gain, and the common-mode two-port is stable (
 ## Power
 
 The supply power after trim is 20.48 mW at tt, with the detector and comparator powered
-down (rf-5c). It rises to 29.33 mW at ff_hot, because stage 1 and part of stage 2 are biased
+down (rf-5c). It rises to 29.37 mW at ff_hot, because stage 1 and part of stage 2 are biased
 from a reference that rises with temperature and falls with the poly resistance, which is what
 holds the trimmed gain. The figure leaves out the logic's internal current, which the XSPICE
 gates do not draw; the ctrl bench, with the logic all on transistors, measured 6.3 uW at tt
@@ -175,31 +188,43 @@ the clock may run on or stop; stopping it saves the last few uW.
 
 ## Residual calibration error
 
-The search trims the gain to the detector's threshold, so what is left after trim is the sum
-of the calibration's own errors. The model prints each term at each corner (model-5c, in dB):
+The search clears a trim bit when the detected tone is above the replica, so it leaves the
+gain from one code step under its threshold up to the threshold. The threshold, set by vref,
+sits above 20 dB by about half a step plus what the tone's large-signal response adds, so that
+the trimmed gain centres on 20 dB. The model bench prints each term of what is left after trim
+as a window (low, high) about 20 dB at each corner (model-5c, in dB; the tone level and source
+match terms at the datasheet's calibration source, tone within +/-0.1 dB and VSWR 1.25, from
+the same runs' Sdd11):
 
 | term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| quantisation (half the code step at the trimmed code) | 0.27 | 0.26 | 0.24 | 0.26 | 0.23 |
-| detection law over -20 to 85 C | 0.18 | 0.21 | 0.21 | 0.46 | 0.46 |
-| offsets, comparator and followers, 3 sigma | 0.53 | 0.45 | 0.57 | 0.51 | 0.66 |
-| bias settling at the strobe | 0.09 | 0.16 | 0.13 | 0.04 | 0.07 |
-| tone level (+/-0.2 dB) | 0.20 | 0.20 | 0.20 | 0.20 | 0.20 |
-| source match (VSWR 1.5 against Sdd11) | 0.48 | 0.51 | 0.47 | 0.49 | 0.45 |
-| sum (worst case) | 1.74 | 1.80 | 1.83 | 1.96 | 2.07 |
-| root sum of squares | 0.81 | 0.80 | 0.84 | 0.90 | 0.98 |
+| quantisation, one-sided: one code step under the threshold up to it | -0.01 / +0.52 | -0.23 / +0.26 | +0.18 / +0.55 | -0.03 / +0.48 | +0.54 / +1.01 |
+| large-signal term: detected level at the -30 dBm tone less the small-signal prediction, measured on the top's search | -0.29 | +0.01 | +0.34 | -0.50 | -0.43 |
+| detection law over -20 to 85 C | -0.15 / +0.21 | 0 / +0.29 | -0.29 / 0 | 0 / +0.53 | -0.53 / 0 |
+| offsets, followers, sinks, comparator pair and latch, 3 sigma | +/-0.57 | +/-0.47 | +/-0.61 | +/-0.56 | +/-0.75 |
+| bias settling at the strobe | +/-0.09 | +/-0.16 | +/-0.13 | +/-0.04 | +/-0.07 |
+| on-chip sum, worst case (row cal_onchip, at most 1.0) | 1.12 | 1.19 | 1.64 | 1.13 | 1.39 |
+| tone level (+/-0.1 dB) | +/-0.10 | +/-0.10 | +/-0.10 | +/-0.10 | +/-0.10 |
+| source match (VSWR 1.25 against Sdd11) | +/-0.26 | +/-0.28 | +/-0.25 | +/-0.27 | +/-0.25 |
+| whole sum, worst case (row cal_worst, at most 1.5) | 1.48 | 1.57 | 1.99 | 1.50 | 1.74 |
 
-The worst-case sum is over the +/-1.5 dB that the trimmed gain may move, while the root sum
-of squares is under 1 dB at every corner. The rf runs with eight mismatch seeds stay inside
-18.5 to 21.5 dB (rf-mc). The offsets are a Pelgrom estimate from the kit's threshold mismatch
-alone, and the source-match term assumes the worst phase, so both are upper bounds of their
-kind. A calibration source better matched than VSWR 1.5, or a tone level held to 0.1 dB,
-takes the worst-case sum near the budget.
+The rows cal_onchip and cal_worst are not met (signoff/pending): the offsets at 3 sigma
+(0.47 to 0.75 dB, a Pelgrom estimate from the kit's mismatch figures on the followers, the
+sinks, the comparator's pair and its latch referred through the preamp's gain of about 3.5)
+and the spread of the large-signal term over the corners (-0.50 to +0.34 dB) leave the
+worst-case sum over 1.0 dB on the chip at every corner. A common shift of the threshold cannot
+take it under: at ss_hot the on-chip window is 2.16 dB wide. The root-sum-square of the
+on-chip terms is well under the worst case. The offsets are still an estimate on schematics;
+with the detector driving the comparator the offset over eight seeds at tt is in the
+comparator's description (docs/blocks/strongarm.md).
 
-At ss_hot the model's own search ends at code 9 where the transistors' search ends at code 11:
-the model puts code 10 at 20.02 dB against a threshold of 20.00 dB, and det - rep on
-transistors read 0.6 to 2.4 mV lower at the strobes than the model predicts. The cause is not
-found. It does not enter model_agree, which compares the gains at the model's code.
+The model's own search (its gain curve and detector law, the large-signal parts from its
+stage sweeps and a detector deck at the tone) lands on the transistors' code at tt, ff_cold
+and ff_hot and one code lower at ss_cold and ss_hot (row model_code, within one, met at five
+corners; row model_gain, within 0.3 dB, missed at ss_cold by 0.48 and at ss_hot by 0.37 dB,
+signoff/pending): there one of the transistors' decisions came with det - rep within about
+1 mV of zero (-0.14 mV at ss_cold's last strobe, +0.99 mV at ss_hot's), and the model's det - rep
+at the strobes is 0.7 to 2.0 mV from the transistors' over the five corners.
 
 ## Area
 
@@ -243,17 +268,23 @@ The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UW
 | gain levels | 28.5 to 16 dB, about 4 dB steps | 19.93 to 7.96 dB, four levels, 3.76 to 4.31 dB steps |
 | S11 | under -9 dB | under -10.01 dB |
 | noise figure | 2.3 to 3.7 dB (four levels) | 2.64 dB at most, top level |
-| input 1 dB compression | -10 dBm (at its level 100) | -16.8 dBm (model, top level) |
+| input 1 dB compression | -10 dBm (at its level 100) | -17.6 dBm (model, top level) |
 | IIP3 | -2 dBm | not simulated |
 | power | 21.6 mW | 20.48 mW |
-| gain trim over corners | none | 4-bit search, 19.55 to 20.42 dB over five corners |
+| gain trim over corners | none | 4-bit search, 19.55 to 20.80 dB over five corners |
 | area | 0.9 mm2 with ESD pads | 0.086 mm2 drawn core, coils outside |
 
 ## Not met or not checked
 
 - The bias's MSB step settles to 2.2 to 8.3% after six cycles against the 1% aimed at
-  (signoff/pending, review-R7); the detector's own step settles within it.
-- Power is at most 24 mW at tt only, as the specification sets it; at ff_hot it is 29.33 mW.
+  (signoff/pending, review-R7); the detector's own step settles within it except at ff_hot
+  (det - rep 2.3%, peak_det bench on the circuit of cdcfdc5 before vref 0.650 V).
+- The calibration budget rows cal_onchip (1.12 to 1.64 dB against 1.0) and cal_worst (1.48 to
+  1.99 dB against 1.5, met at tt), and the model's trimmed gain against the transistors' at
+  ss_cold and ss_hot (model_gain): signoff/pending, with the attempts in docs/failures.md.
+- The supplies are ideal in every bench: no on-chip decoupling, no package (signoff/pending,
+  review-C6).
+- Power is at most 24 mW at tt only, as the specification sets it; at ff_hot it is 29.37 mW.
 - The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 - IIP3 and the full large-signal response are not simulated; compression comes from the model.
 - The top level is not drawn; wire loads are estimates, and the drawn metal's resistance is an

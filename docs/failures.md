@@ -533,3 +533,16 @@ pure-tone law, so at ss_cold the model kept a bit that the transistors cleared (
 part from a deck that drives stage 2's output network and peak_det with the tone (model
 bench, model_det_tone). The bench had also found the comparator's preamp by its gate on inp;
 with the sampling switches it follows the switch to the gate.
+## Power-up reset hold estimated from a step response
+The first hold, 1.65 us, came from vdb's and vr2's time constants after a step of vref alone at
+full supply. In a whole power-up (the powerup bench: vdda, vddd, iref and vref ramped from 0 V
+in 1 us) vdb lagged more, like about 0.51 us at tt and slower at ss_cold, so after a 2.0 us hold
+vdb - vr2 still stood at -2.4 mV (tt) and -4.7 mV (ss_cold) at the release, det - rep read low,
+and ss_cold searched two codes high (vref 0.608 V runs of the powerup bench). The time
+constants had been measured before the comparator's sampling caps (2 x 2 pF, tracking det and
+rep, which the reset holds on vdb) were in the netlist; whether they make the difference was
+not run apart. A 3.0 us hold left ss_cold one code high (vdb - vr2 -1.5 mV); the bench and the
+datasheet take 4.0 us. The bench's ramp deck first ran at the configuration's reltol 1e-4 with
+the clock running and a 50 ps ceiling: 17 minutes to reach 1.19 us at tt. It runs at reltol 1e-3
+(vdb and vb1 at 1.19 us within 10 nV of the 1e-4 run), clk held low and a 500 ps ceiling; KLU
+cannot take the restart's .ic on this top, so the restart deck runs on Sparse.

@@ -167,9 +167,51 @@ units; the other four corners are still to run. One time constant in both states
 change with the state as vdb's does (the off-state holds put det and rep on vdb); with the
 tap alone, the reset state and the on state cannot both match.
 
-The power-up bench (benches/powerup.sp: 1 us ramp of vdda, vddd, iref and vref from 0 V,
-the clock running, rst_n released after the hold, the search to done, against the search from
-a settled start) has not yet given a figure: the ramp, the hold and the search at the tone's
-4 ps step ceiling are about 2.9 us of the whole top, and even with a 20 ps ceiling before
-and during run (a) one tt run had not ended after 15 minutes. The least reset hold above
-(about 1.65 us at tt) is the estimate from the measured time constants, not yet a run.
+The power-up bench is benches/powerup.py (measurements in dryad_step/powerup.py), run as a
+restart: deck A ramps vdda, vddd, iref and vref from 0 V over 1 us with rst_n low (clk held
+low since, on gear at reltol 1e-3 with a 500 ps step ceiling; in the runs of the table below
+the clock ran and the ceiling was 50 ps), to 12.5 ns before the release, and
+writes every node voltage of the top at its last point; deck B starts the same top from those
+voltages (.ic on 285 nodes, subcircuit-internal ones included, one side of each coil left
+free), the supplies at their values and the tone on, releases rst_n at 12.5 ns and runs the
+search at benches/tone_tran.inc's setting; deck C is the search from a settled start (the rf
+bench's transient). A at reltol 1e-4 took 17 minutes to 1.19 us at tt; at 1e-3 108 s, with vdb
+and vb1 the same to 10 nV there.
+
+Runs (`signoff sim build/hD.toml powerup --corner C --samples 0`, hold 2.0 us after the ramp,
+B released at 10 ns in these two runs; folders build/hD/pu-tt and build/hD/pu-ss_cold):
+
+| corner | power-up code | settled code | vdb at release, from settled | vr2 | (vdb - vr2) residue | det - rep before the first strobe, power-up less settled |
+|---|---|---|---|---|---|---|
+| tt | 7 | 6 | -4.11 mV | -1.71 mV | -2.40 mV | -1.84 mV |
+| ss_cold | 11 | 9 | -8.96 mV | -4.22 mV | -4.73 mV | -3.67 mV |
+
+The restart does not jump: the mean over B's first 2 ns less A's end is at most 0.017 mV for
+vdb, vr2, det and rep and 0.26 mV for the bias lines (vb2; vb1 0.009, vcas 0.067 mV) at both
+corners; the peaks over those 2 ns (0.47 mV on det, 3.4 mV on vcas at tt) are the tone's
+ripple, which starts with B.
+
+After a 2 us hold the search does not land on the settled code: one code high at tt, two at
+ss_cold. vdb lags more than the matched time constants predict: its distance from settled
+(-4.1 mV at tt) is what a first-order lag of the ramp (0.41 V/us on vdb) leaves after 2 us with
+a time constant of about 0.51 us, while vr2's (-1.7 mV) fits its 0.41 us; so (vdb - vr2) is still -2.4 mV at release, not the 0.3 mV estimated above
+for 1.65 us, and det - rep at the first strobe reads low by about that much (the gain reads
+low, bits are kept, the code lands high). The step response above (416 ns) was a step of vref
+alone at full supply; in the ramp the supplies, iref and the followers' gate networks move
+together, and vdb settles slower. A hold of 2 us is not enough at ss_cold.
+
+The hold, coarse to fine, at tt and ss_cold only (B released mid-cycle at 12.5 ns, C reused
+from the runs above; folders build/hD/h30-tt and build/hD/h30-ss_cold): at a hold of 3.0 us
+(2.9975 us as run) tt lands on its settled code 6 (vdb -0.68 mV, vr2 -0.14 mV from settled,
+residue -0.53 mV, det - rep at the first strobe -0.42 mV from settled) and ss_cold on 10
+against 9 (vdb -2.04 mV, vr2 -0.56 mV, residue -1.49 mV, first strobe -1.19 mV). The residue
+fell 4.5x (tt) and 3.2x (ss_cold) over that 1 us, about 0.66 us and 0.86 us time constants:
+at ss_cold the code would agree only at about 4 us (the residue under 0.5 mV), an estimate,
+not a run.
+
+The bench now holds 4.0 us, the least reset hold that the datasheet states, with vref 0.650 V
+and clk held low in deck A (`signoff sim signoff/dryad_step.toml powerup --corner C --samples 0
+--out build/x/pu-C`, circuit of commit cdcfdc5): tt lands on its settled code 7 (vdb -0.18 mV
+from settled, residue -0.18 mV, det - rep at the first strobe -0.14 mV from settled; 8.6
+minutes) and ss_cold on its settled code 11 (vdb -0.90 mV, residue -0.82 mV, first strobe
+-0.71 mV). The other three corners run in the clean-clone CI (row powerup_code).
