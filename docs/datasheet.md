@@ -214,9 +214,10 @@ sinks, the comparator's pair and its latch referred through the preamp's gain of
 and the spread of the large-signal term over the corners (-0.50 to +0.34 dB) leave the
 worst-case sum over 1.0 dB on the chip at every corner. A common shift of the threshold cannot
 take it under: at ss_hot the on-chip window is 2.16 dB wide. The root-sum-square of the
-on-chip terms is well under the worst case. The offsets are still an estimate on schematics;
-with the detector driving the comparator the offset over eight seeds at tt is in the
-comparator's description (docs/blocks/strongarm.md).
+on-chip terms is well under the worst case. The offsets term is a Pelgrom estimate on schematics; the
+whole path's offset measured with the detector driving the comparator over eight mismatch
+seeds at tt is smaller: sigma 0.66 mV, about 0.4 dB at 3 sigma against the estimate's 0.57 dB
+(`make offset` at tt, build/x/offset; docs/blocks/strongarm.md).
 
 The model's own search (its gain curve and detector law, the large-signal parts from its
 stage sweeps and a detector deck at the tone) lands on the transistors' code at tt, ff_cold

@@ -165,3 +165,12 @@ Mismatch, tt, 8 seeds, with the sampling front (`signoff sim build/hA.toml det_o
 (its own 8 seeds, ideal source), but the same det_offset walk on the nominal netlist over 8
 seeds is not run yet, so the two are not yet compared on one bench.
 
+
+On the circuit of commit cdcfdc5 (vref 0.650 V, peak_det with the 40.6 kOhm tap and 15 dummies
+on vr2, the walk about emf 77.4 mV), `make offset` at tt (`signoff sim signoff/range.toml
+det_offset --corner tt --samples 8 -j 6 --out build/x/offset`): do_offset_mv -0.14, +0.75,
+-0.49, -0.17, -0.60, -1.55, +0.02, +0.03; range -1.55 .. +0.75, sigma 0.66 mV (3 sigma 2.0 mV,
+about 0.4 dB at the detector's slope); do_hyst_mv 0.036 .. 0.049. This is the whole path's
+offset (followers, sinks and comparator, with the detector as the source), against the
+model's Pelgrom estimate of 0.57 dB at 3 sigma at tt. ss_hot and ff_cold (the rest of `make
+offset`) are not run yet.
