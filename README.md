@@ -70,7 +70,7 @@ column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff a
 | supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW (see below) | the row is at tt only; printed: 15.60 (ss_cold) to 29.37 mW (ff_hot) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
 | Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.66 dB (ss_cold) to 21.95 dB (ff_hot) |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | | see the clean-clone CI below |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | 19.64 to 20.37 dB (mean 20.00) | clean-clone CI on 378265b (row gain_cal_mc) |
 | noise figure at tt, stretch | at most 3.5 dB | 2.64 dB | |
 | common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
 | adjacent levels at trim codes 2, 5, 9, 13, with the legs' metal (project rows) | 2.8 to 5.2 dB | 3.66 to 4.35 dB | 3.16 dB (ss_hot) to 4.82 dB (ff_cold) |
@@ -131,12 +131,14 @@ gated clock stay still (ctrl at tt, `signoff sim signoff/dryad_step.toml ctrl --
 --samples 0 --out build/x/ctrl-tt`: ctrl_after_done_clk_inv_toggles 1, _clk_en_toggles 0,
 _gclk_toggles 0, peak-to-peak over 190 to 210 ns against half the supply).
 
-The clean-clone `.ci/run` on commit 1ea1e76 (an empty HOME, a copy of ../shared beside the
-clone, 8 cores) ended with exit 0 in 1,665 s (27.8 minutes): pytest 200 passed and 3 listed
-misses (xfail); the top's rows took 1,239 s (13 rf runs, the levels, bias_dac, ctrl, strobe and
-model benches at five corners, the logic and flow benches once) and its three faults, each
-caught, 348 s; lna_in, lna_vga and dryad_step SIGNOFF PASS. The eight tt seeds gave 19.48 to
-19.95 dB there. On feb20b2, before the model, logic and flow benches, the same run took 1,198 s.
+The clean-clone `.ci/run` on commit 378265b (an empty HOME, 8 cores; no copy of ../shared
+beside the clone, so signoff printed the lock check as N/A) ended with exit 0 in 4,325 s (72
+minutes) while three other jobs ran on the same machine (load average 10 to 14 for most of
+it), so that time is not the CI's own: pytest 245 passed and 3 listed misses (xfail); the
+top's rows took 3,130 s and its three faults, each caught, 1,137 s; lna_in and lna_vga SIGNOFF
+PASS, dryad_step SIGNOFF OPEN with only model_gain, cal_worst and cal_onchip failing, all three
+on signoff/pending. The eight tt seeds gave 19.64 to 20.37 dB there. On 1ea1e76, alone on the
+machine and with ../shared beside the clone, the run took 1,665 s (27.8 minutes).
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
@@ -173,7 +175,7 @@ input compression point of -17.6 dBm at tt (stretch row p1db, at least -22 dBm; 
   at tt before).
 - The threshold. vref = 0.650 V puts the threshold half a step and the tone's large-signal
   term above 20 dB: trimmed Sdd21 19.93 (tt), 20.24 (ss_cold), 20.80 (ss_hot), 19.55
-  (ff_cold) and 20.24 dB (ff_hot), mean 20.15 dB over the five corners (rf-C). With eight mismatch seeds at ss_hot (20.36 to 21.13 dB, mean 20.70) and at ff_cold (19.37 to 20.07 dB, mean 19.74; build/x/rf-mc), the 21 runs have a mean of 20.20 dB and a standard deviation of 0.52 dB; the tt seeds are in the clean-clone CI below.
+  (ff_cold) and 20.24 dB (ff_hot), mean 20.15 dB over the five corners (rf-C). With eight mismatch seeds at ss_hot (20.36 to 21.13 dB, mean 20.70) and at ff_cold (19.37 to 20.07 dB, mean 19.74; build/x/rf-mc), the 21 runs have a mean of 20.20 dB and a standard deviation of 0.52 dB; with the eight tt seeds of the clean-clone CI on 378265b (19.64 to 20.37 dB) the 29 runs have a mean of 20.15 dB and a standard deviation of 0.47 dB.
 - The model's search. The model bench also runs the top's search on transistors and sets the
   model's own search against it: the same code at tt, ff_cold and ff_hot, one code lower at
   ss_cold and ss_hot (row model_code met; row model_gain missed there by 0.48 and 0.37 dB).
@@ -198,7 +200,7 @@ model-params`), and checks the search's code and timing, both ends of the range,
 and a stuck comparator (sat), the top level forced during the search, the override, rst_n
 released at five phases, and that no flip-flop toggles once done has stopped the clock. It also
 runs a reset test on the RTL and on the cell netlist that fails on any unknown output. In the
-clean-clone CI on 1ea1e76: 0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
+clean-clone CI on 1ea1e76 (and again on 378265b): 0 failures of 11,150 checks, 0 unknown outputs. The flow bench (benches/flow.py, flow/) takes
 the synthesised netlist through ORFS's stock flow on ihp-sg13g2 and times the routed design at
 the slow and fast Liberty corners with a 5% derate: setup slack 0.223 ns, hold slack 0.116 ns,
 no DRC, antenna or unrouted net. The flow's own `make lvs` fails as installed and is not run.

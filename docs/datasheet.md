@@ -23,12 +23,12 @@ schematic or the model.
 | run | what it is |
 |---|---|
 | rf-5c | `signoff sim signoff/dryad_step.toml rf --corner C --samples 0 --out build/x/rf-C` at the five corners, on the circuit of commit cdcfdc5 (2026-12-24): the whole circuit with its logic, the power-up search in a transient at benches/tone_tran.inc's setting, then S-parameters at the four levels and .noise at the top level at the code found |
-| rf-mc | the same bench with eight fixed mismatch seeds: at ss_hot and ff_cold in `--samples 8 --out build/x/rf-mc` on the circuit of cdcfdc5; at tt in the clean-clone CI (row gain_cal_mc) |
+| rf-mc | the same bench with eight fixed mismatch seeds: at ss_hot and ff_cold in `--samples 8 --out build/x/rf-mc` on the circuit of cdcfdc5; at tt in the clean-clone CI on commit 378265b (row gain_cal_mc) |
 | range | `make range` on commit fb325da, before the comparator's sampling front and vref 0.650 V: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners; Sdd11 at codes 0 and 15 from the range bench at tt and ss_cold on the circuit of 6909cbd (build/x/range-C) |
 | drift | `make drift` on commit fb325da, before the comparator's sampling front and vref 0.650 V: the search at one end of -20 to 85 C, the gain at the other |
 | model-5c | `signoff sim signoff/dryad_step.toml model --corner C --samples 0 --out build/x/model-C` at the five corners on the circuit of cdcfdc5: block simulations at each corner give the model's parameters; the top on transistors in sp at 4.5 GHz at the model's trim code is set against it; the bench also runs the top's search on transistors and sets the model's own search against it |
 | tone, kick, ctrl, bias_dac, powerup | `signoff sim signoff/dryad_step.toml BENCH --corner C --samples 0 --out build/x/BENCH-C` (powerup: build/x/pu-C, tt and ss_cold, on the circuit of cdcfdc5): tone on commit e3625ab, kick on the circuit of cdcfdc5, ctrl at tt on 6909cbd, bias_dac on 6909cbd (the bias is unchanged since) |
-| logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 1ea1e76 |
+| logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 378265b |
 
 In all of these lna_in and lna_vga are their extracted layouts (capacitance only, with the
 drawn metal's series resistance added from the layout script's estimate) and every other
@@ -104,7 +104,7 @@ with best-case passives) where the figure is closest to its limit.
 | row | limit | tt | worst (corner) | source, run |
 |---|---|---|---|---|
 | Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.80 dB (ss_hot) | extracted, rf-5c |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | TT_SEEDS | ss_hot 20.36 to 21.13 dB, ff_cold 19.37 to 20.07 dB | extracted, rf-mc |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.64 to 20.37 dB (mean 20.00) | ss_hot 20.36 to 21.13 dB, ff_cold 19.37 to 20.07 dB | extracted, rf-mc |
 | least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.89 dB (ff_cold) | extracted, rf-5c |
 | adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot), 4.79 dB (ff_cold) | extracted, rf-5c |
 | greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.78 dB (ss_cold) | extracted, rf-5c |
@@ -138,7 +138,7 @@ The gain at the four levels at tt after trim is 19.93, 15.86, 11.76 and 7.96 dB 
 
 With eight mismatch seeds the search ends at codes 12 to 14 at ss_hot and 4 to 6 at ff_cold
 (rf-mc). The trimmed gain's mean over the five corners and those sixteen seeds is 20.20 dB,
-its standard deviation 0.52 dB (19.37 to 21.13 dB). TT_SEEDS_SENTENCE At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
+its standard deviation 0.52 dB (19.37 to 21.13 dB). The eight tt seeds end at 19.64 to 20.37 dB (mean 20.00 dB, row gain_cal_mc in the clean-clone CI on commit 378265b); with them the 29 runs have a mean of 20.15 dB and a standard deviation of 0.47 dB, within 0.15 dB of 20 dB. At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
 none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
 The input match holds over the whole trim range: the greatest Sdd11 over 4.2 to 4.8 GHz at

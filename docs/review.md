@@ -19,16 +19,16 @@ runs named in them, on commit 507616a and after.
 | R3 detector woke far above its working level | benches/peak_det.sp (det - rep 45 ns after det_en, against its settled value); rf prints det_rep_first_mv | peak_det bench with the kick-cancel dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic): pd_wake_err_mv 0.12 (tt), 0.21 (ss_hot), 0.03 (ff_cold), -0.17 (ff_hot), 0.16 mV (ss_cold), limit 0.5 mV (before: -0.13, 0.04, -0.32, -0.52 mV). Five-corner rf (before the dummies, not rerun): det - rep at the first strobe 6.4 mV at tt, -3.1 at ss_hot, 16.1 at ff_cold, 7.9 at ss_cold, -0.04 at ff_hot, each of the sign its pre-trim gain calls for |
 | R4 nothing forced the top level during the search | tests/logic/tb_dryad_ctrl.sv (sh in every state for every g); tests/logic/cocotb_ctrl.py (the logic bench, row logic_bench: sh = 111 in every search state for every g, decode(g) in reset and after done); rf runs its search with g = 00 | pass (pytest); logic bench failures 0; five-corner rf: the search ran with g = 00 at every corner and trimmed the top level to 19.48 to 20.19 dB |
 | R5 DAC steps and range, silent end of range | tests/logic/tb_dryad_ctrl.sv (no tone, stuck comparator: sat); tests/logic/cocotb_ctrl.py (logic bench: curves all above and all below the threshold, no tone, stuck comparator, each ending at 0000 or 1111 with sat); `make range` (benches/range.sp, Sdd21 at 4.5 GHz at every code, and the search, at ss_hot, ff_cold and the opposite resistor pairings) | pass (pytest); `make range` of 2026-12-24 (signoff/range.toml, see D2): ss_hot 15.14 / 15.74 / 21.44 / 21.72 dB at codes 0 / 1 / 14 / 15, ff_cold 17.34 / 17.93 / 24.28 / 24.67 dB; steps between codes 2 and 13 0.25 to 0.57 dB at its four corners (B4). The bias_dac bench: see R7 |
-| R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc in the clean-clone .ci/run of 2026-12-23 (lna_in and lna_vga extracted): the trimmed gain at tt over the eight seeds 19.04 to 20.01 dB, inside 18.5 to 21.5 dB |
+| R6 calibration error budget | benches/peak_det.sp (detection law at -20, 27, 85 C); gain_cal_mc over 8 seeds in `signoff run` | peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`): the law moves the trimmed gain -0.108 / -0.115 / -0.113 dB at -20 C and +0.131 / +0.098 / +0.208 dB at 85 C (tt / ss_hot / ff_cold), inside +/-0.6 dB (before: -0.104 / -0.111 / -0.109 and +0.126 / +0.096 / +0.199). The slope at 27 C is 4.83 mV/dB at tt (5.06 before: the old figure held 0.23 mV of the kick's drift). gain_cal_mc in the clean-clone .ci/run of 2026-12-23 (lna_in and lna_vga extracted): the trimmed gain at tt over the eight seeds 19.04 to 20.01 dB, inside 18.5 to 21.5 dB; in the clean-clone .ci/run on 378265b (the calibration's circuit: the sampling front, vref 0.650 V, the search's integration setting) 19.64 to 20.37 dB, mean 20.00 dB |
 | R7 bias and detector settling | benches/bias_dac.sp (MSB and LSB steps, stage currents read by zero-volt probes in the drain feeds); benches/peak_det.sp (1 dB step on det and on det - rep) | not met. Detector: peak_det bench with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`, schematic), worse of up and down step after 6 cycles, det / det - rep: tt 0.07% / 0.17%, ss_hot 1.09% / 0.18%, ff_cold 1.14% / 0.14%, ff_hot 0.20% / 3.16%, ss_cold 1.31% / 0.76%, against 1% (before, same bench on the old netlist, build/sim-pd-base2-C: tt 6.8% / 1.6%, ss_hot 3.2% / 1.7%, ff_cold 12.0% / 1.5%, ff_hot 12.4% / 4.8%). Bias (bias_dac bench, build/fin-lvbd, stage 1 on the reference's trim copy), MSB / LSB step after 6 cycles: 4.42% / 0.34% (tt), 8.32% / 0.91% (ss_cold), 7.81% / 0.67% (ss_hot), 2.21% / 0.14% (ff_cold), 3.96% / 0.10% (ff_hot); before, with both stages on pg: 11.7% / 0.65% (tt), 17.2% / 1.6% (ss_hot), 7.5% / 0.16% (ff_cold). signoff/pending review-R7; docs/failures.md has the attempts of both |
 | R8 reset release on an unknown edge | tests/logic/tb_dryad_ctrl.sv (release at five phases, one on the edge); tests/logic/cocotb_ctrl.py (logic bench: release at 0, 1, 1250, 2500 and 4999 ps after the edge, the same code, done at edge 34, or 33 to 34 released on the edge); the flow bench times rst_n's release through the synchroniser as recovery and removal at the slow and fast corners; rf releases at 12.5 ns | pass (pytest); rf: settle_cycles 34 at every corner and seed |
 | R9 noise figure read low when hot | tests/test_noise.py: a 6 dB differential pad at 27 C and 85 C against 1 + (L - 1) T/290 | pass with noiseless source resistors and the source noise added in the measurement; the `temp=16.85` form fails in ngspice-45 (listed, docs/failures.md) |
-| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4); clean-clone CI on 1ea1e76, with the model, logic and flow benches and three faults at dryad_step: exit 0 in 1,665 s (27.8 min) |
+| R10 CI time | one tt rf run and the whole CI, timed | one tt rf run with the logic's cells on transistors: 12.6 min alone on the schematic, 19.1 min on KLU with lna_in and lna_vga extracted beside two other runs; with the logic as XSPICE gates between its pin cells on transistors (build/logic/dryad_ctrl_mixed.spice): 3.9 min alone (build/sim-mx7-tt, 2026-12-24), 3.2 to 5.9 min each (the whole rf bench) with eight side by side in that CI. Clean-clone .ci/run, exit 0: 3,862 s (64 min) on Sparse (2026-12-23), 3,449 s (57 min) on KLU (2026-12-24), 978 s (16.3 min) with the logic as XSPICE gates (2026-12-24: the top's rows 806 s, its comparator fault 136 s; see L4); clean-clone CI on 1ea1e76, with the model, logic and flow benches and three faults at dryad_step: exit 0 in 1,665 s (27.8 min); clean-clone CI on 378265b: exit 0 in 4,325 s (72 min), not the CI's own time: it ran beside three other jobs (load average 10 to 14) and without ../shared beside the clone (lock N/A); the top's rows 3,130 s, its three faults 1,137 s |
 | S1 vref divider ratio of two resistor kinds | the divider in spice/peak_det.spice is of one kind (rppd) | held: the divider in spice/peak_det.spice is 15 equal rppd units (k = 14/15), and the temperature slope comes from the replica running at 1.58 times the followers' current density, not from a second resistor kind |
 | L1 trim range nearly spent at the locked extremes | five-corner rf (code); `make range` | five-corner rf codes 4 (ff_cold), 4 (ff_hot), 7 (tt), 10 (ss_cold), 11 (ss_hot), inside 2 to 13; trimmed Sdd21 19.55 to 20.42 dB; see D2 for the resistor pairings and the seeds |
 | L2 output match and common mode not printed | rf prints s22_max_db, scc21_db, mu_cc_min; tests/test_figures.py and tests/test_rf_post.py (known answers, worst in first or last level both ways, Sdd22 against Scc22, short grid); project row mu_cc | pass (pytest); five-corner rf: Sdd22 -2.35 to -2.92 dB, Scc21 19.52 to 20.35 dB, mu_cc 1.104 to 1.125, mu_cc row met |
 | L3 mu margin after drawing | five-corner rf with lna_in and lna_vga extracted | five-corner rf: mu_min 1.103 (ss_hot) to 1.125 (ff_cold); seeds at ss_hot 1.102 least |
-| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners. The clean-clone .ci/run on bfd4caf (the converters' command-line code shared): exit 0 in 1,034 s (17.2 min), the same figures; on 3a03c02 (the converters' module and port checks shared, comments): exit 0 in 1,050 s (17.5 min), the same figures. On a9fca3c (the drawn core's repairs, the new bias, project rows on the levels and bias_dac benches): exit 0 in 1,134 s (18.9 min), the top's rows 928 s, the comparator fault 163 s; on feb20b2 (comments, the same geometry): exit 0 in 1,198 s (20.0 min), the top's rows 1,005 s, the fault 151 s, the same figures |
+| L4 CI time against 30 minutes | rf transient counted and timed (docs/failures.md, "rf transient time" and "The logic out of the transistor matrix"); the ctrl bench runs dryad_ctrl all on transistors beside the form that the top's benches simulate (project row logic_mixed, five corners); the whole .ci/run timed on a clean clone | met: 902 of the about 1,000 MOS in the rf transient were the logic's cells. The top's benches now simulate dryad_ctrl with its pin cells (an input buffer on each input, the drive cells on the outputs) on transistors and the logic between them as XSPICE gates mapped from the cells' Liberty functions, with `set xtrtol=7` (ngspice's XSPICE default of 1 made a tt run take over 12 min); d_cosim with Icarus or Verilator could not serve the S-parameter runs after the search. The clean-clone .ci/run of 2026-12-24 on commit b5b5d58: exit 0 in 978 s (16.3 min; 57 min before), the top's rows 806 s, the comparator fault 136 s. Against the earlier runs with the logic on transistors: the same codes at every corner, every other printed figure (gain, step, Sdd11, Sdd22, Scc21, NF, mu) within 2e-4, the eight seeds over the same range, 19.04 to 20.01 dB; det - rep at the first strobe moved by up to 0.55 mV (ff_cold) as the strobe edge moved by -213 to +18 ps; the power figure leaves out the logic's internal supply (tt 16.28 mW against 16.34; the ctrl bench: the cells draw 49 to 81 uW after done over the five corners, the pin cells 1.7 to 3.3 uW). logic_mixed: 0 differing figures at five corners. The clean-clone .ci/run on bfd4caf (the converters' command-line code shared): exit 0 in 1,034 s (17.2 min), the same figures; on 3a03c02 (the converters' module and port checks shared, comments): exit 0 in 1,050 s (17.5 min), the same figures. On a9fca3c (the drawn core's repairs, the new bias, project rows on the levels and bias_dac benches): exit 0 in 1,134 s (18.9 min), the top's rows 928 s, the comparator fault 163 s; on feb20b2 (comments, the same geometry): exit 0 in 1,198 s (20.0 min), the top's rows 1,005 s, the fault 151 s, the same figures. On 378265b (the calibration as a part runs it: finer integration of the search, the comparator's sampling front, model and power-up benches) exit 0 in 4,325 s (72 min) beside three other jobs on the machine (load average 10 to 14), so whether it holds 30 minutes alone is not shown by that run |
 | L5 detector and comparator figures | peak_det, strongarm and strongarm_check benches | detector: see R3, R6, R7, L7, L8. Comparator at tt over 8 seeds (`signoff sim signoff/dryad_step.toml strongarm strongarm_check --corner tt --samples 8`): offset -0.60 to +0.99 mV, sigma 0.655 mV; decision 922 to 930 ps at 0.3 V common mode; strongarm_check read each seed's offset less 1.496 mV (1.5 mV expected) |
 | L6 two documentation and two logic folders | the tree | docs/ and rtl/ only |
 | L7 threshold depends on the vref pin's source | peak_det bench, det - rep with the vref source at 0 and 2 kOhm | with the dummies (`signoff sim signoff/dryad_step.toml peak_det --corner C --samples 0 --out build/sim-pd-C`), 2 kOhm minus 0 ohm: -0.085 mV (0.018 dB) at tt, -0.042 mV (0.009 dB) at ss_hot, -0.109 mV (0.021 dB) at ff_cold, -0.132 mV at ff_hot, -0.026 mV at ss_cold (before: 0.18, 0.18, 0.15 mV; the old figure held the kick's drift); the divider draws 2 uA and the bench's source is 0.608 V through 1 kOhm |
