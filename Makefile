@@ -11,7 +11,8 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all venv logic layout extracted layout-png gmid demo blocks range offset drift flow datasheet model-params test signoff check clean
+DRAWN_PHONY = layout-lna layout-peak_det layout-strongarm $(addprefix extracted-,lna_in lna_vga peak_det strongarm)
+.PHONY: $(DRAWN_PHONY) all venv logic layout extracted layout-png gmid demo blocks range offset offset-sigma drift flow datasheet model-params test signoff check clean
 
 all: logic
 
@@ -40,23 +41,39 @@ build/logic/dryad_ctrl_mixed.spice: build/logic/dryad_ctrl.json build/logic/drya
 	$(PYTHON) scripts/ctrl_mixed.py build/logic/dryad_ctrl.json build/logic/dryad_ctrl_gates.json \
 	  $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-# lna_in and lna_vga drawn (build/gds/*.gds, never committed)
-layout: venv
+# the drawn blocks (build/gds/*.gds, never committed): lna_in and lna_vga by layout/draw.py,
+# peak_det and strongarm by their own scripts; layout/kit.py holds what they share
+DRAWN := lna_in lna_vga peak_det strongarm
+layout: layout-lna layout-peak_det layout-strongarm
+
+layout-lna: venv
 	$(PYTHON) layout/draw.py
+
+layout-peak_det layout-strongarm: layout-%: venv
+	$(PYTHON) layout/$*.py
 
 # extracted netlists with parallel fingers merged (m=), which the top's benches simulate, and
 # the drawn metal's series resistance that the extraction (capacitance only) leaves out, from
-# layout/draw.py's estimate (build/gds/wire_estimate.json) as rwire_* resistors
-extracted: layout
-	for cell in lna_in lna_vga; do \
-	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
-	  $(PYTHON) scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
-	  $(PYTHON) scripts/wire_series.py build/gds/wire_estimate.json $$cell \
-	    build/extracted/$${cell}_merged.spice build/extracted/$${cell}_m.spice || exit 1; done
+# the layout script's estimate (build/gds/wire_estimate*.json) as rwire_* resistors
+extracted: $(addprefix extracted-,$(DRAWN))
+
+extracted-lna_in extracted-lna_vga: layout-lna
+extracted-peak_det: layout-peak_det
+extracted-strongarm: layout-strongarm
+ESTIMATE_lna_in := build/gds/wire_estimate.json
+ESTIMATE_lna_vga := build/gds/wire_estimate.json
+
+$(addprefix extracted-,$(DRAWN)): extracted-%:
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice build/extracted/$*_merged.spice
+	$(PYTHON) scripts/wire_series.py $(or $(ESTIMATE_$*),build/gds/wire_estimate_$*.json) $* \
+	  build/extracted/$*_merged.spice build/extracted/$*_m.spice
 
 # the layout pictures in docs/
 layout-png: venv
 	$(PYTHON) layout/draw.py --png
+	$(PYTHON) layout/peak_det.py --png
+	$(PYTHON) layout/strongarm.py --png
 
 gmid: venv
 	$(PYTHON) scripts/gmid.py
@@ -80,6 +97,12 @@ range: logic venv extracted
 offset: logic venv extracted
 	signoff sim signoff/range.toml det_offset --corner tt,ss_hot,ff_cold --samples 8 -j 8 \
 	  --out build/offset
+
+# the model's offset term from that run (dryad_step/det_offset.json, generated here and
+# committed): each corner's sigma over the eight seeds (scripts/offset_sigma.py)
+offset-sigma: offset
+	$(PYTHON) scripts/offset_sigma.py build/offset dryad_step/det_offset.json \
+	  --run "make offset on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes'): det_offset bench, 8 seeds, peak_det and strongarm extracted"
 
 # the power-up search at one end of -20 to 85 C, then Sdd21 at the found code at the other end
 # and on a 5 C grid (benches/drift.sp; printed figures, no row), ss and ff at both ends

@@ -70,6 +70,20 @@ class BenchError(Exception):
     """A simulation that failed or an output the bench cannot read."""
 
 
+# the whole path's offset sigma over mismatch seeds (det_offset bench on the drawn blocks),
+# written by scripts/offset_sigma.py and committed
+MEASURED_OFFSETS = ROOT / "dryad_step" / "det_offset.json"
+
+
+def read_measured_offsets(path=MEASURED_OFFSETS):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"measured offsets: cannot read {path}: {error}")
+    except ValueError as error:
+        raise BenchError(f"measured offsets: {path} is not JSON: {error}")
+
+
 # netlists
 
 def logical_lines(text):
@@ -947,6 +961,9 @@ def pass_two(decks, folder, pool, params, code, operating):
         "preamp_um2": area("strongarm", preamp), "latch_um2": area("strongarm", latch),
         "preamp_gain": comparator["preamp_gain"],
     }
+    # the offset term's spread, measured on the drawn blocks (`make offset-sigma`)
+    sigma, where = model.corner_sigma_mv(read_measured_offsets(), params["corner"])
+    params["mismatch"].update(measured_sigma_mv=sigma, measured_sigma_from=where)
     return top, {name: log[1] for name, log in logs.items()}
 
 
@@ -1057,6 +1074,9 @@ def main(environ):
     figure("det_slope_mv_per_db", model.detector_slope(params))
     for name, value in sigma.items():
         figure(f"offset_{name}_mv", value)
+    # the Pelgrom parts above are printed for comparison; the offset term takes this spread
+    figure("offset_measured_mv", model.measured_sigma_mv(params))
+    print(f"offset_measured_from: {params['mismatch']['measured_sigma_from']}")
     figure("settle_residual_pct", params["settling"]["msb_residual_pct"])
     # the transistors' search (model_search deck) and the model's
     figure("search_code", found["code"])

@@ -372,9 +372,37 @@ def detector_slope(params):
     raise ModelError(f"detector slope at {temperature} C missing")
 
 
+def measured_sigma_mv(params):
+    """sigma in mV of the whole path's offset (followers, sinks and comparator, the detector as
+    its source), measured over mismatch seeds on the drawn blocks (det_offset bench)."""
+    sigma = _real(need(params, "mismatch", "measured_sigma_mv"), "mismatch.measured_sigma_mv")
+    if sigma <= 0:
+        raise ModelError(f"measured offset sigma {sigma} mV: must be positive")
+    return sigma
+
+
+def corner_sigma_mv(table, corner):
+    """(sigma in mV, where it comes from) for a corner from the measured table
+    {"corners": {corner: {"sigma_mv": s}}}: the corner's own, else the largest measured."""
+    corners = table.get("corners") if isinstance(table, dict) else None
+    if not isinstance(corners, dict) or not corners:
+        raise ModelError("measured offsets: no corners")
+    sigmas = {}
+    for name, entry in corners.items():
+        value = entry.get("sigma_mv") if isinstance(entry, dict) else None
+        sigmas[name] = _real(value, f"measured offsets {name}.sigma_mv")
+        if sigmas[name] <= 0:
+            raise ModelError(f"measured offsets {name}: sigma {sigmas[name]} mV must be positive")
+    if corner in sigmas:
+        return sigmas[corner], corner
+    worst = max(sigmas, key=lambda name: sigmas[name])
+    return sigmas[worst], f"{worst} (the largest measured; {corner} not measured)"
+
+
 def offset_db(params, sigmas=3):
-    total = math.sqrt(sum(value ** 2 for value in offsets(params).values()))
-    return sigmas * total / detector_slope(params)
+    """The offset term: the measured spread, sigmas x sigma over the detector's slope (offsets()
+    keeps the Pelgrom estimate of its parts for comparison)."""
+    return sigmas * measured_sigma_mv(params) / detector_slope(params)
 
 
 def settling_db(params, gains):

@@ -16,6 +16,10 @@ plates: their cap_cmim terminal xS is moved onto xS_legs and rwire_xS joins xS t
 lna_in: the gate path (port, centre feed, straps, taps, lines) goes between each port and the
 gates: every sg13 device whose gate is gS is moved onto gS_gates and rwire_gS joins gS to
 gS_gates. Capacitors stay where the extraction put them.
+Any other cell (peak_det, strongarm): the estimate names nets, each with its ohms and the
+device pins behind it, {"CELL": {"NET": {"ohms": R, "pins": [[MODEL, K], ...]}}} (K = 1, 2,
+3 or 4, the pin's place on the instance line, so 2 is a transistor's gate): every instance of
+MODEL whose pin K is NET is moved onto NET_w and rwire_NET joins NET to NET_w.
 
 It fails, with a message, when the estimate is missing or garbled or a net or device that it
 expects is not in the netlist.
@@ -113,6 +117,35 @@ def lna_in(lines, est):
     return lines
 
 
+def pins(lines, est, cell):
+    """the generic form: named nets, each moved behind its estimate at the listed pins"""
+    start, end = subckt(lines, cell)
+    nets = est.get(cell)
+    if not isinstance(nets, dict) or not nets:
+        fail(f"estimate has no nets for {cell}")
+    add = []
+    for net in sorted(nets):
+        r = ohms(est, cell, net, "ohms")
+        where = nets[net].get("pins") if isinstance(nets[net], dict) else None
+        if not isinstance(where, list) or not where:
+            fail(f"estimate {cell}/{net} lists no pins")
+        moved = 0
+        for pair in where:
+            if (not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[0], str)
+                    or pair[1] not in (1, 2, 3, 4)):
+                fail(f"estimate {cell}/{net}: pin {pair!r} is not [MODEL, 1..4]")
+            model, k = pair
+            for i, t in devices(lines, start, end, model):
+                if t.index(model) > k and t[k] == net:
+                    retarget(lines, i, t, k, f"{net}_w")
+                    moved += 1
+        if not moved:
+            fail(f"{cell}: no listed pin is on {net}")
+        add.append(f"rwire_{net} {net} {net}_w {r:.6g}\n")
+    lines[end:end] = add
+    return lines
+
+
 def main(argv):
     if len(argv) != 5:
         fail("usage: wire_series.py ESTIMATE.json CELL IN.spice OUT.spice")
@@ -129,9 +162,7 @@ def main(argv):
     with open(src) as f:
         lines = f.readlines()
     edit = {"lna_vga": lna_vga, "lna_in": lna_in}.get(cell)
-    if edit is None:
-        fail(f"no estimate goes into {cell}")
-    out = edit(lines, est)
+    out = edit(lines, est) if edit else pins(lines, est, cell)
     with open(dst, "w") as f:
         f.writelines(out)
 

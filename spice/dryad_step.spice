@@ -50,6 +50,39 @@ xctrl clk rst_n cmp g1 g0 trim_ovr t3 t2 t1 t0 q3 q2 q1 q0 sh2 sh1 sh0 det_en de
 * switch gates driven from vdda: the switches' sources are on vdda, the logic on vddd
 xshb sh2 sh1 sh0 sha2 sha1 sha0 vdda gnd sh_buf
 
+* on-chip supply decoupling: MIM (cap_cmim, 1.5 fF/um2) against the package's 1 nH bondwires
+* (benches/package.sp: vdda, vddd and ground wires, a 2 nH loop through each supply and the
+* ground). Each supply has an undamped part that holds it at the RF band and a larger part
+* behind an rppd that damps the loop's resonance: with no decoupling the chip's own
+* capacitance rang with the wires at 3.8 GHz, 656 ohm at vdda (package bench, tt, code 15).
+* Figures below: package bench, schematic, five corners (build/supply/all), code 15, top level.
+* vdda, undamped: 7.5 pF, 5,000 um2 (2 x 50 x 50 um): 4.7 ohm at 4.5 GHz against the loop's
+* 57 ohm, so the stages' common-mode current closes on chip
+xcdah vdda gnd cap_cmim w=50u l=50u m=2
+* vdda, damped: 29.4 pF, 19,600 um2 (4 x 70 x 70 um), four times the undamped part, behind
+* 10 ohm (about 0.6 x sqrt(2 nH / 7.5 pF), the least peaking for a 4:1 split). vdda at the
+* pins: 2.70 to 2.75 ohm at 200 MHz, the bondwires' own 2.5 ohm (a decap would need over
+* 300 pF to beat them there, and the analog blocks draw DC); 3.45 to 3.95 ohm at 4.5 GHz;
+* 6.5 to 6.8 ohm at most (1.7 GHz), well under the 16 ohm of sqrt(2 nH / 7.5 pF)
+xcdab vdda dab cap_cmim w=70u l=70u m=4
+* rppd 260 ohm/sq: 8.25 ohm of body (1.27 um long, 40 um wide) and the kit's 35 ohm um / w at
+* each end; 10.0 ohm at tt (operating point)
+xrdab dab gnd gnd rppd w=40u l=1.27u
+* vddd, undamped: 2.4 pF, 1,600 um2 (40 x 40 um): the logic's 100 ps clock edges draw their
+* charge from it, faster than the 2 nH loop can deliver; the logic is idle after the search
+xcddh vddd gnd cap_cmim w=40u l=40u
+* vddd, damped: 7.5 pF, 5,000 um2 (2 x 50 x 50 um), three times the undamped part, behind
+* 20 ohm (about 0.7 x sqrt(2 nH / 2.4 pF)): vddd at the pins 2.58 to 2.62 ohm at 200 MHz (the
+* bondwires again), 24 to 27 ohm at most (1.7 GHz), under the 29 ohm of sqrt(2 nH / 2.4 pF)
+xcddb vddd ddb cap_cmim w=50u l=50u m=2
+* rppd: 16.5 ohm of body (1.27 um long, 20 um wide) and the ends; 20.0 ohm at tt
+xrddb ddb gnd gnd rppd w=20u l=1.27u
+* MIM area of the decoupling: 24,600 um2 on vdda, 6,600 um2 on vddd, 31,200 um2 in all.
+* The package bench at tt with vp1 and vp2 on the chip's ground (node 0) rather than the
+* board's: a 50 mV step on the board's vdda settled to 0.009% of the step 50 to 100 ns after
+* it. With them on the board's ground, as the bench has them, the LNA's common mode
+* oscillates at 4.1 to 4.3 GHz at every corner (benches/package.sp, rows pkg_mu_cc, pkg_step_*)
+
 * estimated wire loads: logic to buffers short, buffers to the switches long
 xwsh2 sh2 gnd cparasitic c=5f
 xwsh1 sh1 gnd cparasitic c=5f

@@ -26,8 +26,9 @@ Xdb11 d10 d11 gnd rppd w=1u l=76u
 Xdb12 d11 d12 gnd rppd w=1u l=76u
 Xdb13 d12 d13 gnd rppd w=1u l=76u
 Xdb14 d13 gnd gnd rppd w=1u l=76u
-* vdb decoupling 10 pF: takes the enable kick (drain step on Cgd)
-Xcvdb vdb gnd cap_cmim w=81.6u l=81.6u
+* vdb decoupling 10 pF: takes the enable kick (drain step on Cgd); drawn as two
+* 81.6u x 40.8u MIMs (the kit's largest MIM device is 5625 um2, MIM.g), the same area
+Xcvdb vdb gnd cap_cmim w=81.6u l=40.8u m=2
 
 * enable kick cancel: at enable vdf rises by vdd - vdb on the followers' drain Cgd
 * (+3.7 mV on vdb at tt, relaxing with the divider's 180 ns); dummies of the followers'
@@ -82,9 +83,11 @@ Xcr rep gnd cap_cmim w=38.3u l=38.3u
 
 * mirror: 5 uA per 3.1u/5.6u unit, gm/ID 8 (nmos_l2 at equal J L)
 * 69 um2 a sink: 0.16 mV of det - rep
-Xmd idet idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
-Xsd det idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
-Xsr rep idet gnd gnd sg13_lv_nmos w=12.4u l=5.6u ng=4
+* each sink is 4 units of 3.1u/5.6u (12.4u in all), drawn in common centroid with the
+* other two sinks' units and end dummies
+Xmd idet idet gnd gnd sg13_lv_nmos w=3.1u l=5.6u ng=1 m=4
+Xsd det idet gnd gnd sg13_lv_nmos w=3.1u l=5.6u ng=1 m=4
+Xsr rep idet gnd gnd sg13_lv_nmos w=3.1u l=5.6u ng=1 m=4
 * mirror held off
 Xmoff idet det_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
 

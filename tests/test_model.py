@@ -186,8 +186,11 @@ def test_offsets(chain):
     assert sigma["sinks"] == pytest.approx(4.0 * math.sqrt(2 / 50) * 10 / 20)
     assert sigma["comparator"] == pytest.approx(2.0 * math.sqrt(2 / 50))
     assert sigma["latch"] == pytest.approx(4.0 * math.sqrt(2 / 8) / 4)
-    total = math.sqrt(sum(value ** 2 for value in sigma.values()))
-    assert model.offset_db(chain) == pytest.approx(3 * total / 5.0)
+    # the term takes the measured spread (0.8 mV in the chain), not the Pelgrom parts:
+    # 3 x 0.8 mV over 5 mV/dB at 27 C
+    assert model.measured_sigma_mv(chain) == 0.8
+    assert model.offset_db(chain) == pytest.approx(3 * 0.8 / 5.0)
+    assert model.offset_db(chain, sigmas=1) == pytest.approx(0.16)
     assert model.pelgrom_mv(3.9, 150, 95) == pytest.approx(0.5114, abs=1e-4)
 
 
@@ -433,6 +436,13 @@ def test_params_missing_or_garbled(tmp_path):
         model.model_search(model.load_params(edited(tmp_path, lambda p: p.pop("search"))))
     with pytest.raises(ModelError, match="mismatch.preamp_gain missing"):
         model.offsets(model.load_params(edited(tmp_path, lambda p: p["mismatch"].pop("preamp_gain"))))
+    with pytest.raises(ModelError, match="mismatch.measured_sigma_mv missing"):
+        model.offset_db(model.load_params(edited(tmp_path, lambda p: p["mismatch"].pop("measured_sigma_mv"))))
+    for bad in (0.0, -0.5):
+        def put(p, bad=bad):
+            p["mismatch"]["measured_sigma_mv"] = bad
+        with pytest.raises(ModelError, match="must be positive"):
+            model.offset_db(model.load_params(edited(tmp_path, put)))
 
 
 def test_simulation_output_missing_or_garbled(tmp_path, bench):
@@ -599,3 +609,29 @@ def test_search_decks(bench, tmp_path):
     assert "tran 5p 60n 0 $&tone_tmax" in tone
     assert "xdet rfout_p rfout_n vref idet en enb det rep vdda 0 peak_det" in tone
     assert "isp 0 d1p dc 0 sin(0 1.000000e-03 4.5e9)" in tone
+
+
+def test_corner_sigma_takes_own_corner_else_largest():
+    table = {"corners": {"tt": {"sigma_mv": 0.6}, "ss_hot": {"sigma_mv": 0.9}, "ff_cold": {"sigma_mv": 0.7}}}
+    assert model.corner_sigma_mv(table, "tt") == (0.6, "tt")
+    sigma, where = model.corner_sigma_mv(table, "ss_cold")
+    assert sigma == 0.9 and where.startswith("ss_hot")
+    # unequal values in the other order: the largest is still taken
+    table = {"corners": {"ss_hot": {"sigma_mv": 0.5}, "tt": {"sigma_mv": 1.1}}}
+    assert model.corner_sigma_mv(table, "ff_hot")[0] == 1.1
+
+
+def test_corner_sigma_garbled_fails():
+    for bad in ({}, {"corners": {}}, {"corners": {"tt": {}}}, {"corners": {"tt": {"sigma_mv": "x"}}},
+                {"corners": {"tt": {"sigma_mv": -0.2}}}, {"corners": {"tt": 0.5}}, None):
+        with pytest.raises(ModelError):
+            model.corner_sigma_mv(bad, "tt")
+
+
+def test_measured_offsets_file_missing_or_garbled(tmp_path, bench):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_measured_offsets(tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    with pytest.raises(bench.BenchError, match="not JSON"):
+        bench.read_measured_offsets(bad)

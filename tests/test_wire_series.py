@@ -107,3 +107,40 @@ def test_second_run_on_its_own_output_fails(tmp_path):
     assert r.returncode == 0
     r, _ = run(tmp_path, "lna_in", netlist=dst.read_text())
     assert r.returncode != 0 and "already" in r.stderr
+
+
+PINS_NETLIST = """.subckt blk a b vdd gnd
+Xm1 d1 a s gnd sg13_lv_nmos w=1u l=1u
+Xm2 d2 a s gnd sg13_lv_nmos w=1u l=1u
+Xm3 a b s gnd sg13_lv_nmos w=1u l=1u
+X4 a gnd cap_cmim w=5u l=5u
+X5 b a gnd rppd w=1u l=2u
+.ends blk
+"""
+
+
+def test_generic_pins_move_listed_terminals_only(tmp_path):
+    est = json.dumps({"blk": {"a": {"ohms": 2.5, "pins": [["sg13_lv_nmos", 2], ["rppd", 2]]},
+                              "b": {"ohms": 0.75, "pins": [["sg13_lv_nmos", 2]]}}})
+    r, dst = run(tmp_path, "blk", netlist=PINS_NETLIST, estimate=est)
+    assert r.returncode == 0, r.stderr
+    e = elements(dst)
+    # gates on a move behind rwire_a; Xm3's drain on a and the MIM stay put
+    assert e["Xm1"][2] == "a_w" and e["Xm2"][2] == "a_w" and e["Xm3"][1] == "a"
+    assert e["Xm3"][2] == "b_w" and e["X4"][1] == "a" and e["X5"][2] == "a_w"
+    assert e["rwire_a"][1:] == ["a", "a_w", "2.5"]
+    assert e["rwire_b"][1:] == ["b", "b_w", "0.75"]
+
+
+def test_generic_net_with_no_listed_pin_fails(tmp_path):
+    est = json.dumps({"blk": {"vdd": {"ohms": 1.0, "pins": [["sg13_lv_nmos", 2]]}}})
+    r, dst = run(tmp_path, "blk", netlist=PINS_NETLIST, estimate=est)
+    assert r.returncode != 0 and "vdd" in r.stderr and not dst.exists()
+
+
+def test_generic_garbled_estimate_fails(tmp_path):
+    for bad in ({"blk": {"a": {"ohms": -1, "pins": [["sg13_lv_nmos", 2]]}}},
+                {"blk": {"a": {"ohms": 1.0, "pins": [["sg13_lv_nmos", 7]]}}},
+                {"blk": {"a": {"ohms": 1.0}}}, {"other": {}}):
+        r, dst = run(tmp_path, "blk", netlist=PINS_NETLIST, estimate=json.dumps(bad))
+        assert r.returncode != 0 and not dst.exists(), bad

@@ -44,7 +44,8 @@ def main():
         "search": {"large_signal_db": 0.25, "comparator_offset_mv": 0.5},
         "mismatch": {"avt_nmos": 4.0, "avt_pmos": 2.0, "follower_det_um2": 100.0, "follower_rep_um2": 100.0,
                      "sink_um2": 50.0, "sink_gm_id": 10.0, "follower_gm_id": 20.0,
-                     "preamp_um2": 50.0, "latch_um2": 8.0, "preamp_gain": 4.0},
+                     "preamp_um2": 50.0, "latch_um2": 8.0, "preamp_gain": 4.0,
+                     "measured_sigma_mv": 0.8},
     }
     path = pathlib.Path(__file__).with_name("model_chain.json")
     path.write_text(json.dumps(params, indent=1) + "\n")

@@ -233,11 +233,16 @@ at the strobes is 0.7 to 2.0 mV from the transistors' over the five corners.
 |---|---|---|
 | lna_in (drawn) | 169.1 x 91.6 um (0.015 mm2) | layout/draw.py |
 | lna_vga with its shunt legs (drawn) | 368.7 x 192.5 um (0.071 mm2) | layout/draw.py |
+| peak_det (drawn) | 241.2 x 222.8 um (0.054 mm2; its MIMs about 19,100 um2) | layout/peak_det.py |
+| strongarm (drawn) | 104.8 x 131.0 um (0.014 mm2) | layout/strongarm.py |
 | dryad_ctrl (routed by the flow) | 108.3 x 108.3 um die, 108 cells, 1,845 um2 of cells | flow |
+| supply decoupling (not drawn) | 31,200 um2 of MIM: 24,600 on vdda, 6,600 on vddd (0.031 mm2) | spice/dryad_step.spice |
 
-The coils (2 nH and 0.3 nH at the input, 3.4 nH and 2 nH loads), the MIM capacitors, bias,
-detector and comparator are not drawn; the whole top is a netlist (spice/dryad_step.spice)
-with wire loads estimated from the floor plan in the README.
+Drawn blocks and the decoupling's MIM add up to 0.197 mm2 (lna_in 0.015, lna_vga 0.071,
+peak_det 0.054, strongarm 0.014, the logic's die 0.012, the decoupling 0.031 mm2, the last as
+bare MIM area). The coils (2 nH and 0.3 nH at the input, 3.4 nH and 2 nH loads), the
+inter-stage MIM capacitors, the bias and the decoupling are not drawn; the whole top is a
+netlist (spice/dryad_step.spice) with wire loads estimated from the floor plan in the README.
 
 ## Plots
 
@@ -252,6 +257,8 @@ from the extracted layout, rf-5c at tt.
 ![Power-up search](plots/search.png)
 ![lna_in layout](layout_lna_in.png)
 ![lna_vga layout](layout_lna_vga.png)
+![peak_det layout](layout_peak_det.png)
+![strongarm layout](layout_strongarm.png)
 
 The search plot shows det - rep at the comparator's inputs and the trim code after each clock
 edge; the grey lines are the strobes.
@@ -273,7 +280,7 @@ The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UW
 | IIP3 | -2 dBm | not simulated |
 | power | 21.6 mW | 20.48 mW |
 | gain trim over corners | none | 4-bit search, 19.55 to 20.80 dB over five corners |
-| area | 0.9 mm2 with ESD pads | 0.086 mm2 drawn core, coils outside |
+| area | 0.9 mm2 with ESD pads | 0.197 mm2: the four drawn blocks, the logic and the decoupling MIM; coils outside |
 
 ## Not met or not checked
 

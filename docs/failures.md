@@ -546,3 +546,34 @@ datasheet take 4.0 us. The bench's ramp deck first ran at the configuration's re
 the clock running and a 50 ps ceiling: 17 minutes to reach 1.19 us at tt. It runs at reltol 1e-3
 (vdb and vb1 at 1.19 us within 10 nV of the 1e-4 run), clk held low and a 500 ps ceiling; KLU
 cannot take the restart's .ic on this top, so the restart deck runs on Sparse.
+## peak_det drawn: a MIM over the kit's largest, ties too far, unnamed mirrored nets
+The vdb decoupling as one 81.6 um MIM (6,659 um2) broke the kit's largest MIM (MIM.g, 5,625
+um2); it is two 81.6 x 40.8 um MIMs (m=2, the same area). The follower array, 83 um wide, left
+n+ active over 20 um from a substrate tie (LU.b): tie stripes between the rows. grp and grn
+mirror each other, so the extraction left them unnamed, scripts/wire_series.py failed ("no
+listed pin is on grn") and the replica units lost rfmode=1: net names on their bands. gp and gn
+side by side coupled 27 fF (a differential load on the gates): the bands run gp, grp, grn, gn,
+1.2 um apart (4.3 fF). Widening gn's exit towards its group shorted it to grn's extension (LVS):
+it widens away from the group. Smaller: Via2 overlaps where the vax straps met (V2.a/b), TopMetal1
+notches entering a MIM plate at a corner (TM1.a/b), band groups with no gap (M2.b), a 0.6 um
+tie stripe with no contacts (LU.d1, now 0.72 um).
+## strongarm drawn: tracks assigned first-free, clocks beside one side, the SR latch far out
+The first cut decided +-1 mV the wrong way at every corner: tracks went to the first free
+place, so dn ran beside sn (12.7 fF) while dp ran beside vdd, and the drains' common rise
+kicked the floating gates unequally. Fix: supply shield tracks round each signal pair, the
+mirrored half of each array, and every strap of a pair reaching its deeper track. Then the
+offset read -0.66 mV at tt and about -1.25 mV at ff_hot: x1 and on had up to 0.5 fF more than
+x2 and op to trk, clkb and clkl (single clock columns beside one side, clock inverters next to
+the outer pair); mirrored clock and tail columns, shields in every channel and 3 um between the
+pairs and the rows' ends fixed it. The decision took 2.14 ns against 1.20 ns on the schematic
+(tt): the SR latch's halves sat at the rows' far ends (39 fF on qs and qb); a fourth row holds
+the output inverter, SR latch and buffers on the axis (1.78 ns). The row's own bench first
+strobed every 10 ns, which left the sampling caps 4 ns to track and +1 mV decided wrong at
+ss_cold; it strobes 35 ns apart, as the top does.
+## The package: ngspice's gnd, and the common mode through the ground bondwire
+The first package bench put the ground bondwire between gnd and the board, but ngspice takes
+every net named gnd as node 0, inside every subcircuit too, so the wire was shorted. The bench
+keeps the chip's ground as node 0 and puts the board's ground (gnd_b) at the far end of the
+wire, with every port, source and load on gnd_b. With that, the common mode oscillates at 4.1
+to 4.3 GHz at every corner (package bench, build/supply/all: mu_cc -0.53 to -0.63, 25 to 97 mV
+p-p on the chip's vdda); the decoupling is not the cause (docs/attempts/pkg-1.md to pkg-3.md).

@@ -49,7 +49,7 @@ decoupling, scaled alike on both sides. What is left is a slow relaxation of vdb
 | Cd | 2.17 pF (38 um square MIM) | 9.2x the follower's 0.235 pF Cgg at its operating point |
 | Rb | 2.0 kOhm rppd | Rb Cd 4.5 ns; 0.5 mS of the 0.64 mS input conductance |
 | divider | 15 x 19.7 kOhm rppd (w=1u l=76u), k = 14/15 | ratio from equal units; 2 uA from the pin: a 2 kOhm source moves det - rep by 0.18 mV |
-| vdb, vr2 decoupling | 10 pF (81.6 um square MIM), 6.34 pF (65 um, 19/30) | take the enable kick; equal relaxation on both sides |
+| vdb, vr2 decoupling | 10 pF (two 81.6 x 40.8 um MIMs: the kit allows 5625 um2 a MIM), 6.34 pF (65 um, 19/30) | take the enable kick; equal relaxation on both sides |
 | replica tap | 40.6 kOhm rppd (w=1u l=156u) | vr2's time constant equal to vdb's in reset (both about 0.40 us at tt), see below |
 | one-shot | 0.3 pF MIM into 26 kOhm rppd, clamps NMOS 4u/0.13u | 8 ns pulse; 2u clamps left det above its level at ss_cold |
 | hold caps | 2.2 pF each (2.5 pF with the comparator input) | 20 uA: 8 uA/pF, tau 3.3 ns, ripple 0.3 mV; equal, so the comparator's kick is common mode |
@@ -215,3 +215,107 @@ and clk held low in deck A (`signoff sim signoff/dryad_step.toml powerup --corne
 from settled, residue -0.18 mV, det - rep at the first strobe -0.14 mV from settled; 8.6
 minutes) and ss_cold on its settled code 11 (vdb -0.90 mV, residue -0.82 mV, first strobe
 -0.71 mV). The other three corners run in the clean-clone CI (row powerup_code).
+
+## Layout
+
+layout/peak_det.py draws the cell (`make layout-peak_det`: build/gds/peak_det.gds and
+build/gds/wire_estimate_peak_det.json; `python layout/peak_det.py --png` also
+docs/layout_peak_det.png), with layout/kit.py's primitives and its own PCells
+(build/gds/pcells_peak_det.gds). signoff/peak_det.toml signs it off: DRC, LVS, Magic's
+capacitance extraction and one row on the block alone at the five corners.
+
+**Area**: 241.2 x 222.8 um (53,737 um2, the bounding box). The MIMs take 19,100 um2 of it.
+
+**Transistors**: rows of units, each row between its gate bands and its source/drain bands
+(Metal3, across the whole array); each unit's source and drain strips go up on Metal2 straps
+to their bands, its gate down on a Metal2 strap to its gate band. Metal4 columns outside the
+substrate ring join a net's bands across rows. Rows from the bottom:
+
+- W: the off-state holds Xkd / Xkr and the clamps Xwd / Xwr, mirror images about the axis,
+  and Xmoff; they sit in the sinks' free Metal2 columns and share the sinks' bands.
+- S: the sinks, 12 units of 3.1u/5.6u (the schematic writes each sink as 4 units with m, the
+  same 12.4u / 5.6u), pattern `D MSRRSM MSRRSM D` (M Xmd, S Xsd, R Xsr): a palindrome, so the
+  three sinks share one centroid; end dummies with gate, drain and source on gnd.
+- A and B: the followers and the replica, one array of 2 x 52 slots of the 5u/0.5u unit. Row
+  B is row A turned half a turn (the replica's two gate nets swapped), so Xfp (30), Xfn (30) and
+  the replica as a whole (Xrp + Xrn, 38) have one centroid at the array's centre; 3 dummies a
+  row at the ends (gnd). Row A: `D D rp fp fn rn fp fn rp ... fp fn rp D`.
+- K: the kick-cancel units (Xdmy 24 on vdb, Xdmr 15 on vr2, the same 5u/0.5u unit on the same
+  pitch), a mirrored pattern with 6 and 7 dummies at the ends.
+- P: the header Xhdr and the vax switches Xaxp, Xaxq in one n-well with its tie (vdd), and Xaxn.
+
+A substrate ring (gnd) runs round the rows, with tie stripes between the rows (every n+ within
+20 um of a tie, LU.b). The gate bands of a row are ordered gp, grp, grn, gn, 1.2 um apart, so
+that the two antiphase lines are not side by side: gp to gn is 4.3 fF in the extraction (27 fF
+when they were neighbours).
+
+**Passives**: the p side's gate network (Cd 38 um, Rb, the replica's 30.2 um C and its Rb) on
+the left, the n side's its mirror image on the right; the hold caps Xch (det) and Xcr (rep)
+mirror images above the rows. vdb's decoupling (two 81.6 x 40.8 um MIMs: the kit's largest MIM
+device is 5625 um2, MIM.g) on the bottom left, vr2's (65 um) on the bottom right, the divider
+between them: 17 rppd of 1u x 76u side by side on a 2 um pitch, the 15 units in series
+(alternate ends joined on Metal1) and a dummy at each end with both ends on gnd. The replica tap
+Xds (156 um) and the one-shot's Xrk (100 um) run straight along the bottom and the top.
+
+**Ports** are labelled on metal in the top cell: inp, inn on the Cd top plates (TopMetal1); det,
+rep, vref, idet, det_en, det_en_b on their Metal4 columns; vdd on its Metal3 band; gnd on the
+ring (Metal1). grp and grn carry a net name (text only) on their bands: the two are each
+other's mirror image in the schematic too, and without a name the extraction leaves them
+unnamed (and the replica's units without rfmode=1).
+
+**Series metal** (build/gds/wire_estimate_peak_det.json; scripts/wire_series.py puts each as a
+resistor rwire_NET in build/extracted/peak_det_m.spice, between the net and the listed pins):
+the sheet resistances and via resistances of layout/kit.py (Metal2..5 0.088 ohm/sq, Via 9 ohm,
+TopVia1 2.2 ohm) over the drawn lengths, widths and via counts. A band fed at one end and
+loaded evenly along the units counts r/3; a unit's own strap (Via1, Metal2, Via2) counts once
+for each unit in parallel; rows A and B are in parallel, row A's through the Metal4 column.
+
+| net | ohm | from | to | parts |
+|---|---|---|---|---|
+| gp / gn | 8.12 / 8.05 | Cd's bottom plate (and Rb) | the 30 follower gates | Via4 + Via3 0.72, Metal3 out (2 um wide) 0.99, across the columns 1.29, bands A and B 5.1 |
+| grp / grn | 8.45 / 8.50 | the replica's C (and Rb) | the 19 replica gates | TopVia1 + Via4 + Via3 0.84, Metal3 out 0.71, across the columns 1.53, bands 5.4 |
+| det / rep | 8.32 / 8.34 | the hold cap's top plate | the 30 (19) sources on rows A and B | TopVia1 + Via4 0.89, Metal4 column 3.1 to 3.2, bands 4.3 |
+
+8 ohm in series with the followers' 0.235 pF is 0.05 rad at 4.5 GHz (0.1% of the gate
+amplitude), and in series with the hold cap it is nothing beside the followers' 3 kOhm; the
+extraction's capacitance matters more: 92 fF on gp and 78 fF on gn (46 and 39 fF of it to gnd,
+16 and 13 fF to grp and grn), against Cd's 2.17 pF and the followers' 0.235 pF.
+
+**Signoff** (`signoff run signoff/peak_det.toml -j 1`; row law_slope on the extracted layout,
+Magic's netlist, benches/peak_det_law.sp: det - rep per dB of tone at the 71 mV node amplitude,
+limits 4.0 to 6.5 mV/dB, see the configuration's comment):
+
+SIGNOFF PASS (DRC 0, LVS match, pex, spec, faults; `signoff run` of 24 Dec 2026, 40 minutes
+at -j 1 on a loaded machine). law_slope on the extracted layout (Magic's netlist, no series
+metal) against the schematic (`signoff sim signoff/peak_det.toml peak_det_law --schematic`):
+
+| corner | pd_slope_mv_per_db, extracted / schematic | pd_law_corner_mv, extracted / schematic | pd_amp_mv, extracted |
+|---|---|---|---|
+| tt | 4.72 / 4.86 | -2.85 / -2.55 | 70.86 |
+| ss_cold | 5.16 / 5.28 | -1.86 / -1.47 | 70.95 |
+| ss_hot | 4.42 / 4.54 (worst) | -2.82 / -2.54 | 70.87 |
+| ff_cold | 4.94 / 5.10 | -2.82 / -2.52 | 70.86 |
+| ff_hot | 4.47 / 4.63 | -4.38 / -4.19 | 70.82 |
+
+The extraction costs 2.6 to 3.5% of the slope (the gate lines' capacitance divides the tone with
+Cd) and moves det - rep at 71 mV by -0.19 to -0.39 mV (0.04 to 0.08 dB).
+
+The full bench (benches/peak_det.sp) on the extracted block with the series metal
+(build/extracted/peak_det_m.spice) at tt, against the schematic at tt (same netlist and bench,
+vref 0.650 V): pd_slope_mv_per_db 4.67 / 4.86, pd_law_corner_mv -2.98 / -2.55 (0.09 dB),
+pd_amp_mv 70.57 / 71.04 (the node amplitude, loaded by the extra gate-line capacitance through
+Cd), pd_wake_err_mv 0.17 / 0.11, pd_step_err_pct 0.13 / 0.15, pd_step_dr_up_pct 0.21 / 0.04,
+pd_step_dr_down_pct 0.26 / 0.05, pd_ripple_mv 0.38 / 0.29, pd_vref_diff_mv 0.39 / 0.36,
+pd_law_m20_db -0.10 / -0.11, pd_law_85_db +0.13 / +0.14. det_load at tt (lna_in, lna_vga
+extracted): Sdd21 19.653 dB with the detector on, 19.659 dB off (+0.006 dB) with peak_det
+extracted, against 19.648 / 19.654 dB (+0.006 dB) with its schematic. kick bench at tt (the
+detector driving the comparator, row kick_tran, at most 0.2 mV): 0.077 mV with peak_det
+extracted, 0.060 mV with its schematic (`signoff sim` with a copy of signoff/dryad_step.toml
+that names build/extracted/peak_det_m.spice as peak_det's netlist).
+
+A planted fault (tests/faults/crossed_pair_peak_det.patch: one Xfp unit's gate strap on gn)
+makes LVS fail (Xfp W=145 against 150, Xfn 155 against 150).
+
+Not done yet: the other corners of the full bench on the extracted block; mismatch runs
+(det_offset) on it; a tighter floor plan (the MIMs are placed round the rows with room to
+spare); antenna and density checks (not run by signoff for this cell).

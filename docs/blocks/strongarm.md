@@ -174,3 +174,110 @@ about 0.4 dB at the detector's slope); do_hyst_mv 0.036 .. 0.049. This is the wh
 offset (followers, sinks and comparator, with the detector as the source), against the
 model's Pelgrom estimate of 0.57 dB at 3 sigma at tt. ss_hot and ff_cold (the rest of `make
 offset`) are not run yet.
+
+## Layout
+
+layout/strongarm.py draws the cell (`make layout-strongarm`: build/gds/strongarm.gds and the
+series-metal estimate build/gds/wire_estimate_strongarm.json; docs/layout_strongarm.png).
+Devices are the kit's PCells; each source, drain and gate goes down on a Metal2 strap into its
+row's channel below, onto one Metal3 track a net; nets in more than one channel join on
+Metal4 columns. 104.8 x 131.0 um (13,730 um2, signoff's area figure), of which the two
+sampling caps and their tabs take the top 44 um.
+
+![layout](../layout_strongarm.png)
+
+From the top, mirrored about x = 0 (the sp, dn, x2, op side on the left):
+
+- **Sampling caps.** Xcsp and Xcsn (36.5u MIM) side by side, mirror images, each top plate
+  (TopMetal1) taken off by a tab below it to a stack onto its net's Metal4 column (sp at
+  -x, sn at +x); Xcll between them. The bottom plates (Metal5) join above the caps and go
+  down to the substrate ring.
+- **Row P1, the preamp pair.** 8 + 8 segments of 20u/0.5u (4 fingers) as
+  ABBAABBA | tail | BAABBAAB: common centroid about the axis, each side the mirror image
+  of the other, so every sp segment has an sn segment at the mirrored place. One dummy
+  segment at each end, every terminal on vdd (LVS drops them). The tail (24u/0.5u) sits on
+  the axis with a gate pad at each end.
+- **Row N, the latch.** The latch inputs 4 + 4 of 4u/0.5u (each drawn as two 2u fingers,
+  the drain between two sources) as ABBA | latch tail | BAAB, a dummy at each end on gnd;
+  outward the mirrored pairs: cross NMOS, the dn/dp resets, the sampling switches.
+- **Row P.** The output inverter's PMOS on the axis; outward the mirrored pairs: SR latch,
+  buffers, cross PMOS, precharge; the clock inverters at the ends, 3 um from the pairs.
+- **Row N2.** The output inverter's NMOS on the axis; outward the SR latch and buffer pairs;
+  clock inverters at the ends.
+- Substrate tie ring (gnd) round the block; a tie strip above every row (n-well ties on vdd,
+  substrate ties on gnd). Ports inp inn clk q vdd gnd are labelled on Metal3 in the top cell.
+
+**Equal paths.** sp/sn, dn/dp, x2/x1 and op/on each run on two tracks of equal, mirrored
+extent between two tracks of the channel's supply (shields), with a free track between any
+two; every strap of the pair reaches the deeper of the two tracks, and their Metal4 columns
+are mirrored with no other column within 2 um. The clock and tail nets of rows P1 and N get
+two mirrored columns. Magic's capacitances of the extracted layout (`make extracted-strongarm`,
+build/extracted/strongarm.spice), side by side:
+
+| net | fF | net | fF |
+|---|---|---|---|
+| sp | 57.9 | sn | 58.0 |
+| dn | 62.4 | dp | 62.5 |
+| x2 | 20.4 | x1 | 20.4 |
+| op | 31.2 | on | 31.2 |
+
+Every coupling of sp, dn and x2 to another net equals its mirror's (sn, dp, x1) within
+0.07 fF (the largest: sp and sn to gnd, 14.39 and 14.46 fF); op's to clkl and trk differ from
+on's by 0.09 and 0.07 fF.
+
+**Series metal** (extraction is capacitance only): the script adds up the drawn metal from
+the sheet resistances and via counts of layout/kit.py, with kit.fed_line for each track
+(loaded evenly, fed at its column) and the straps in parallel; poly is not counted.
+scripts/wire_series.py puts each figure in series with the listed gates in
+build/extracted/strongarm_m.spice, the netlist the top's benches use.
+
+| net | ohm | path | gates behind it |
+|---|---|---|---|
+| sp, sn | 30.4, 30.8 | cap tab, pad stack (TopVia1, Via4), Metal4 column, Via3, row P1 track, 8 gate straps | preamp pair |
+| dn, dp | 34.0, 34.1 | row P1 track, 2 Via3, Metal4 column, row N track, 4 gate straps | latch inputs |
+| op, on | 9.2, 9.3 | rows N, P, N2: track, Via3, gate straps, in parallel | cross pair, buffers |
+
+Single Via3 cuts (9 ohm each) are most of it. Against the pair's 0.7 pF of gate, 30 ohm is
+21 ps; against the latch inputs' gates, 34 ohm is a few ps.
+
+**Sign-off** (`signoff run signoff/strongarm.toml -j 1`: DRC clean, LVS matched, the
+crossed-pair fault caught by LVS). The row, on the extracted layout, benches/strongarm_tdec.sp:
++-1 mV about zero at vcm 0.3 V, each 1 mV strobe after a 3 mV strobe of the other sign,
+strobes 35 ns apart and 5 ns high as the top's cmp_clk; the worst of four decisions, clk at
+vdd/2 to q at vdd/2, and every decision of the right sense. Max 4000 ps: one 200 MHz period
+less 1 ns for the logic's clock to output, setup and wire.
+
+| sa_tdec_ps | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted layout (signoff run) | 1687 | 2567 | 2687 | 1139 | 1295 |
+| schematic (`signoff sim ... --schematic`, build/sa/sch6) | 1200 | 1775 | 1856 | 830 | 941 |
+
+The layout adds 0.31 to 0.83 ns, most of it in the clock inverters' wiring (the tail turns on
+0.55 ns after clk at tt against 0.37 ns on the schematic) and in the small logic after the
+latch (op to q 0.50 ns against 0.28 ns).
+
+**Offset of the extracted layout** (no mismatch). benches/strongarm.sp at tt on the extracted
+netlist (`signoff sim` with a scratch configuration listing that bench, build/sa/full_tt3):
+sa_offset_mv -0.156 (schematic 0.005), sa_hyst_mv 0.013, sa_idle_ua 0.0020, and its decision
+times 1697 ps (0.3 V) and 1842 ps (0.45 V). A scratch deck (not kept) of 3 mV strobes, each
+followed by a test strobe of the other sign, 35 ns apart, decided every test
+of 0.25 to 1 mV the right way at tt; at ff_hot it missed -0.25 mV after +3 mV and decided
+-0.5 mV and beyond right, so the threshold there lies between -0.25 and -0.5 mV. Other
+corners are not run yet.
+
+Found while drawing (layout on the extracted netlist, schematic unchanged):
+- The first cut put each net on the first free track: dn ran beside sn (12.7 fF between
+  them) while dp ran beside vdd, and sp beside dp only 0.7 fF. The drains' common rise, coupled
+  unequally onto the floating gates, moved the threshold past 1 mV: every +-1 mV strobe went
+  the same way at all five corners. Fixed with the shielded pair tracks, the mirrored preamp
+  and latch-input patterns (ABBAABBA | tail | BAABBAAB, each side the other's mirror image) and
+  the pair straps all reaching the deeper track.
+- Then -0.66 mV at tt and about -1.25 mV at ff_hot, the row failing there: x1 and on had up
+  to 0.5 fF more than x2 and op to trk, clkb and clkl, which switch as the latch is released
+  (single Metal4 columns of clock nets beside one side's straps; the clock inverters at the
+  row ends next to the outermost pair). Fixed with mirrored columns for the clock and tail
+  nets of rows P1 and N, shields in every channel and 3 um between the pairs and the ends.
+- The decision (strobe 4 at tt, the tdec bench's first form with strobes 10 ns apart) took
+  2.14 ns against 1.20 ns on the schematic while the SR latch's halves sat at the far ends of
+  the mirrored rows (qs, qb 39 fF of wiring); with the output inverter, SR latch and buffers
+  moved to the axis of rows P and N2 it took 1.78 ns on the same bench.
