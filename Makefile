@@ -129,8 +129,8 @@ DATASHEET_RUN := build/datasheet/spec/rf/tt
 datasheet: logic venv extracted
 	@if [ -z "$(RUN)" ]; then signoff sim $(CONFIG) rf --corner tt --samples 0 --out build/datasheet; fi
 	$(PYTHON) scripts/datasheet_plots.py $(or $(RUN),$(DATASHEET_RUN)) docs/plots \
-	  --label "rf bench at tt, lna_in and lna_vga extracted, commit $$(git rev-parse --short HEAD)"
-	$(PYTHON) layout/draw.py --png
+	  --label "rf bench at tt, lna_in, lna_vga, peak_det and strongarm extracted, commit $$(git rev-parse --short HEAD)"
+	$(MAKE) layout-png
 
 test: logic venv
 	$(PYTHON) -m pytest -q tests

@@ -110,6 +110,9 @@ def read_subckts(path):
             current = cells.setdefault(tokens[1].lower(), {"ports": ports, "instances": {}})
         elif head == ".ends":
             current = None
+        elif current is not None and head.startswith("rwire_") and len(tokens) >= 3:
+            # a drawn net's series metal (scripts/wire_series.py): NET and NET_w are one net
+            current.setdefault("wires", {})[tokens[2].lower()] = tokens[1].lower()
         elif current is not None and head[0] == "x":
             positional = [t for t in tokens if "=" not in t]
             params = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
@@ -140,9 +143,10 @@ def top_instance(top, name):
 def mos(cells, cell_name):
     """MOS instances of a cell: {name: (d, g, s, b, kind, params)}, kind nmos or pmos."""
     found = {}
+    wires = cells[cell_name].get("wires", {})
     for name, (nodes, cell_type, params) in cells[cell_name]["instances"].items():
         if cell_type.startswith("sg13_lv_") and len(nodes) == 4:
-            found[name] = (*nodes, cell_type[len("sg13_lv_"):], params)
+            found[name] = (*(wires.get(n, n) for n in nodes), cell_type[len("sg13_lv_"):], params)
     return found
 
 
@@ -372,9 +376,12 @@ class Decks:
     def detector_devices(self):
         """peak_det's followers (sources on det), replica devices (on rep) and det sink (gate on idet)."""
         return {
-            "follower": find_mos(self.cells, "peak_det", "follower", lambda d, g, s, b, kind: s == "det"),
-            "replica": find_mos(self.cells, "peak_det", "replica device", lambda d, g, s, b, kind: s == "rep"),
-            "sink": find_mos(self.cells, "peak_det", "det sink", lambda d, g, s, b, kind: d == "det" and g == "idet"),
+            "follower": find_mos(self.cells, "peak_det", "follower",
+                                 lambda d, g, s, b, kind: {d, s} == {"vdf", "det"}),
+            "replica": find_mos(self.cells, "peak_det", "replica device",
+                                lambda d, g, s, b, kind: {d, s} == {"vdf", "rep"}),
+            "sink": find_mos(self.cells, "peak_det", "det sink",
+                             lambda d, g, s, b, kind: "det" in (d, s) and g == "idet"),
         }
 
     def detector_tran(self, temperature):
@@ -462,7 +469,12 @@ class Decks:
     def preamp_outputs(self):
         """The preamp's output nodes: the drains of the devices on its gate nodes."""
         gates = self.preamp_gates()
-        outputs = sorted({d for d, g, s, b, kind, _ in mos(self.cells, "strongarm").values() if g in gates})
+        # channel ends of the devices on the gate nodes; an extracted netlist may write a
+        # device's drain and source either way round, so the outputs are the ends that the
+        # devices do not all share (the shared one is the tail)
+        ends = [{d, s} for d, g, s, b, kind, _ in mos(self.cells, "strongarm").values() if g in gates]
+        shared = set.intersection(*ends) if ends else set()
+        outputs = sorted(set.union(*ends) - shared) if ends else []
         if len(outputs) != 2:
             raise BenchError(f"strongarm: preamp outputs {outputs}, expected two")
         return outputs

@@ -70,11 +70,12 @@ let off_v = sa_offset_mv * 1e-3
 set offv = "$&off_v"
 set halfv = "$&half"
 
-* --- 2, 3: decision time, +1 mV at strobes 1, 3, 5 and -1 mV at 2, 4, 6 about the offset
+* --- 2, 3: decision time, +1 mV at strobes 1, 3, 5 and -1 mV at 2, 4, 6 about the offset;
+* each new sign is applied 0.4 ns after the strobe before it ends, so the caps track it 4.5 ns
 alter rrp r = 1m
 alter rrn r = 1m
 alter @vdr[pwl] = [ 0 0 1n 0 ]
-alter @vdf[pwl] = [ 0 1m 11n 1m 11.1n -1m 21n -1m 21.1n 1m 31n 1m 31.1n -1m 41n -1m 41.1n 1m 51n 1m 51.1n -1m ]
+alter @vdf[pwl] = [ 0 1m 7.5n 1m 7.6n -1m 17.5n -1m 17.6n 1m 27.5n 1m 27.6n -1m 37.5n -1m 37.6n 1m 47.5n 1m 47.6n -1m ]
 alter vos dc = $offv
 tran 2p 60n 0 10p
 meas tran c3 when v(ck)=$halfv rise=3

@@ -49,7 +49,7 @@ PCELLS = {  # name: (SG13_dev PCell, parameters)
     "pd_cvdb": ("cmim", {"w": "81.6u", "l": "40.8u"}),        # two of them (MIM.g)
     "pd_cvr2": ("cmim", {"w": "65u", "l": "65u"}),
     "pd_cdf": ("cmim", {"w": "20u", "l": "20u"}),
-    "pd_ck": ("cmim", {"w": "14.1u", "l": "14.1u"}),
+    "pd_ck": ("cmim", {"w": "16.5u", "l": "16.5u"}),
 }
 
 BW, BG = 0.6, 0.5          # band width and gap (Metal3)
@@ -202,7 +202,9 @@ def core(c, cells):
     cur = Cursor(0.0)
     nf, ns = INFO["pd_nf"], INFO["pd_ns"]
     # --- W: switches, strips up into the bands they share with the sinks
-    gw = cur.bands(c, ["det_en_b", "wk"])
+    # det_en_b falls as det_en rises and wk is the one-shot's pulse: 3 um between their bands
+    # (10.7 fF at 0.5 um took a tenth off the pulse and left det high at ss_cold)
+    gw = cur.bands(c, ["det_en_b", "wk"], gap=1.5)
     yw = cur.row(1.5)
     hw = max(INFO[n]["h"] for n in ("pd_nk", "pd_n1", "pd_n4"))
     cur.y = yw + hw + 0.6

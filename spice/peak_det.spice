@@ -95,9 +95,11 @@ Xmoff idet det_en_b gnd gnd sg13_lv_nmos w=1u l=0.13u
 * as while on; both at one level, so no current through the shared drain
 Xkd det det_en_b vdb gnd sg13_lv_nmos w=1u l=0.3u
 Xkr rep det_en_b vdb gnd sg13_lv_nmos w=1u l=0.3u
-* wake from below: det_en's edge through 0.3 pF into 26 kOhm,
-* an 8 ns pulse on two clamps to gnd (pulls det below its level at ss_cold)
-Xck det_en wk cap_cmim w=14.1u l=14.1u
+* wake from below: det_en's edge through 0.41 pF into 26 kOhm, an 11 ns pulse on two
+* clamps to gnd (pulls det below its level at ss_cold); 0.41 pF, not 0.3, so that the drawn
+* wk's 30 fF of wire (4 fF of it to det_en_b, which falls as det_en rises) leaves the pulse
+* enough at ss_cold (docs/failures.md, "peak_det's one-shot drawn")
+Xck det_en wk cap_cmim w=16.5u l=16.5u
 Xrk wk gnd gnd rppd w=1u l=100u
 Xwd det wk gnd gnd sg13_lv_nmos w=4u l=0.13u
 Xwr rep wk gnd gnd sg13_lv_nmos w=4u l=0.13u

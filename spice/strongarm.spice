@@ -65,15 +65,16 @@ Xrsp dp clkdb gnd gnd sg13_lv_nmos w=2u l=0.13u
 * latch tail: no path to gnd while clk is low
 Xlt s2 clk gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
 * latch inputs: gm/ID 9 at 13 uA/um (nmos_l0.5) as they fire
-* 8 um2 a side: 1.95 mV, over the preamp's gain of 3.5 (0.56 mV at the inputs); four segments a side
-Xli11 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli12 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli13 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli14 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli21 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli22 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli23 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
-Xli24 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u
+* 8 um2 a side: 1.95 mV, over the preamp's gain of 3.5 (0.56 mV at the inputs); four segments a side,
+* each two fingers with the drain between two sources (ng=2), as drawn
+Xli11 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli12 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli13 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli14 x1 dp s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli21 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli22 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli23 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
+Xli24 x2 dn s2 gnd sg13_lv_nmos w=4u l=0.5u ng=2
 * cross-coupled NMOS, 1.2 um2: 5 mV over a gain of 19
 Xlx1 on op x1 gnd sg13_lv_nmos w=4u l=0.3u
 Xlx2 op on x2 gnd sg13_lv_nmos w=4u l=0.3u

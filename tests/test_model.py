@@ -635,3 +635,35 @@ def test_measured_offsets_file_missing_or_garbled(tmp_path, bench):
     bad.write_text("{not json")
     with pytest.raises(bench.BenchError, match="not JSON"):
         bench.read_measured_offsets(bad)
+
+
+def test_devices_by_role_in_an_extracted_netlist(bench):
+    """Extraction writes drain and source either way round and splits a drawn net by its series
+    metal (rwire_NET NET NET_w): the roles are found as on the schematic."""
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.cells = bench.read_subckts(CASES / "model_extracted_cells.spice")
+    roles = decks.detector_devices()
+    assert roles == {"follower": ["xm5", "xm9"], "replica": ["xm2"], "sink": ["xm12"]}
+    assert decks.preamp_gates() == ("sp", "sn")
+    assert decks.preamp_outputs() == ["dn", "dp"]
+    preamp, latch = decks.comparator_devices()
+    assert preamp == ["xm5"] and latch == ["xl2"]
+
+
+def test_devices_by_role_on_the_schematics(bench):
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.cells = {**bench.read_subckts(bench.ROOT / "spice" / "peak_det.spice"),
+                   **bench.read_subckts(bench.ROOT / "spice" / "strongarm.spice")}
+    roles = decks.detector_devices()
+    assert roles["follower"] == ["xfn", "xfp"] and roles["replica"] == ["xrn", "xrp"]
+    assert roles["sink"] == ["xsd"]
+    assert decks.preamp_outputs() == ["dn", "dp"]
+
+
+def test_devices_by_role_missing_fails(bench, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt peak_det det rep vdd gnd\nXm1 vdd g det gnd sg13_lv_nmos w=1u l=1u\n.ends\n")
+    decks = bench.Decks.__new__(bench.Decks)
+    decks.cells = bench.read_subckts(netlist)
+    with pytest.raises(bench.BenchError, match="no follower"):
+        decks.detector_devices()

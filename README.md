@@ -29,8 +29,8 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 | lna_in | spice/lna_in.spice, layout/draw.py | inductively degenerated pseudo-differential cascode; Lg, Ls and Ld1 outside; drawn |
 | lna_vga | spice/lna_vga.spice, layout/draw.py | differential cascode with three AC-coupled PMOS shunt legs a side at the cascode node; drawn |
 | bias_dac | spice/bias_dac.spice | iref mirror and a beta-multiplier reference on rppd, each with a 4-bit trim (three binary legs and an MSB that scales the mirror); replica-cascode stage bias (stage 1 from the reference, stage 2 from both), cascode gate bias, detector current |
-| peak_det | spice/peak_det.spice | source-follower peak detector with a matched replica follower at vref |
-| strongarm | spice/strongarm.spice | StrongARM latch with an SR output latch |
+| peak_det | spice/peak_det.spice, layout/peak_det.py | source-follower peak detector with a matched replica follower at vref; drawn (followers and replica in one common-centroid array) |
+| strongarm | spice/strongarm.spice, layout/strongarm.py | StrongARM latch with an SR output latch; drawn (preamp pair in common centroid, mirrored about its axis) |
 | sh_buf | spice/sh_buf.spice | the shunt switches' gate drivers on vdda |
 | ind_q10 | spice/ind_q10.spice | lumped coil model, Q = 10 at 4.5 GHz |
 | dryad_ctrl | rtl/dryad_ctrl.sv | reset synchroniser, SAR search, gain decoder, trim override, status |
@@ -259,7 +259,7 @@ ratings; layout/draw.py prints each against its rating and stops if one is over.
 | rfout_p, rfout_n | out | RF output, 50 ohm each side |
 | vdda, vddd, gnd | supply | analog and logic supplies (equal), ground |
 | iref | in | 50 uA reference current into the pin |
-| vref | in | detector reference, 0.608 V (the pin draws 2 uA, so its source impedance hardly matters) |
+| vref | in | detector reference, 0.650 V (the pin draws 2 uA, so its source impedance hardly matters) |
 | clk | in | 200 MHz clock |
 | rst_n | in | reset, low active; the search starts when it is released |
 | g1, g0 | in | gain level: 11 top (20 dB), 10, 01, 00 (about 8 dB) |
@@ -276,8 +276,13 @@ the pinned Python packages of requirements.txt, and the logic's cell netlist):
     make check    # build, pytest, then `signoff run` on every configuration in signoff/
 
 `make blocks` runs each block's bench at typical, `make gmid` writes the gm/ID tables
-used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga into build/gds/
-(and `make layout-png` their pictures in docs/), `make range` runs Sdd21 at every trim code, the
+used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga (layout/draw.py),
+peak_det (layout/peak_det.py) and strongarm (layout/strongarm.py) into build/gds/, with the
+kit's PCells, via stacks and drawing helpers shared in layout/kit.py (and `make layout-png`
+their pictures in docs/), `make extracted` extracts the four (capacitance only) and adds
+their drawn metal's series resistance, `make offset` runs the comparator's offset with the
+detector as its source over 8 seeds at tt, ss_hot and ff_cold and `make offset-sigma` writes
+the model's offset term from it (dryad_step/det_offset.json), `make range` runs Sdd21 at every trim code, the
 power-up search and the bias reference's start-up at ss_hot, ff_cold and the two opposite
 pairings of MOS and resistor corners (signoff/range.toml, outside `make check`), and `make
 drift` runs the search at one end of -20 to 85 C and reads the gain at the other (ss and ff).

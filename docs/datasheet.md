@@ -233,7 +233,7 @@ at the strobes is 0.7 to 2.0 mV from the transistors' over the five corners.
 |---|---|---|
 | lna_in (drawn) | 169.1 x 91.6 um (0.015 mm2) | layout/draw.py |
 | lna_vga with its shunt legs (drawn) | 368.7 x 192.5 um (0.071 mm2) | layout/draw.py |
-| peak_det (drawn) | 241.2 x 222.8 um (0.054 mm2; its MIMs about 19,100 um2) | layout/peak_det.py |
+| peak_det (drawn) | 241.2 x 223.8 um (0.054 mm2; its MIMs about 19,200 um2) | layout/peak_det.py |
 | strongarm (drawn) | 104.8 x 131.0 um (0.014 mm2) | layout/strongarm.py |
 | dryad_ctrl (routed by the flow) | 108.3 x 108.3 um die, 108 cells, 1,845 um2 of cells | flow |
 | supply decoupling (not drawn) | 31,200 um2 of MIM: 24,600 on vdda, 6,600 on vddd (0.031 mm2) | spice/dryad_step.spice |

@@ -577,3 +577,30 @@ keeps the chip's ground as node 0 and puts the board's ground (gnd_b) at the far
 wire, with every port, source and load on gnd_b. With that, the common mode oscillates at 4.1
 to 4.3 GHz at every corner (package bench, build/supply/all: mu_cc -0.53 to -0.63, 25 to 97 mV
 p-p on the chip's vdda); the decoupling is not the cause (docs/attempts/pkg-1.md to pkg-3.md).
+## strongarm bench: the decision-time input changed 1 ns before the strobe
+benches/strongarm.sp's second part flipped its +-1 mV input at 11, 21, ... ns, 1 ns before each
+strobe, so the sampling caps tracked the new sign for 1 ns of their 5 ns window. Fix: the sign
+flips 0.4 ns after each strobe ends (7.5, 17.5, ... ns), as benches/strongarm_tdec.sp does.
+At tt on the extracted comparator sa_tdec_ps moved from 1705 to 1693 ps and sa_tdec_cm045_ps
+from 1855 to 1834 ps (`signoff sim signoff/dryad_step.toml strongarm --corner tt`, before and
+after, 2026-12-25).
+## strongarm: the latch inputs drawn as two fingers, written as one
+layout/strongarm.py draws each latch-input segment (4u/0.5u) as two fingers with the drain
+between two sources; spice/strongarm.spice wrote them with one. LVS matched either way (the
+extraction merges the fingers), but the schematic's drain and source areas were not the
+drawn ones. Fix: ng=2 on Xli11..Xli24; LVS still matches (`signoff run signoff/strongarm.toml
+--only lvs`, 68 devices).
+## peak_det's one-shot drawn: det left high at ss_cold, the search off by four codes
+The first whole run with peak_det and strongarm extracted (`make signoff` on commit 78d3fc6
+with this list's earlier fixes) trimmed ss_cold to code 7 and 18.21 dB (row gain_cal, 18.5 to
+21.5): at the first strobe det - rep read +6.85 mV where the gain, 1.3 dB under the threshold,
+wants about -6.7 mV. The kick bench at ss_cold showed it on the detector alone: the quiet
+copy's det - rep 50 ns after det_en was +5.0 mV (+4.9 with strongarm's schematic, +1.3 with
+peak_det's), and det and rep were 100 mV over their level at 20 ns and still falling at 60 ns
+(a wave dump of the kick bench, det and rep through the 20 uA sinks). Cause: the one-shot's
+net wk ran on a Metal3 band 0.5 um from det_en_b's across the whole array (10.7 fF), and
+det_en_b falls as det_en rises, so with its 17 fF to ground the drawn wk took about a tenth
+off the pulse, and the clamps, with no margin at ss_cold, no longer pulled det and rep below
+their level. Fix: 1.5 um between the two bands (3.7 fF; at 2 um and at 3 um wk ran into ground somewhere in the drawing,
+which LVS caught) and Ck 16.5 um (0.41 pF) instead of 14.1 um, in the schematic and the
+layout. With the gap alone the quiet det - rep at ss_cold was +2.70 mV.

@@ -33,7 +33,7 @@ which gives the same gate load as while they work in weak inversion (0.22 pF in 
 Cd, see the det_load bench), and no current flows (rep at vdb too, so nothing passes through
 the shared drain node). The gates never move between the two states.
 
-On enable, det_en's rising edge passes through 0.3 pF into 26 kOhm: an 8 ns pulse on two
+On enable, det_en's rising edge passes through 0.41 pF into 26 kOhm: an 11 ns pulse on two
 NMOS clamps that pull det and rep below their working levels (to 0.1 to 0.3 V), and then
 det and rep charge upward through their followers, as in R3. The drain node's step to vdd
 lifts the gates through Cgd (the "enable kick"); it drains through Rb into the vdb and vr2
@@ -51,7 +51,7 @@ decoupling, scaled alike on both sides. What is left is a slow relaxation of vdb
 | divider | 15 x 19.7 kOhm rppd (w=1u l=76u), k = 14/15 | ratio from equal units; 2 uA from the pin: a 2 kOhm source moves det - rep by 0.18 mV |
 | vdb, vr2 decoupling | 10 pF (two 81.6 x 40.8 um MIMs: the kit allows 5625 um2 a MIM), 6.34 pF (65 um, 19/30) | take the enable kick; equal relaxation on both sides |
 | replica tap | 40.6 kOhm rppd (w=1u l=156u) | vr2's time constant equal to vdb's in reset (both about 0.40 us at tt), see below |
-| one-shot | 0.3 pF MIM into 26 kOhm rppd, clamps NMOS 4u/0.13u | 8 ns pulse; 2u clamps left det above its level at ss_cold |
+| one-shot | 0.41 pF MIM (16.5 um) into 26 kOhm rppd, clamps NMOS 4u/0.13u | 11 ns pulse; 2u clamps, and 0.3 pF once wk was drawn, left det above its level at ss_cold |
 | hold caps | 2.2 pF each (2.5 pF with the comparator input) | 20 uA: 8 uA/pF, tau 3.3 ns, ripple 0.3 mV; equal, so the comparator's kick is common mode |
 | mirror | diode, det sink and rep sink each 4 x 3.1u/5.6u | 5 uA a unit, gm/ID 8 (nmos_l2 at equal J L); 69 um2 a sink |
 | header | PMOS 10u/0.3u | 18 mV drop at 40 uA |
@@ -224,14 +224,15 @@ docs/layout_peak_det.png), with layout/kit.py's primitives and its own PCells
 (build/gds/pcells_peak_det.gds). signoff/peak_det.toml signs it off: DRC, LVS, Magic's
 capacitance extraction and one row on the block alone at the five corners.
 
-**Area**: 241.2 x 222.8 um (53,737 um2, the bounding box). The MIMs take 19,100 um2 of it.
+**Area**: 241.2 x 223.8 um (53,978 um2, the bounding box). The MIMs take about 19,200 um2 of it.
 
 **Transistors**: rows of units, each row between its gate bands and its source/drain bands
 (Metal3, across the whole array); each unit's source and drain strips go up on Metal2 straps
 to their bands, its gate down on a Metal2 strap to its gate band. Metal4 columns outside the
 substrate ring join a net's bands across rows. Rows from the bottom:
 
-- W: the off-state holds Xkd / Xkr and the clamps Xwd / Xwr, mirror images about the axis,
+- W: the off-state holds Xkd / Xkr and the clamps Xwd / Xwr, mirror images about the axis
+  (their gate bands det_en_b and wk 1.5 um apart: 3.7 fF between them, 10.7 fF at 0.5 um),
   and Xmoff; they sit in the sinks' free Metal2 columns and share the sinks' bands.
 - S: the sinks, 12 units of 3.1u/5.6u (the schematic writes each sink as 4 units with m, the
   same 12.4u / 5.6u), pattern `D MSRRSM MSRRSM D` (M Xmd, S Xsd, R Xsr): a palindrome, so the
@@ -316,6 +317,8 @@ that names build/extracted/peak_det_m.spice as peak_det's netlist).
 A planted fault (tests/faults/crossed_pair_peak_det.patch: one Xfp unit's gate strap on gn)
 makes LVS fail (Xfp W=145 against 150, Xfn 155 against 150).
 
-Not done yet: the other corners of the full bench on the extracted block; mismatch runs
-(det_offset) on it; a tighter floor plan (the MIMs are placed round the rows with room to
+The whole path's offset over 8 seeds at tt, ss_hot and ff_cold, with this block and the
+comparator extracted, is in docs/blocks/strongarm.md (sigma 0.72 to 0.93 mV, `make offset`).
+
+Not done yet: the other corners of the full bench on the extracted block; a tighter floor plan (the MIMs are placed round the rows with room to
 spare); antenna and density checks (not run by signoff for this cell).

@@ -172,8 +172,26 @@ det_offset --corner tt --samples 8 -j 6 --out build/x/offset`): do_offset_mv -0.
 -0.49, -0.17, -0.60, -1.55, +0.02, +0.03; range -1.55 .. +0.75, sigma 0.66 mV (3 sigma 2.0 mV,
 about 0.4 dB at the detector's slope); do_hyst_mv 0.036 .. 0.049. This is the whole path's
 offset (followers, sinks and comparator, with the detector as the source), against the
-model's Pelgrom estimate of 0.57 dB at 3 sigma at tt. ss_hot and ff_cold (the rest of `make
-offset`) are not run yet.
+model's Pelgrom estimate of 0.57 dB at 3 sigma at tt.
+
+With peak_det and strongarm extracted (their series metal included), `make offset` on commit
+78d3fc6 (`signoff sim signoff/range.toml det_offset --corner tt,ss_hot,ff_cold --samples 8 -j 8
+--out build/offset`, 2026-12-25, 28 minutes; scripts/offset_sigma.py writes
+dryad_step/det_offset.json from it):
+
+| corner | do_offset_mv over the 8 seeds | mean | sigma (ddof 1) |
+|---|---|---|---|
+| tt | +0.46, -0.02, -1.28, -0.18, -0.30, +0.22, +1.30, +0.83 | +0.13 | 0.78 mV |
+| ss_hot | +0.56, -0.18, -1.28, -0.10, -0.18, +0.10, +1.11, +0.69 | +0.09 | 0.72 mV |
+| ff_cold | +0.32, +0.11, -1.38, -0.32, -0.34, +0.34, +1.46, +1.35 | +0.19 | 0.93 mV |
+
+do_hyst_mv 0.04 to 0.07 (tt), 0.13 to 0.17 (ss_hot), -0.16 to +0.11 (ff_cold). The sigma at
+tt is 0.78 mV against 0.66 mV on the schematic blocks. A seed does not give the same draw on
+the two netlists (seed 7: +1.30 against +0.02 mV; the extracted netlist's instances are the
+merged units, not the schematic's devices), and 8 seeds fix a sigma only to about +-27 % (one
+standard error), so the two differ by less than that.
+The model takes each corner's sigma from this file, and at ss_cold and ff_hot, which are not
+run, the largest of the three (0.93 mV).
 
 ## Layout
 
