@@ -509,9 +509,11 @@ class Decks:
     def comparator_offset(self, common_mode):
         """The comparator's own input offset (ideal sources at the detector's level): the input
         difference where q flips, by bisection over +/-5 mV in ten strobes (10 uV). Shell
-        variables carry the bisection across the transients' plots."""
+        variables carry the bisection across the transients' plots. Each strobe is high 5 ns,
+        as the top's cmp_clk, and q is read 1 ns after it falls (the SR latch holds it): the
+        drawn comparator takes up to 2.7 ns to decide at the slow corners (strongarm_tdec)."""
         lines = self.start("model: comparator input offset by bisection")
-        lines += ["vsup vdds 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 2n 100p 100p 2.4n 5n)", "rck ck_s ck 100",
+        lines += ["vsup vdds 0 {vdd}", "vck ck_s 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)", "rck ck_s ck 100",
                   f"vip inp 0 dc {common_mode:.6f}", f"vin inn 0 dc {common_mode:.6f}",
                   "xsa inp inn ck q vdds 0 strongarm", "cq q 0 10f", "",
                   ".control", "let supply = @vsup[dc]", 'set supply = "$&supply"']
@@ -519,7 +521,7 @@ class Decks:
         def strobe(difference, result):
             return [f"let vp = {common_mode:.6f} + ({difference}) / 2",
                     f"let vn = {common_mode:.6f} - ({difference}) / 2",
-                    "alter vip dc = $&vp", "alter vin dc = $&vn", "tran 2p 4.5n",
+                    "alter vip dc = $&vp", "alter vin dc = $&vn", "tran 2p 8n",
                     f"let {result} = v(q)[length(v(q)) - 1] gt $supply / 2"]
         lines += strobe("-5m", "q_low") + ['echo "q_low = $&q_low"']
         lines += strobe("5m", "q_high") + ['echo "q_high = $&q_high"']

@@ -603,6 +603,8 @@ def test_search_decks(bench, tmp_path):
     assert "alter vtrim_ovr dc = $supply" in text
     offset = decks.comparator_offset(0.5)
     assert "repeat 10" in offset and "comparator_offset_mv" in offset
+    # strobes as the top's cmp_clk (5 ns high), q read after the strobe falls
+    assert "pulse(0 {vdd} 2n 100p 100p 4.9n 10n)" in offset and offset.count("tran 2p 8n") == 3
     decks.top = bench.cell(bench.read_subckts(bench.TOP), "dryad_step", bench.TOP)
     tone = decks.detector_at_tone({"vb1": 0.6, "vb2": 0.6, "vcas": 1.0}, 1e-3, 0.01 + 0.002j)
     assert f".include {bench.ROOT / 'benches' / 'tone_tran.inc'}" in tone

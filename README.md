@@ -38,19 +38,19 @@ clk rst_n g[1:0] trim_ovr trim_in[3:0] --> dryad_ctrl (sg13g2 cells) --> done sa
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-24 on the circuit of commit cdcfdc5
-(the comparator's sampling front, vdb and vr2 at one time constant, vref 0.650 V, the search's
-transient at benches/tone_tran.inc's setting): the rf bench at the five locked corners
-(`signoff sim signoff/dryad_step.toml rf --corner C --samples 0 --out build/x/rf-C`), the
-same with eight mismatch seeds at ss_hot and ff_cold (`--samples 8 --out build/x/rf-mc`) and
-the model bench (`--out build/x/model-C`). The levels rows, the drift figures and `make range`
-are from commit fb325da, before that change (the trim DAC and the stages are the same; the
-codes the search finds moved). The clean-clone `.ci/run` runs the rows at the five corners
-and the tt seeds with `signoff run`. In all
-of them lna_in and lna_vga are their extracted layouts (Magic, capacitance only, parallel
-fingers merged, the drawn metal's series resistance added as rwire_* resistors from
-layout/draw.py's estimate, below) and every other block is its schematic with estimated wire
-loads, the RF ones from the floor plan below. The logic is dryad_ctrl's synthesised netlist
+The figures below come from the clean-clone `.ci/run` on commit cd5d323 (2026-12-25), whose
+`signoff run signoff/dryad_step.toml` runs every row at the five locked corners and the rf
+bench over eight mismatch seeds at tt, and from `signoff sim signoff/dryad_step.toml rf
+--corner ss_hot,ff_cold --samples 8 -j 8 --out build/rf-mc` on commit 78d3fc6 (2026-12-25,
+before the one-shot change of docs/failures.md, "peak_det's one-shot drawn"; in the whole
+run that change moved the first decision's det - rep from -4.46 to -6.10 mV at ss_hot and by
+0.005 mV at ff_cold, with the same codes, 12 and 5). The drift figures and `make range`
+are from commit fb325da, with every block but lna_in and lna_vga on its schematic (the trim
+DAC and the stages are the same; the codes the search finds moved). In all the others the
+four drawn blocks, lna_in, lna_vga, peak_det and strongarm, are their extracted layouts
+(Magic, capacitance only, parallel fingers merged, the drawn metal's series resistance added
+as rwire_* resistors from each layout script's estimate, below) and every other block is its
+schematic with estimated wire loads, the RF ones from the floor plan below. The logic is dryad_ctrl's synthesised netlist
 with its pin cells on transistors (a buffer on each input; on the outputs the drive cells
 that the netlist has, buf_16 on the switch gates) and the logic between them as XSPICE gates
 mapped from the cells' Liberty functions (build/logic/dryad_ctrl_mixed.spice, made by
@@ -61,31 +61,34 @@ column is the range over the five corners (tt, ss at 1.08 V and -20 / 85 C, ff a
 
 | row (specification) | limit | tt | over five corners |
 |---|---|---|---|
-| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.93 dB (code 7) | 19.55 dB (ff_cold, code 4) to 20.80 dB (ss_hot, code 12) |
-| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.06 dB | 18.89 dB (ff_cold) |
-| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot) to 4.79 dB (ff_cold) |
+| Sdd21 at 4.5 GHz after power-up trim | 18.5 to 21.5 dB | 19.94 dB (code 7) | 19.94 dB (tt) to 20.84 dB (ss_hot, code 12) |
+| Sdd21 over 4.2 to 4.8 GHz, top level, after trim | at least 16 dB | 19.11 dB | 19.00 dB (ss_cold) |
+| adjacent levels apart, over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.20 dB (ss_hot) to 4.78 dB (ff_cold) |
 | Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.78 dB (ss_cold) |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.64 dB | 2.85 dB (ff_hot, ss_hot) |
-| mu, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW (see below) | the row is at tt only; printed: 15.60 (ss_cold) to 29.37 mW (ff_hot) |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB | 2.64 dB | 2.85 dB (ss_hot) |
+| mu, 0.5 to 20 GHz, four levels | above 1 | 1.112 | 1.102 (ss_hot) |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW (see below) | the row is at tt only; printed: 15.60 (ss_cold) to 30.34 mW (ff_hot) |
 | clock cycles from reset release to done | at most 40 | 34 | 34 |
-| Sdd21 before trim (reset code 1000), stretch | printed | 20.46 dB | 18.66 dB (ss_cold) to 21.95 dB (ff_hot) |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | 19.64 to 20.37 dB (mean 20.00) | clean-clone CI on 378265b (row gain_cal_mc) |
+| Sdd21 before trim (reset code 1000), stretch | printed | 20.47 dB | 18.70 dB (ss_cold) to 21.93 dB (ff_hot) |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds at tt | 18.5 to 21.5 dB | 19.65 to 20.38 dB (mean 19.95) | clean-clone CI on cd5d323 (row gain_cal_mc) |
 | noise figure at tt, stretch | at most 3.5 dB | 2.64 dB | |
-| common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) |
+| common-mode mu, 0.5 to 20 GHz, four levels, ideal supplies (project row) | above 1 | 1.113 | 1.103 (ss_hot) |
 | adjacent levels at trim codes 2, 5, 9, 13, with the legs' metal (project rows) | 2.8 to 5.2 dB | 3.66 to 4.35 dB | 3.16 dB (ss_hot) to 4.82 dB (ff_cold) |
 | stage bias reference's start-up, 1 us after a 1 us supply ramp (project row) | at least 95% | 100% | 100% |
-| Sdd22 over the band, four levels (printed) | | -2.89 dB | -2.54 dB (ff_cold) |
-| Scc21 at 4.5 GHz, top level (printed) | | 17.99 dB | 17.85 (ff_cold) to 18.58 dB (ss_hot) |
+| Sdd22 over the band, four levels (printed) | | -2.87 dB | -2.51 dB (ff_cold) |
+| Scc21 at 4.5 GHz, top level (printed) | | 18.00 dB | 18.00 (ss_cold) to 18.93 dB (ff_hot) |
 
-Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.93, 15.86, 11.76 and 7.96 dB. The
+Sdd21 at 4.5 GHz at the four levels at tt after trim: 19.94, 15.86, 11.77 and 7.96 dB. The
 stages are pseudo-differential; the cross-coupled neutralisation MIMs of stage 2 lower the
 common-mode gain (Scc21) about 2 dB under the differential, and the output is matched only by
 Co and Ld2 (Sdd22 about -2.5 to -3 dB); a receiver behind the LNA sees that.
 
-The trim codes over the corners are 4 (ff_cold), 4 (ff_hot), 7 (tt), 11 (ss_cold) and 12
-(ss_hot). Eight mismatch seeds at ss_hot end at codes 12 to 14 (Sdd21 20.36 to 21.13 dB, least step 3.13 dB) and at ff_cold at codes 4 to 6 (19.37 to 20.07 dB) (build/x/rf-mc). On commit fb325da, before the comparator and threshold change, the
-codes were 4, 4, 7, 10 and 11. At the MOS corners paired
+The trim codes over the corners are 5 (ff_cold), 5 (ff_hot), 7 (tt), 11 (ss_cold) and 12
+(ss_hot). Eight mismatch seeds at ss_hot end at codes 12 to 14 (Sdd21 20.46 to 21.11 dB,
+mean 20.83, least step 3.14 dB) and at ff_cold at codes 4 to 7 (19.39 to 20.06 dB, mean 19.78)
+(build/rf-mc, on commit 78d3fc6 with the four blocks extracted; on cdcfdc5, with peak_det and
+strongarm on their schematics, 20.36 to 21.13 and 19.37 to 20.07 dB). On commit fb325da,
+before the comparator and threshold change, the codes were 4, 4, 7, 10 and 11. At the MOS corners paired
 with the opposite resistor corners (signoff/range.toml: ss, 1.08 V, 85 C with res, cap and hbt
 at bcs; ff, 1.32 V, -20 C with them at wcs) the search ends at code 12 (20.61 dB, 28.06 mW)
 and code 4 (19.34 dB, 17.97 mW), none saturated. `make range` (signoff/range.toml: Sdd21 at 4.5 GHz at every
@@ -143,8 +146,41 @@ machine and with ../shared beside the clone, the run took 1,665 s (27.8 minutes)
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
 `signoff run signoff/lna_vga.toml` (zero DRC errors, LVS match, its adjacent-level step rows
-on the block alone at five corners: 3.38 to 4.54 dB). What is not met yet, and every part not built
-yet, is listed in signoff/pending, which CI prints.
+on the block alone at five corners: 3.38 to 4.54 dB). peak_det passes `signoff run
+signoff/peak_det.toml` (zero DRC errors, LVS match, its detection-law slope on the extracted
+block alone, 4.42 (ss_hot) to 5.15 mV/dB (ss_cold) against 4.0 to 6.5, and a crossed follower
+gate caught by LVS), and strongarm `signoff run signoff/strongarm.toml` (zero DRC errors, LVS
+match, the decision's sense and time at +-1 mV after a 3 mV strobe of the other sign, 1139
+(ff_cold) to 2687 ps (ss_hot) against 4000, and a crossed preamp segment caught by LVS), in
+the clean-clone CI on cd5d323; docs/blocks/peak_det.md and docs/blocks/strongarm.md describe
+their layouts (docs/layout_peak_det.png, docs/layout_strongarm.png). What is not met yet, and
+every part not built yet, is listed in signoff/pending, which CI prints.
+
+### Mismatch on the drawn calibration path
+
+`make offset` (the det_offset bench: the comparator's input offset with the detector as its
+source, followers, sinks and comparator together, 8 seeds at tt, ss_hot and ff_cold, both
+blocks extracted; commit 78d3fc6, 28 minutes on 8 cores) gives a sigma of 0.78 (tt), 0.72
+(ss_hot) and 0.93 mV (ff_cold), means +0.13, +0.09 and +0.19 mV; on the schematics at tt it
+was 0.66 mV. `make offset-sigma` writes them to dryad_step/det_offset.json, and the model's
+offset term takes each corner's measured sigma (the largest, 0.93 mV, at ss_cold and ff_hot,
+which are not run) in place of the Pelgrom estimate: 3 sigma is about 0.5 dB at the
+detector's 4.4 to 5.2 mV/dB.
+
+### Supply, decoupling and package
+
+The top carries on-chip decoupling of the kit's MIM: 7.5 pF on vdda with 29.4 pF more behind
+10 ohm of rppd, 2.4 pF on vddd with 7.5 pF behind 20 ohm (31,200 um2 of MIM, counted in the
+datasheet's area). benches/package.sp puts the chip behind 1 nH + 0.05 ohm bondwires on
+vdda, vddd and ground, with every port and board source on the board's ground at the far end
+of the ground wire. In the clean-clone CI on cd5d323 the differential two-port is stable with
+the package (pkg_mu_dd 1.102 (ss_hot) to 1.124 (ff_cold), codes 15 and 0 at the four levels),
+but the common mode is not: pkg_mu_cc -0.53 to -0.62 at code 15, top level, and a 50 mV step
+on the board's vdda leaves a 4 GHz ring of 27 to 112 % of the step 50 to 100 ns later. The
+common-mode current of the inputs and outputs closes through the one ground bondwire, and
+with Scc21 near 18 dB that loop has gain: the pseudo-differential stages have no
+common-mode rejection, and stage 1 needs a tail current source. The three rows are on
+signoff/pending with the attempts in docs/attempts/pkg-1.md to pkg-3.md.
 
 ## Model, logic and flow
 
@@ -174,8 +210,12 @@ input compression point of -17.6 dBm at tt (stretch row p1db, at least -22 dBm; 
   0.085 mV within 1 ns at the five corners (kick bench, row kick_tran, at most 0.2 mV; 2.34 mV
   at tt before).
 - The threshold. vref = 0.650 V puts the threshold half a step and the tone's large-signal
-  term above 20 dB: trimmed Sdd21 19.93 (tt), 20.24 (ss_cold), 20.80 (ss_hot), 19.55
-  (ff_cold) and 20.24 dB (ff_hot), mean 20.15 dB over the five corners (rf-C). With eight mismatch seeds at ss_hot (20.36 to 21.13 dB, mean 20.70) and at ff_cold (19.37 to 20.07 dB, mean 19.74; build/x/rf-mc), the 21 runs have a mean of 20.20 dB and a standard deviation of 0.52 dB; with the eight tt seeds of the clean-clone CI on 378265b (19.64 to 20.37 dB) the 29 runs have a mean of 20.15 dB and a standard deviation of 0.47 dB.
+  term above 20 dB: trimmed Sdd21 19.94 (tt), 20.28 (ss_cold), 20.84 (ss_hot), 20.01
+  (ff_cold) and 20.66 dB (ff_hot), mean 20.34 dB over the five corners, and 19.65 to 20.38 dB
+  over the eight tt seeds (mean 19.95), all in the clean-clone CI on cd5d323. With the eight
+  seeds at ss_hot (20.46 to 21.11 dB, mean 20.83) and at ff_cold (19.39 to 20.06 dB, mean
+  19.78; build/rf-mc on 78d3fc6) the 29 runs have a mean of 20.22 dB and a standard deviation
+  of 0.51 dB (19.39 to 21.11 dB).
 - The model's search. The model bench also runs the top's search on transistors and sets the
   model's own search against it: the same code at tt, ff_cold and ff_hot, one code lower at
   ss_cold and ss_hot (row model_code met; row model_gain missed there by 0.48 and 0.37 dB).

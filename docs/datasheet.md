@@ -22,17 +22,21 @@ schematic or the model.
 
 | run | what it is |
 |---|---|
-| rf-5c | `signoff sim signoff/dryad_step.toml rf --corner C --samples 0 --out build/x/rf-C` at the five corners, on the circuit of commit cdcfdc5 (2026-12-24): the whole circuit with its logic, the power-up search in a transient at benches/tone_tran.inc's setting, then S-parameters at the four levels and .noise at the top level at the code found |
-| rf-mc | the same bench with eight fixed mismatch seeds: at ss_hot and ff_cold in `--samples 8 --out build/x/rf-mc` on the circuit of cdcfdc5; at tt in the clean-clone CI on commit 378265b (row gain_cal_mc) |
+| rf-5c | the rf bench at the five corners in `signoff run signoff/dryad_step.toml` of the clean-clone CI on commit cd5d323 (2026-12-25): the whole circuit with its logic, the power-up search in a transient at benches/tone_tran.inc's setting, then S-parameters at the four levels and .noise at the top level at the code found |
+| rf-mc | the same bench with eight fixed mismatch seeds: at tt in the clean-clone CI on cd5d323 (row gain_cal_mc); at ss_hot and ff_cold in `signoff sim signoff/dryad_step.toml rf --corner ss_hot,ff_cold --samples 8 -j 8 --out build/rf-mc` on commit 78d3fc6 (2026-12-25, the four blocks extracted, before the one-shot change of docs/failures.md) |
+| offset | `make offset` on commit 78d3fc6: the det_offset bench, the comparator's input offset with the detector as its source, 8 seeds at tt, ss_hot and ff_cold, peak_det and strongarm extracted (dryad_step/det_offset.json) |
+| package | the package bench (benches/package.sp) at the five corners in the clean-clone CI on cd5d323: 1 nH + 0.05 ohm bondwires on vdda, vddd and ground, the on-chip decoupling, mixed-mode S-parameters at codes 15 and 0 and the four levels, a 50 mV step on the board's vdda |
 | range | `make range` on commit fb325da, before the comparator's sampling front and vref 0.650 V: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners; Sdd11 at codes 0 and 15 from the range bench at tt and ss_cold on the circuit of 6909cbd (build/x/range-C) |
 | drift | `make drift` on commit fb325da, before the comparator's sampling front and vref 0.650 V: the search at one end of -20 to 85 C, the gain at the other |
 | model-5c | `signoff sim signoff/dryad_step.toml model --corner C --samples 0 --out build/x/model-C` at the five corners on the circuit of cdcfdc5: block simulations at each corner give the model's parameters; the top on transistors in sp at 4.5 GHz at the model's trim code is set against it; the bench also runs the top's search on transistors and sets the model's own search against it |
 | tone, kick, ctrl, bias_dac, powerup | `signoff sim signoff/dryad_step.toml BENCH --corner C --samples 0 --out build/x/BENCH-C` (powerup: build/x/pu-C, tt and ss_cold, on the circuit of cdcfdc5): tone on commit e3625ab, kick on the circuit of cdcfdc5, ctrl at tt on 6909cbd, bias_dac on 6909cbd (the bias is unchanged since) |
 | logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 378265b |
 
-In all of these lna_in and lna_vga are their extracted layouts (capacitance only, with the
-drawn metal's series resistance added from the layout script's estimate) and every other
-block is its schematic with estimated wire loads. The logic is its synthesised cell netlist:
+In rf-5c, rf-mc, offset, package and model-5c the four drawn blocks (lna_in, lna_vga,
+peak_det and strongarm) are their extracted layouts (capacitance only, with the drawn metal's
+series resistance added from each layout script's estimate); in the older runs (range,
+drift, and the runs on cdcfdc5 and before) peak_det and strongarm were their schematics.
+Every other block is its schematic with estimated wire loads. The logic is its synthesised cell netlist:
 its pin cells on transistors and the gates between them as XSPICE events.
 
 ## Operating conditions
@@ -103,42 +107,48 @@ with best-case passives) where the figure is closest to its limit.
 
 | row | limit | tt | worst (corner) | source, run |
 |---|---|---|---|---|
-| Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.93 dB | 19.55 dB (ff_cold) to 20.80 dB (ss_hot) | extracted, rf-5c |
-| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.64 to 20.37 dB (mean 20.00) | ss_hot 20.36 to 21.13 dB, ff_cold 19.37 to 20.07 dB | extracted, rf-mc |
-| least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.06 dB | 18.89 dB (ff_cold) | extracted, rf-5c |
-| adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.19 dB (ss_hot), 4.79 dB (ff_cold) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz, top level, after trim | 18.5 to 21.5 dB | 19.94 dB | 19.94 dB (tt) to 20.84 dB (ss_hot) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz after trim, eight mismatch seeds | 18.5 to 21.5 dB | 19.65 to 20.38 dB (mean 19.95) | ss_hot 20.46 to 21.11 dB, ff_cold 19.39 to 20.06 dB | extracted, rf-mc |
+| least Sdd21 over 4.2 to 4.8 GHz, top level | at least 16 dB | 19.11 dB | 19.00 dB (ss_cold) | extracted, rf-5c |
+| adjacent levels apart over the band | 2.8 to 5.2 dB | 3.76 to 4.31 dB | 3.20 dB (ss_hot), 4.78 dB (ff_cold) | extracted, rf-5c |
 | greatest Sdd11 over the band, four levels | at most -7 dB | -10.01 dB | -9.78 dB (ss_cold) | extracted, rf-5c |
-| noise figure over the band, top level (.noise estimate) | at most 4.5 dB (3.5 dB stretch at tt) | 2.64 dB | 2.85 dB (ff_hot, ss_hot) | extracted, rf-5c |
-| mu, differential, 0.5 to 20 GHz, four levels | above 1 | 1.113 | 1.103 (ss_hot) | extracted, rf-5c |
-| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW | (row at tt only) 15.60 mW (ss_cold) to 29.37 mW (ff_hot) | extracted, rf-5c |
+| noise figure over the band, top level (.noise estimate) | at most 4.5 dB (3.5 dB stretch at tt) | 2.64 dB | 2.85 dB (ss_hot) | extracted, rf-5c |
+| mu, differential, 0.5 to 20 GHz, four levels | above 1 | 1.112 | 1.102 (ss_hot) | extracted, rf-5c |
+| supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW | (row at tt only) 15.60 mW (ss_cold) to 30.34 mW (ff_hot) | extracted, rf-5c |
 | clock cycles from reset release to done | at most 40 | 34 | 34 | extracted, rf-5c |
-| Sdd21 at 4.5 GHz before trim (code 1000) | printed | 20.46 dB | 18.67 dB (ss_cold) to 21.95 dB (ff_hot) | extracted, rf-5c |
+| Sdd21 at 4.5 GHz before trim (code 1000) | printed | 20.47 dB | 18.70 dB (ss_cold) to 21.93 dB (ff_hot) | extracted, rf-5c |
 | model against transistors, Sdd21 at 4.5 GHz, four levels | at most 1 dB | 0.003 dB | 0.004 dB (ss_cold) | model and extracted, model-5c |
 | input 1 dB compression, top level (stretch, at tt) | at least -22 dBm | -17.6 dBm | printed: -25.2 dBm (ss_hot), -22.9 dBm (ss_cold) | model, model-5c |
 | control logic bench, failed checks | 0 | 0 of 11,150 | | RTL in Icarus around the model's gain curves, logic |
 | outputs unknown after reset | 0 | 0 (272 checks) | | RTL and cell netlist in Icarus, logic |
 | logic's worst setup / hold slack, routed, slow and fast, 5% derate | at least 0 ns | 0.223 ns (slow) / 0.116 ns (fast) | | OpenROAD, flow |
 | logic's routing violations (DRC, antenna, open nets) | 0 | 0 | | OpenROAD, flow |
-| common-mode mu, 0.5 to 20 GHz, four levels (project row) | above 1 | 1.114 | 1.104 (ss_hot) | extracted, rf-5c |
+| common-mode mu, 0.5 to 20 GHz, four levels, ideal supplies (project row) | above 1 | 1.113 | 1.103 (ss_hot) | extracted, rf-5c |
+| differential mu with the package, codes 15 and 0, four levels (project row) | above 1 | 1.112 | 1.102 (ss_hot) | extracted, package |
+| common-mode mu with the package (project row) | above 1 | -0.59 | -0.62 (ff_cold); not met | extracted, package |
+| ringing 50 to 100 ns after a 50 mV step on the board's vdda (project row) | at most 1 % of the step | 58 % | 112 % (ff_cold); not met | extracted, package |
 | a -40 dBm tone's output fundamental in the search's transient less AC Sdd21 (project row) | within 0.05 dB | +0.006 dB | -0.026 dB (ss_hot) | extracted, tone |
 | det - rep moved by a comparator strobe within 1 ns (project row) | at most 0.2 mV | 0.060 mV | 0.085 mV (ff_cold) | schematic, kick |
 
-The gain at the four levels at tt after trim is 19.93, 15.86, 11.76 and 7.96 dB at 4.5 GHz
+The gain at the four levels at tt after trim is 19.94, 15.86, 11.77 and 7.96 dB at 4.5 GHz
 (rf-5c). The plots below show them over 0.5 to 20 GHz.
 
 ## Trim code, range and mismatch
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trim code found (rf-5c) | 7 | 11 | 12 | 4 | 4 |
-| Sdd21 before trim, code 1000 (dB) | 20.46 | 18.66 | 19.09 | 21.44 | 21.95 |
-| Sdd21 after trim (dB) | 19.93 | 20.24 | 20.80 | 19.55 | 20.24 |
+| trim code found (rf-5c) | 7 | 11 | 12 | 5 | 5 |
+| Sdd21 before trim, code 1000 (dB) | 20.47 | 18.70 | 19.13 | 21.42 | 21.93 |
+| Sdd21 after trim (dB) | 19.94 | 20.28 | 20.84 | 20.01 | 20.66 |
 | the top's search in the model bench: code, Sdd21 (model-5c) | 7, 19.93 | 11, 20.24 | 12, 20.80 | 4, 19.55 | 4, 20.24 |
 | the model's own search: code (model-5c) | 7 | 10 | 11 | 4 | 4 |
 
-With eight mismatch seeds the search ends at codes 12 to 14 at ss_hot and 4 to 6 at ff_cold
-(rf-mc). The trimmed gain's mean over the five corners and those sixteen seeds is 20.20 dB,
-its standard deviation 0.52 dB (19.37 to 21.13 dB). The eight tt seeds end at 19.64 to 20.37 dB (mean 20.00 dB, row gain_cal_mc in the clean-clone CI on commit 378265b); with them the 29 runs have a mean of 20.15 dB and a standard deviation of 0.47 dB, within 0.15 dB of 20 dB. At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
+With eight mismatch seeds the search ends at codes 12 to 14 at ss_hot (20.46 to 21.11 dB,
+mean 20.83) and 4 to 7 at ff_cold (19.39 to 20.06 dB, mean 19.78) (rf-mc). The eight tt seeds
+end at codes 6 to 8, 19.65 to 20.38 dB (mean 19.95 dB, row gain_cal_mc). Over the five
+corners and the 24 seeds the 29 runs have a mean of 20.22 dB and a standard deviation of
+0.51 dB (19.39 to 21.11 dB), within 0.22 dB of 20 dB; the five corners alone have a mean of
+20.34 dB. At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
 85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
 none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
 The input match holds over the whole trim range: the greatest Sdd11 over 4.2 to 4.8 GHz at
@@ -160,7 +170,7 @@ Stage 1's current a side over the 16 codes (bias_dac bench on the schematic,
 
 lna_in's drawn DC paths are rated for 8.5 mA a side (layout/draw.py prints each path against
 the kit's LEF rating and stops above it; its narrowest path is rated 8.64 mA). The search
-never goes there: its codes are 4 to 14 over the corners and seeds above (4 at ff_hot). The override is
+never goes there: its codes are 4 to 14 over the corners and seeds above (5 at ff_hot). The override is
 limited: with trim_ovr = 1, a code above 9 at the fast corner hot (1.32 V, 85 C) puts stage 1
 over 8.5 mA a side (8.70 mA at code 10, 10.37 mA at code 15), so at a fast, hot, high-supply
 part the override must stay at codes 0 to 9. At the other four corners every code is inside
@@ -168,16 +178,24 @@ the rating.
 
 ## Output match, common mode and stability
 
-The output is matched by Co and Ld2 alone: Sdd22 is -2.89 dB at tt and -2.54 dB at worst
+The output is matched by Co and Ld2 alone: Sdd22 is -2.87 dB at tt and -2.51 dB at worst
 (ff_cold) over the band, so a receiver behind the LNA must tolerate it. The stages are
-pseudo-differential. Scc21 at 4.5 GHz is 17.99 dB at tt (17.52 to 18.54 dB over the corners),
-about 2 dB under the differential gain, and the common-mode two-port is stable (mu above
-1.10 from 0.5 to 20 GHz). All from rf-5c.
+pseudo-differential. Scc21 at 4.5 GHz is 18.00 dB at tt (18.00 to 18.93 dB over the corners),
+about 2 dB under the differential gain. On ideal supplies the common-mode two-port is stable
+(mu above 1.10 from 0.5 to 20 GHz; rf-5c). With the package (1 nH bondwires on vdda, vddd and
+ground, the on-chip decoupling; package run) the differential two-port stays stable (mu 1.102
+to 1.124 at codes 15 and 0 and the four levels), but the common mode is not: mu -0.53 (ss_hot)
+to -0.62 (ff_cold) at code 15, top level, near 4.3 GHz, and a 50 mV step on the board's vdda
+rings on (27 to 112 % of the step 50 to 100 ns after it). The common-mode currents of the
+inputs and outputs share the one ground bondwire, and the bench's common mode was stable only
+with under about 1 pH of shared ground, which no package gives: the part is not stable in
+the common mode in such a package until stage 1 gets common-mode rejection (a tail current
+source; signoff/pending, docs/attempts/pkg-1.md to pkg-3.md).
 
 ## Power
 
-The supply power after trim is 20.48 mW at tt, with the detector and comparator powered
-down (rf-5c). It rises to 29.37 mW at ff_hot, because stage 1 and part of stage 2 are biased
+The supply power after trim is 20.49 mW at tt, with the detector and comparator powered
+down (rf-5c). It rises to 30.34 mW at ff_hot, because stage 1 and part of stage 2 are biased
 from a reference that rises with temperature and falls with the poly resistance, which is what
 holds the trimmed gain. The figure leaves out the logic's internal current, which the XSPICE
 gates do not draw; the ctrl bench, with the logic all on transistors, measured 6.3 uW at tt
@@ -273,13 +291,13 @@ The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UW
 |---|---|---|
 | process | 0.13 um CMOS | SG13G2 sg13_lv (130 nm) |
 | band | 4.2 to 4.8 GHz | 4.2 to 4.8 GHz |
-| gain levels | 28.5 to 16 dB, about 4 dB steps | 19.93 to 7.96 dB, four levels, 3.76 to 4.31 dB steps |
+| gain levels | 28.5 to 16 dB, about 4 dB steps | 19.94 to 7.96 dB, four levels, 3.76 to 4.31 dB steps |
 | S11 | under -9 dB | under -10.01 dB |
 | noise figure | 2.3 to 3.7 dB (four levels) | 2.64 dB at most, top level |
 | input 1 dB compression | -10 dBm (at its level 100) | -17.6 dBm (model, top level) |
 | IIP3 | -2 dBm | not simulated |
-| power | 21.6 mW | 20.48 mW |
-| gain trim over corners | none | 4-bit search, 19.55 to 20.80 dB over five corners |
+| power | 21.6 mW | 20.49 mW |
+| gain trim over corners | none | 4-bit search, 19.94 to 20.84 dB over five corners |
 | area | 0.9 mm2 with ESD pads | 0.197 mm2: the four drawn blocks, the logic and the decoupling MIM; coils outside |
 
 ## Not met or not checked
@@ -290,9 +308,11 @@ The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UW
 - The calibration budget rows cal_onchip (1.12 to 1.64 dB against 1.0) and cal_worst (1.48 to
   1.99 dB against 1.5, met at tt), and the model's trimmed gain against the transistors' at
   ss_cold and ss_hot (model_gain): signoff/pending, with the attempts in docs/failures.md.
-- The supplies are ideal in every bench: no on-chip decoupling, no package (signoff/pending,
-  review-C6).
-- Power is at most 24 mW at tt only, as the specification sets it; at ff_hot it is 29.37 mW.
+- With the package (1 nH bondwires, one ground wire) the common mode is not stable (mu
+  -0.53 to -0.62, a ring after a supply step that lasts past 50 ns): signoff/pending, rows
+  pkg_mu_cc, pkg_step_ring and pkg_step_growth, three attempts in docs/attempts/pkg-1.md to
+  pkg-3.md. Every other bench runs on ideal supplies with the on-chip decoupling.
+- Power is at most 24 mW at tt only, as the specification sets it; at ff_hot it is 30.34 mW.
 - The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 - IIP3 and the full large-signal response are not simulated; compression comes from the model.
 - The top level is not drawn; wire loads are estimates, and the drawn metal's resistance is an

@@ -604,3 +604,9 @@ off the pulse, and the clamps, with no margin at ss_cold, no longer pulled det a
 their level. Fix: 1.5 um between the two bands (3.7 fF; at 2 um and at 3 um wk ran into ground somewhere in the drawing,
 which LVS caught) and Ck 16.5 um (0.41 pF) instead of 14.1 um, in the schematic and the
 layout. With the gap alone the quiet det - rep at ss_cold was +2.70 mV.
+## The model's comparator-offset deck read q before the drawn comparator decided
+With strongarm extracted, the model bench stopped at ss_cold and ss_hot ("q is 1 at -5 mV and
+1 at +5 mV"; clean-clone CI on cd5d323): its offset deck strobed 2.4 ns high and read q at
+4.5 ns, 2.5 ns after the edge, while the drawn comparator decides in 2.57 (ss_cold) and 2.69 ns
+(ss_hot) (strongarm_tdec). Fix: the deck strobes 5 ns high, as the top's cmp_clk, and reads q
+at 8 ns, after the strobe has fallen and the SR latch holds the decision.
