@@ -134,14 +134,19 @@ gated clock stay still (ctrl at tt, `signoff sim signoff/dryad_step.toml ctrl --
 --samples 0 --out build/x/ctrl-tt`: ctrl_after_done_clk_inv_toggles 1, _clk_en_toggles 0,
 _gclk_toggles 0, peak-to-peak over 190 to 210 ns against half the supply).
 
-The clean-clone `.ci/run` on commit 378265b (an empty HOME, 8 cores; no copy of ../shared
-beside the clone, so signoff printed the lock check as N/A) ended with exit 0 in 4,325 s (72
-minutes) while three other jobs ran on the same machine (load average 10 to 14 for most of
-it), so that time is not the CI's own: pytest 245 passed and 3 listed misses (xfail); the
-top's rows took 3,130 s and its three faults, each caught, 1,137 s; lna_in and lna_vga SIGNOFF
-PASS, dryad_step SIGNOFF OPEN with only model_gain, cal_worst and cal_onchip failing, all three
-on signoff/pending. The eight tt seeds gave 19.64 to 20.37 dB there. On 1ea1e76, alone on the
-machine and with ../shared beside the clone, the run took 1,665 s (27.8 minutes).
+The clean-clone `.ci/run` on commit 369364f (2026-12-25: an empty HOME, 8 cores, a copy of
+../shared beside the clone, nothing else running) ended with exit 0 in 4,304 s (71.7
+minutes): pytest 280 passed and 3 listed misses (xfail); lna_in, lna_vga, peak_det and
+strongarm SIGNOFF PASS; dryad_step SIGNOFF OPEN, failing only on the rows of
+signoff/pending (model_gain, cal_worst, cal_onchip and the three package rows), its lock
+compared. The top's rows took 3,028 s of it and its three faults, each caught, 1,202 s, with
+peak_det's law_slope at five corners on one core (2,844 s) beside them, so the CI takes about
+2.4 times the 30 minutes aimed at (signoff/pending, review-L4): the rf bench over five
+corners and eight seeds, the powerup, model and package benches are most of it.
+The run before it, on cd5d323, gave the same rf, kick, tone, powerup and package figures and
+failed only where the model bench stopped at ss_cold and ss_hot (docs/failures.md). On
+1ea1e76, with only lna_in and lna_vga drawn and no package bench, the run took 1,665 s (27.8
+minutes).
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes
@@ -206,9 +211,10 @@ input compression point of -17.6 dBm at tt (stretch row p1db, at least -22 dBm; 
   corners (row tone_tran: -0.026 to +0.011 dB). Gear at 8 ps, which the rf bench had, read
   up to 0.4 dB low at ss_hot (docs/failures.md).
 - The comparator's kick. The comparator samples det and rep onto two equal 2 pF caps and
-  opens its switches before its preamp turns on, so a strobe moves det - rep by 0.053 to
-  0.085 mV within 1 ns at the five corners (kick bench, row kick_tran, at most 0.2 mV; 2.34 mV
-  at tt before).
+  opens its switches before its preamp turns on, so a strobe moves det - rep by 0.077 to
+  0.137 mV within 1 ns at the five corners with both blocks extracted (kick bench, row
+  kick_tran, at most 0.2 mV, clean-clone CI on cd5d323; 0.053 to 0.085 mV with their
+  schematics, 2.34 mV at tt before the sampling front).
 - The threshold. vref = 0.650 V puts the threshold half a step and the tone's large-signal
   term above 20 dB: trimmed Sdd21 19.94 (tt), 20.28 (ss_cold), 20.84 (ss_hot), 20.01
   (ff_cold) and 20.66 dB (ff_hot), mean 20.34 dB over the five corners, and 19.65 to 20.38 dB
@@ -217,21 +223,23 @@ input compression point of -17.6 dBm at tt (stretch row p1db, at least -22 dBm; 
   19.78; build/rf-mc on 78d3fc6) the 29 runs have a mean of 20.22 dB and a standard deviation
   of 0.51 dB (19.39 to 21.11 dB).
 - The model's search. The model bench also runs the top's search on transistors and sets the
-  model's own search against it: the same code at tt, ff_cold and ff_hot, one code lower at
-  ss_cold and ss_hot (row model_code met; row model_gain missed there by 0.48 and 0.37 dB).
-  The residual calibration error has a measured large-signal term (-0.50 to +0.34 dB over the
-  corners) and a one-sided quantisation term; its on-chip worst-case sum is 1.12 to 1.64 dB
-  (row cal_onchip, at most 1.0) and the whole sum with the datasheet's calibration source
-  (tone within +/-0.1 dB, VSWR 1.25) 1.48 to 1.99 dB (row cal_worst, at most 1.5, met at tt).
-  Both rows are on signoff/pending: the offsets at 3 sigma (0.47 to 0.75 dB) and the
-  large-signal term's spread over the corners leave more than 1.0 dB on the chip
-  (docs/datasheet.md, "Residual calibration error").
+  model's own search against it: the same code at tt and ss_hot, one code lower at ss_cold,
+  ff_cold and ff_hot (row model_code met; row model_gain missed there by 0.48, 0.48 and
+  0.44 dB, where the transistors' last decision came within 0.5 mV of zero). The residual
+  calibration error has a measured large-signal term (-0.47 to +0.33 dB over the corners), a
+  one-sided quantisation term and the measured offset (above); its on-chip worst-case sum is
+  1.08 to 1.66 dB (row cal_onchip, at most 1.0) and the whole sum with the datasheet's
+  calibration source (tone within +/-0.1 dB, VSWR 1.25) 1.45 to 2.01 dB (row cal_worst, at
+  most 1.5, met at tt), model bench in the clean-clone CI on 369364f. Both rows are on
+  signoff/pending: the offsets at 3 sigma (0.55 to 0.72 dB) and the large-signal term's
+  spread over the corners leave more than 1.0 dB on the chip (docs/datasheet.md, "Residual
+  calibration error").
 - Power-up. The tap to vr2 is 40.6 kOhm, so vdb and vr2 relax with one time constant in reset
   (about 0.40 us after a step of vref at tt). The powerup bench ramps vdda, vddd, iref and vref
   from 0 V in 1 us, releases rst_n after the datasheet's least reset hold of 4.0 us and runs
   the search, as a restart (a coarse deck for the ramp and hold, then the search from its
   node voltages at the search's setting), against the search from a settled start: the same
-  code at tt (7) and ss_cold (11) (build/x/pu-C; row powerup_code at five corners in CI).
+  code at all five corners (7, 11, 12, 5, 5; row powerup_code in the clean-clone CI on cd5d323).
   After a 2.0 us hold ss_cold searched two codes high, after 3.0 us one (docs/failures.md).
 
 The logic bench (benches/logic.py) runs the RTL in Icarus under cocotb with a comparator that
@@ -290,6 +298,16 @@ five corners). Fewer taps on the gate lines trade a little resistance for less c
 the gates, which the input match counts (docs/failures.md, "Gate straps loaded the input
 match"). The drawn stage-1 paths are sized for 8.5 mA a side against the kit's DC current
 ratings; layout/draw.py prints each against its rating and stops if one is over.
+
+peak_det and strongarm are extracted the same way: layout/peak_det.py and layout/strongarm.py
+print and write their series metal (build/gds/wire_estimate_peak_det.json and
+_strongarm.json) and scripts/wire_series.py puts it between each listed net and its pins: in
+peak_det the gate lines of the followers and the replica (8.1 to 8.5 ohm) and det and rep
+between the hold caps and the followers (8.3 ohm); in strongarm the sampled nodes to the
+preamp's gates (30.4 and 30.8 ohm), its drains to the latch inputs (34.0 and 34.1 ohm) and
+the latch outputs (9.2 and 9.3 ohm). With the followers' 0.235 pF, 8 ohm is 0.05 rad at
+4.5 GHz (0.1 % of the gate amplitude); in strongarm the wires add, by estimate, tens of picoseconds to a
+1.1 to 2.7 ns decision. The blocks' documents give each figure's parts.
 
 ## Ports
 

@@ -28,7 +28,7 @@ schematic or the model.
 | package | the package bench (benches/package.sp) at the five corners in the clean-clone CI on cd5d323: 1 nH + 0.05 ohm bondwires on vdda, vddd and ground, the on-chip decoupling, mixed-mode S-parameters at codes 15 and 0 and the four levels, a 50 mV step on the board's vdda |
 | range | `make range` on commit fb325da, before the comparator's sampling front and vref 0.650 V: Sdd21 at 4.5 GHz at every trim code, and the search, at ss_hot, ff_cold and the MOS corners paired with the opposite resistor corners; Sdd11 at codes 0 and 15 from the range bench at tt and ss_cold on the circuit of 6909cbd (build/x/range-C) |
 | drift | `make drift` on commit fb325da, before the comparator's sampling front and vref 0.650 V: the search at one end of -20 to 85 C, the gain at the other |
-| model-5c | `signoff sim signoff/dryad_step.toml model --corner C --samples 0 --out build/x/model-C` at the five corners on the circuit of cdcfdc5: block simulations at each corner give the model's parameters; the top on transistors in sp at 4.5 GHz at the model's trim code is set against it; the bench also runs the top's search on transistors and sets the model's own search against it |
+| model-5c | the model bench at the five corners in `signoff run signoff/dryad_step.toml` of the clean-clone CI on commit 369364f (2026-12-25): block simulations at each corner give the model's parameters; the top on transistors in sp at 4.5 GHz at the model's trim code is set against it; the bench also runs the top's search on transistors and sets the model's own search against it |
 | tone, kick, ctrl, bias_dac, powerup | `signoff sim signoff/dryad_step.toml BENCH --corner C --samples 0 --out build/x/BENCH-C` (powerup: build/x/pu-C, tt and ss_cold, on the circuit of cdcfdc5): tone on commit e3625ab, kick on the circuit of cdcfdc5, ctrl at tt on 6909cbd, bias_dac on 6909cbd (the bias is unchanged since) |
 | logic, flow | `signoff sim signoff/dryad_step.toml logic` and `flow` (no corners); the same figures in the clean-clone CI on commit 378265b |
 
@@ -117,7 +117,7 @@ with best-case passives) where the figure is closest to its limit.
 | supply power after trim, detector and comparator off | at most 24 mW at tt | 20.49 mW | (row at tt only) 15.60 mW (ss_cold) to 30.34 mW (ff_hot) | extracted, rf-5c |
 | clock cycles from reset release to done | at most 40 | 34 | 34 | extracted, rf-5c |
 | Sdd21 at 4.5 GHz before trim (code 1000) | printed | 20.47 dB | 18.70 dB (ss_cold) to 21.93 dB (ff_hot) | extracted, rf-5c |
-| model against transistors, Sdd21 at 4.5 GHz, four levels | at most 1 dB | 0.003 dB | 0.004 dB (ss_cold) | model and extracted, model-5c |
+| model against transistors, Sdd21 at 4.5 GHz, four levels | at most 1 dB | 0.004 dB | 0.004 dB (ss_cold) | model and extracted, model-5c |
 | input 1 dB compression, top level (stretch, at tt) | at least -22 dBm | -17.6 dBm | printed: -25.2 dBm (ss_hot), -22.9 dBm (ss_cold) | model, model-5c |
 | control logic bench, failed checks | 0 | 0 of 11,150 | | RTL in Icarus around the model's gain curves, logic |
 | outputs unknown after reset | 0 | 0 (272 checks) | | RTL and cell netlist in Icarus, logic |
@@ -127,8 +127,8 @@ with best-case passives) where the figure is closest to its limit.
 | differential mu with the package, codes 15 and 0, four levels (project row) | above 1 | 1.112 | 1.102 (ss_hot) | extracted, package |
 | common-mode mu with the package (project row) | above 1 | -0.59 | -0.62 (ff_cold); not met | extracted, package |
 | ringing 50 to 100 ns after a 50 mV step on the board's vdda (project row) | at most 1 % of the step | 58 % | 112 % (ff_cold); not met | extracted, package |
-| a -40 dBm tone's output fundamental in the search's transient less AC Sdd21 (project row) | within 0.05 dB | +0.006 dB | -0.026 dB (ss_hot) | extracted, tone |
-| det - rep moved by a comparator strobe within 1 ns (project row) | at most 0.2 mV | 0.060 mV | 0.085 mV (ff_cold) | schematic, kick |
+| a -40 dBm tone's output fundamental in the search's transient less AC Sdd21 (project row) | within 0.05 dB | +0.006 dB | -0.025 dB (ss_hot) | extracted, tone in the clean-clone CI on cd5d323 |
+| det - rep moved by a comparator strobe within 1 ns (project row) | at most 0.2 mV | 0.105 mV | 0.137 mV (ff_cold) | extracted (peak_det and strongarm too), kick in the clean-clone CI on cd5d323; 0.060 and 0.085 mV with their schematics |
 
 The gain at the four levels at tt after trim is 19.94, 15.86, 11.77 and 7.96 dB at 4.5 GHz
 (rf-5c). The plots below show them over 0.5 to 20 GHz.
@@ -140,8 +140,8 @@ The gain at the four levels at tt after trim is 19.94, 15.86, 11.77 and 7.96 dB 
 | trim code found (rf-5c) | 7 | 11 | 12 | 5 | 5 |
 | Sdd21 before trim, code 1000 (dB) | 20.47 | 18.70 | 19.13 | 21.42 | 21.93 |
 | Sdd21 after trim (dB) | 19.94 | 20.28 | 20.84 | 20.01 | 20.66 |
-| the top's search in the model bench: code, Sdd21 (model-5c) | 7, 19.93 | 11, 20.24 | 12, 20.80 | 4, 19.55 | 4, 20.24 |
-| the model's own search: code (model-5c) | 7 | 10 | 11 | 4 | 4 |
+| the top's search in the model bench: code, Sdd21 (model-5c) | 7, 19.94 | 11, 20.28 | 12, 20.84 | 5, 20.01 | 5, 20.66 |
+| the model's own search: code (model-5c) | 7 | 10 | 12 | 4 | 4 |
 
 With eight mismatch seeds the search ends at codes 12 to 14 at ss_hot (20.46 to 21.11 dB,
 mean 20.83) and 4 to 7 at ff_cold (19.39 to 20.06 dB, mean 19.78) (rf-mc). The eight tt seeds
@@ -216,34 +216,35 @@ the same runs' Sdd11):
 
 | term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| quantisation, one-sided: one code step under the threshold up to it | -0.01 / +0.52 | -0.23 / +0.26 | +0.18 / +0.55 | -0.03 / +0.48 | +0.54 / +1.01 |
-| large-signal term: detected level at the -30 dBm tone less the small-signal prediction, measured on the top's search | -0.29 | +0.01 | +0.34 | -0.50 | -0.43 |
-| detection law over -20 to 85 C | -0.15 / +0.21 | 0 / +0.29 | -0.29 / 0 | 0 / +0.53 | -0.53 / 0 |
-| offsets, followers, sinks, comparator pair and latch, 3 sigma | +/-0.57 | +/-0.47 | +/-0.61 | +/-0.56 | +/-0.75 |
+| quantisation, one-sided: one code step under the threshold up to it | +0.07 / +0.60 | -0.13 / +0.36 | +0.27 / +0.65 | +0.08 / +0.56 | +0.64 / +1.08 |
+| large-signal term: detected level at the -30 dBm tone less the small-signal prediction, measured on the top's search | -0.37 | +0.01 | +0.33 | -0.47 | -0.42 |
+| detection law over -20 to 85 C | -0.15 / +0.21 | 0 / +0.30 | -0.30 / 0 | 0 / +0.53 | -0.53 / 0 |
+| offsets, the whole path measured (followers, sinks, comparator; `make offset`), 3 sigma | +/-0.55 | +/-0.59 | +/-0.55 | +/-0.61 | +/-0.72 |
 | bias settling at the strobe | +/-0.09 | +/-0.16 | +/-0.13 | +/-0.04 | +/-0.07 |
-| on-chip sum, worst case (row cal_onchip, at most 1.0) | 1.12 | 1.19 | 1.64 | 1.13 | 1.39 |
+| on-chip sum, worst case (row cal_onchip, at most 1.0) | 1.08 | 1.42 | 1.66 | 1.28 | 1.45 |
 | tone level (+/-0.1 dB) | +/-0.10 | +/-0.10 | +/-0.10 | +/-0.10 | +/-0.10 |
-| source match (VSWR 1.25 against Sdd11) | +/-0.26 | +/-0.28 | +/-0.25 | +/-0.27 | +/-0.25 |
-| whole sum, worst case (row cal_worst, at most 1.5) | 1.48 | 1.57 | 1.99 | 1.50 | 1.74 |
+| source match (VSWR 1.25 against Sdd11) | +/-0.26 | +/-0.28 | +/-0.25 | +/-0.27 | +/-0.24 |
+| whole sum, worst case (row cal_worst, at most 1.5) | 1.45 | 1.80 | 2.01 | 1.64 | 1.79 |
 
 The rows cal_onchip and cal_worst are not met (signoff/pending): the offsets at 3 sigma
-(0.47 to 0.75 dB, a Pelgrom estimate from the kit's mismatch figures on the followers, the
-sinks, the comparator's pair and its latch referred through the preamp's gain of about 3.5)
-and the spread of the large-signal term over the corners (-0.50 to +0.34 dB) leave the
-worst-case sum over 1.0 dB on the chip at every corner. A common shift of the threshold cannot
-take it under: at ss_hot the on-chip window is 2.16 dB wide. The root-sum-square of the
-on-chip terms is well under the worst case. The offsets term is a Pelgrom estimate on schematics; the
-whole path's offset measured with the detector driving the comparator over eight mismatch
-seeds at tt is smaller: sigma 0.66 mV, about 0.4 dB at 3 sigma against the estimate's 0.57 dB
-(`make offset` at tt, build/x/offset; docs/blocks/strongarm.md).
+(0.55 to 0.72 dB: the whole path's offset, followers, sinks and comparator with the detector
+as its source, measured over 8 seeds on the extracted blocks, sigma 0.78 mV at tt, 0.72 mV at
+ss_hot, 0.93 mV at ff_cold and taken as 0.93 mV at ss_cold and ff_hot, which are not run;
+offset run, dryad_step/det_offset.json) and the spread of the large-signal term over the
+corners (-0.47 to +0.33 dB) leave the worst-case sum over 1.0 dB on the chip at every corner.
+A common shift of the threshold cannot take it under: at ss_hot the on-chip window is -0.37
+to +1.66 dB, 2.03 dB wide. The root-sum-square of the on-chip terms is well under the worst
+case. The measured sigma is close to the Pelgrom estimate that the model used before (0.47
+to 0.75 dB at 3 sigma over the corners); on the schematics at tt the same bench gave
+0.66 mV.
 
 The model's own search (its gain curve and detector law, the large-signal parts from its
-stage sweeps and a detector deck at the tone) lands on the transistors' code at tt, ff_cold
-and ff_hot and one code lower at ss_cold and ss_hot (row model_code, within one, met at five
-corners; row model_gain, within 0.3 dB, missed at ss_cold by 0.48 and at ss_hot by 0.37 dB,
-signoff/pending): there one of the transistors' decisions came with det - rep within about
-1 mV of zero (-0.14 mV at ss_cold's last strobe, +0.99 mV at ss_hot's), and the model's det - rep
-at the strobes is 0.7 to 2.0 mV from the transistors' over the five corners.
+stage sweeps and a detector deck at the tone) lands on the transistors' code at tt and
+ss_hot and one code lower at ss_cold, ff_cold and ff_hot (row model_code, within one, met at
+five corners; row model_gain, within 0.3 dB, missed at ss_cold by 0.48, at ff_cold by 0.48
+and at ff_hot by 0.44 dB, signoff/pending): at each of those the transistors' last decision
+came with det - rep within about 0.5 mV of zero (-0.51, -0.48 and -0.18 mV), and the model's
+det - rep at the strobes is 0.7 to 2.5 mV from the transistors' over the five corners.
 
 ## Area
 
