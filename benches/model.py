@@ -374,7 +374,8 @@ class Decks:
         return "\n".join(lines) + "\n"
 
     def detector_devices(self):
-        """peak_det's followers (sources on det), replica devices (on rep) and det sink (gate on idet)."""
+        """peak_det's followers (channel between vdf and det), replica devices (vdf and rep) and det
+        sink (gate on idet); drain and source either way round, as an extraction writes them."""
         return {
             "follower": find_mos(self.cells, "peak_det", "follower",
                                  lambda d, g, s, b, kind: {d, s} == {"vdf", "det"}),
@@ -467,7 +468,8 @@ class Decks:
         return tuple(found)
 
     def preamp_outputs(self):
-        """The preamp's output nodes: the drains of the devices on its gate nodes."""
+        """The preamp's output nodes: the channel ends of the devices on its gate nodes that they
+        do not all share (the shared end is the tail)."""
         gates = self.preamp_gates()
         # channel ends of the devices on the gate nodes; an extracted netlist may write a
         # device's drain and source either way round, so the outputs are the ends that the

@@ -202,8 +202,8 @@ def core(c, cells):
     cur = Cursor(0.0)
     nf, ns = INFO["pd_nf"], INFO["pd_ns"]
     # --- W: switches, strips up into the bands they share with the sinks
-    # det_en_b falls as det_en rises and wk is the one-shot's pulse: 3 um between their bands
-    # (10.7 fF at 0.5 um took a tenth off the pulse and left det high at ss_cold)
+    # det_en_b falls as det_en rises and wk is the one-shot's pulse: 1.5 um between their bands
+    # (3.7 fF; 10.7 fF at 0.5 um took a tenth off the pulse and left det high at ss_cold)
     gw = cur.bands(c, ["det_en_b", "wk"], gap=1.5)
     yw = cur.row(1.5)
     hw = max(INFO[n]["h"] for n in ("pd_nk", "pd_n1", "pd_n4"))
