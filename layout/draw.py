@@ -41,8 +41,10 @@ ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/w
 # DC current ratings of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): mA/um
 # of width for the metals, mA a cut for the vias
 JMAX = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "via": 0.4}
-# stage 1's largest current a side where a search lands: 8.44 mA at ss, 1.08 V, 85 C with low
-# poly, code 12 (`make range`: rf and bias_dac benches); each drawn path below carries half
+# stage 1's current a side that the drawn paths are sized for: above its current at the codes
+# the search finds at the five corners and their seeds (bias_dac bench), under it at the code
+# the search finds at ss, 1.08 V, 85 C with low poly (docs/datasheet.md, "Trim code, range and
+# mismatch"); each drawn path below carries half
 I_SIDE_MA = 8.5
 DENSITY = []  # (path, rating mA, current mA): the drawn paths of lna_in's DC current
 
@@ -322,7 +324,7 @@ def lna_in(lib, cells):
         {"gp": 4, "gn": 8})
 
     # Current density (the kit's LEF, DC: 2 mA/um in Metal3..5, 0.4 mA a Via3 or Via4 cut):
-    # a side carries 4.8 mA at tt and up to I_SIDE_MA where the hot, slow corners' searches land.
+    # a side carries 4.8 mA at tt and is drawn for I_SIDE_MA (its comment above).
     # x joins at the ends (xp on the left, xn on the right) carry the I2 row's half of it:
     # Metal4 and Metal5 2.6 um wide, on Metal3 pads 1.8 um tall at both bands' ends, 20 Via3
     # and 20 Via4 cuts each (8 mA), clear of the gate-bias resistors' Metal3/4 pads

@@ -88,15 +88,18 @@ The trim codes over the corners are 5 (ff_cold), 5 (ff_hot), 7 (tt), 11 (ss_cold
 mean 20.83, least step 3.14 dB) and at ff_cold at codes 4 to 7 (19.39 to 20.06 dB, mean 19.78)
 (build/rf-mc, on commit 78d3fc6 with the four blocks extracted; on cdcfdc5, with peak_det and
 strongarm on their schematics, 20.36 to 21.13 and 19.37 to 20.07 dB). On commit fb325da,
-before the comparator and threshold change, the codes were 4, 4, 7, 10 and 11. At the MOS corners paired
-with the opposite resistor corners (signoff/range.toml: ss, 1.08 V, 85 C with res, cap and hbt
-at bcs; ff, 1.32 V, -20 C with them at wcs) the search ends at code 12 (20.61 dB, 28.06 mW)
-and code 4 (19.34 dB, 17.97 mW), none saturated. `make range` (signoff/range.toml: Sdd21 at 4.5 GHz at every
-code, the rf search and the bias reference's start-up at ss_hot, ff_cold and those two
-pairings; 9.0 minutes on 2 cores) ends at codes 11, 4, 12 and 4 with sat = 0, and gives Sdd21
-at codes 0 / 1 / 14 / 15 of 15.14 / 15.74 / 21.44 / 21.72 dB (ss_hot), 17.34 / 17.93 / 24.28 /
-24.67 dB (ff_cold), 15.76 / 16.31 / 21.06 / 21.24 dB (ss_hot, low poly) and 17.05 / 17.67 /
-24.32 / 24.73 dB (ff_cold, high poly); steps between adjacent codes 2 to 13 of 0.25 to 0.57 dB.
+before the comparator and threshold change, the codes were 4, 4, 7, 10 and 11, and at the MOS
+corners paired with the opposite resistor corners (signoff/range.toml: ss, 1.08 V, 85 C with
+res, cap and hbt at bcs; ff, 1.32 V, -20 C with them at wcs) the search ended at code 12
+(20.61 dB, 28.06 mW) and code 4 (19.34 dB, 17.97 mW), none saturated. On the present circuit
+the slow pairing's search ends at a code where stage 1 is over the 8.5 mA a side that lna_in's
+drawn paths are rated for (docs/datasheet.md, "Trim code, range and mismatch"). On fb325da
+`make range` (signoff/range.toml: Sdd21 at 4.5 GHz at every code, the rf search and the bias
+reference's start-up at ss_hot, ff_cold and those two pairings; 9.0 minutes on 2 cores) ended
+at codes 11, 4, 12 and 4 with sat = 0, and gave Sdd21 at codes 0 / 1 / 14 / 15 of 15.14 / 15.74
+/ 21.44 / 21.72 dB (ss_hot), 17.34 / 17.93 / 24.28 / 24.67 dB (ff_cold), 15.76 / 16.31 / 21.06
+/ 21.24 dB (ss_hot, low poly) and 17.05 / 17.67 / 24.32 / 24.73 dB (ff_cold, high poly); steps
+between adjacent codes 2 to 13 of 0.25 to 0.57 dB.
 
 Stage 1 and 16 of stage 2's 53 mirror units take their bias from a beta-multiplier reference
 on rppd (K = 4, 10.4 uA at tt) through their own copy of the trim; the other 37 units of stage
@@ -116,12 +119,15 @@ other end and on a 5 C grid) gives at ss_cold (search at -20 C, code 10) 19.75 d
 -20 C and 20.02 dB at 85 C (+0.27 dB), at ss_hot (85 C, code 11) 20.42 and 20.24 dB at -20 C
 (-0.19 dB), at ff_cold (code 4) 19.55 and 20.24 dB at 85 C (+0.69 dB) and at ff_hot (code 4)
 20.24 and 19.55 dB at -20 C (-0.69 dB); on the 5 C grid every one stays within 19.55 to
-20.65 dB. At a fixed code the top gain moves by at most 0.7 dB; it rises with temperature, 0.007 dB per degree on average at
-ff and 0.002 to 0.003 dB per degree at ss,
-over -20 to 85 C, so a search at either end holds the window over the whole range: repeating
-the search (a reset pulse on rst_n with the calibration tone applied) is needed only to take
-out the drift itself, about 0.7 dB at most, for instance after the die has moved 50 C or more
-from the temperature of the last search. With the bias on iref alone the gain at a fixed code
+20.65 dB. At these corners the top gain at a fixed code moves by at most 0.7 dB over -20 to
+85 C; it rises with temperature, 0.007 dB per degree on average at ff and 0.002 to 0.003 dB
+per degree at ss. So at the five locked corners a search at either end holds the window over
+the whole range, and repeating the search (a reset pulse on rst_n with the calibration tone
+applied) there only takes out the drift itself, about 0.7 dB at most, for instance after the
+die has moved 50 C or more from the temperature of the last search. At slow MOS and 1.08 V
+with best-case passives (signoff/range.toml's ss_hot_rlo, which the drift bench does not run)
+a part searched at 85 C leaves the window, above 21.5 dB, as it cools: there the search must
+be repeated after a large temperature change. With the bias on iref alone the gain at a fixed code
 fell by about 0.022 dB per degree (2.3 to 2.4 dB over the range at ss and ff), and a part that
 searched at one end left 18.5 to 21.5 dB at the other (docs/failures.md).
 

@@ -95,9 +95,12 @@ powerup bench ramps them from 0 V in 1 us, releases rst_n 4.0 us later and finds
 code as a search from a settled start at tt and ss_cold (run powerup); after 2.0 us the code
 at ss_cold was two high. The tone must be applied before rst_n rises.
 
-The gain at a fixed code moves by at most 0.7 dB over -20 to 85 C (drift run), so a search at
-either end of the temperature range holds the gain window over the whole range. Repeating the
-search takes out that drift, for instance after the die has moved 50 C or more.
+At the five locked corners the gain at a fixed code moves by at most 0.7 dB over -20 to 85 C
+(drift run), so there a search at either end of the temperature range holds the gain window
+over the whole range, and repeating the search takes out that drift, for instance after the
+die has moved 50 C or more. At slow MOS and 1.08 V with best-case passives (signoff/range.toml's
+ss_hot_rlo; the drift run does not cover it) a part searched at 85 C leaves the window, above
+21.5 dB, as it cools: there the search must be repeated after a large temperature change.
 
 ## Performance
 
@@ -148,9 +151,7 @@ mean 20.83) and 4 to 7 at ff_cold (19.39 to 20.06 dB, mean 19.78) (rf-mc). The e
 end at codes 6 to 8, 19.65 to 20.38 dB (mean 19.95 dB, row gain_cal_mc). Over the five
 corners and the 24 seeds the 29 runs have a mean of 20.22 dB and a standard deviation of
 0.51 dB (19.39 to 21.11 dB), within 0.22 dB of 20 dB; the five corners alone have a mean of
-20.34 dB. At the MOS corners paired with the opposite resistor corners (range run: ss, 1.08 V,
-85 C with best-case passives; ff, 1.32 V, -20 C with worst-case) it ends at codes 12 and 4,
-none saturated. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
+20.34 dB. One trim code moves the top gain by 0.25 to 0.57 dB between codes 2 and 13.
 The input match holds over the whole trim range: the greatest Sdd11 over 4.2 to 4.8 GHz at
 the four levels is -9.54 dB at code 0 and -10.66 dB at code 15 at tt, and -9.16 and -10.05 dB
 at ss_cold, the corner of the worst Sdd11 after trim (range bench on the extracted core,
@@ -169,8 +170,10 @@ Stage 1's current a side over the 16 codes (bias_dac bench on the schematic,
 | ff_hot | 6.01 | 7.00 | 8.02 | 8.36 | 8.70 | 9.37 | 10.37 |
 
 lna_in's drawn DC paths are rated for 8.5 mA a side (layout/draw.py prints each path against
-the kit's LEF rating and stops above it; its narrowest path is rated 8.64 mA). The search
-never goes there: its codes are 4 to 14 over the corners and seeds above (5 at ff_hot). The override is
+the kit's LEF rating and stops above it; its narrowest path is rated 8.64 mA). At the five
+corners and the seeds above the search stays under the rating: its codes are 4 to 14 (5 at
+ff_hot). At slow MOS, 1.08 V and 85 C with best-case passives (signoff/range.toml's
+ss_hot_rlo) it ends at a code where stage 1 is over 8.5 mA a side. The override is
 limited: with trim_ovr = 1, a code above 9 at the fast corner hot (1.32 V, 85 C) puts stage 1
 over 8.5 mA a side (8.70 mA at code 10, 10.37 mA at code 15), so at a fast, hot, high-supply
 part the override must stay at codes 0 to 9. At the other four corners every code is inside

@@ -46,7 +46,7 @@ runs named in them, on commit 507616a and after.
 | logic's flow (specification) | flow/ (ORFS on ihp-sg13g2 from the synthesised netlist the benches simulate), benches/flow.py (OpenSTA on the routed design at the slow and fast Liberty, 5% derate; DRC, antenna and unrouted nets) | `signoff sim signoff/dryad_step.toml flow`: setup 0.223 ns (slow), hold 0.116 ns (fast), 0 violations; 108 cells; the flow's `make lvs` not run (fails as installed) |
 | fault crossed_drain_lna_in | [[fault]] in signoff/lna_in.toml | caught by lvs:lna_in in `signoff run signoff/lna_in.toml` (SIGNOFF PASS) |
 | D1 steps under 2.8 dB once the legs' drawn metal is counted | layout/draw.py prints each leg's series metal; scripts/wire_series.py puts it into the extracted netlists as rwire_* (tests/test_wire_series.py); levels bench at codes 2, 5, 9, 13, project rows steps_codes_min / steps_codes_max at five corners; five-corner rf | legs' metal 0.60 / 0.54 / 0.45 ohm (was 2.65 / 2.08 / 1.92 with the shared strap; now the x strap is 0.38 ohm apart); leg 0 stronger and the legs re-balanced, stage 2 neutralised (docs/failures.md, "Top step tilted across the band"). Levels bench (build/fin-lvbd): 3.16 dB (ss_hot) to 4.82 dB (ff_cold) at codes 2 to 13; five-corner rf: 3.19 (ss_hot) to 4.79 dB (ff_cold); eight seeds at ss_hot: least step 3.14 dB; lna_vga block alone 3.38 to 4.54 dB (SIGNOFF PASS) |
-| D2 trim range spent at resistor corners opposite to the MOS corner | `make range` (signoff/range.toml: range, rf and bias_dac at ss_hot, ff_cold and the two opposite pairings); five-corner rf; rf with 8 seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`) | stage 1 and 30% of stage 2 on a beta-multiplier reference on rppd (docs/failures.md, three attempts). `make range` (9.0 min): codes 11 (ss_hot), 4 (ff_cold), 12 (ss, 1.08 V, 85 C, bcs passives), 4 (ff, 1.32 V, -20 C, wcs passives), sat = 0 at all; Sdd21 at code 15 / 0 there 21.72 / 15.14, 24.67 / 17.34, 21.24 / 15.76, 24.73 / 17.05 dB. Five-corner rf codes 4 to 11. Seeds: ss_hot codes 11 to 12 (20.18 to 20.88 dB), ff_cold 3 to 6 (19.06 to 19.89 dB); all inside 2 to 13 |
+| D2 trim range spent at resistor corners opposite to the MOS corner | `make range` (signoff/range.toml: range, rf and bias_dac at ss_hot, ff_cold and the two opposite pairings); five-corner rf; rf with 8 seeds at ss_hot and ff_cold (`--samples 8 --out build/fin-mc`) | stage 1 and 30% of stage 2 on a beta-multiplier reference on rppd (docs/failures.md, three attempts). `make range` on fb325da, before the comparator's sampling front and vref 0.650 V (9.0 min): codes 11 (ss_hot), 4 (ff_cold), 12 (ss, 1.08 V, 85 C, bcs passives), 4 (ff, 1.32 V, -20 C, wcs passives), sat = 0 at all; Sdd21 at code 15 / 0 there 21.72 / 15.14, 24.67 / 17.34, 21.24 / 15.76, 24.73 / 17.05 dB. Five-corner rf codes 4 to 11. Seeds: ss_hot codes 11 to 12 (20.18 to 20.88 dB), ff_cold 3 to 6 (19.06 to 19.89 dB); all inside 2 to 13 |
 | D3 gate lines add noise that no netlist carries | lna_in's gate lines strapped on TopMetal1 / TopMetal2 and fed from the centre; draw.py prints the gate path's estimate, which goes into the extracted netlist (rwire_gp, rwire_gn); rf at tt | gate path 1.39 ohm (gp) and 1.94 ohm (gn) against 41.8 ohm end to end on Metal1 from one end before; tt rf (build/fin-rf): noise figure 2.64 dB, Sdd11 -10.01 dB over the band (worst over five corners 2.88 dB, -9.71 dB). 12 / 16 taps a line gave 0.49 / 1.05 ohm but Sdd11 -8.54 dB (docs/failures.md) |
 | D4 RF nets between the drawn blocks carry no wire load | wire loads on gap/gan, d1, g2, d2 and the outputs in spice/dryad_step.spice from README's floor plan; five-corner rf | 39, 20, 6, 17 and 36 fF a net; five-corner rf meets every built row (gain after trim 19.55 to 20.42 dB, band 18.44 dB least, Sdd11 -9.71 dB worst, NF 2.88 dB worst, mu 1.103 least, power at tt 20.48 mW, 34 cycles) |
 | D5 gain drifts out of its window when the temperature moves after the search | benches/drift.sp (`make drift`: search at the corner's temperature, Sdd21 at the found code at the other end and on a 5 C grid), ss and ff at both ends | build/fin-drift: +0.27 dB (ss_cold, code 10), -0.19 (ss_hot, 11), +0.69 (ff_cold, 4), -0.69 dB (ff_hot, 4); every grid point inside 19.55 to 20.65 dB. With the bias on iref alone: -2.25 to +2.40 dB, every crossing out of the window (docs/failures.md). README states the drift and when to search again |
@@ -58,7 +58,7 @@ runs named in them, on commit 507616a and after.
 | C6 ideal supplies, no decoupling, no package | on-chip decoupling in the top and the package bench: see P5 | differential mode stable with the package, common mode not; open: rows pkg_mu_cc, pkg_step_ring and pkg_step_growth and review-C6 on signoff/pending |
 | C8 Sdd11 not read at codes 0 and 15 | benches/range.sp prints the greatest Sdd11 over 4.2 to 4.8 GHz at the four levels at codes 0 and 15; `make range` runs it at its four corners | range at tt (build/x/range-tt): -9.54 dB at code 0, -10.66 dB at code 15; at ss_cold (build/x/range-ss_cold): -9.16 and -10.05 dB; limit -7 dB |
 | C9 the clock-stop claim and the logic's power after done | benches/ctrl.sp: the clock stops at 215 ns; peak-to-peak of the clk pin's inverter, the clock-enable flip-flop and the gated clock after done with the clock running, and the supply with it stopped; project row gclk_after_done at five corners | ctrl at tt (build/x/ctrl-tt): only the clk pin's inverter toggles after done (1, 0, 0); 6.31 uW with the clock running, 0.043 uW stopped; README and the datasheet say so |
-| C10 the override's stage-1 current against lna_in's drawn paths | bias_dac bench (stage 1's current a side at the 16 codes) at five corners against the drawn paths' rating that layout/draw.py prints | bias_dac (build/x/bias-C): the most at code 15 is 6.79 (tt), 4.58 (ss_cold), 7.12 (ss_hot), 6.86 (ff_cold) and 10.37 mA (ff_hot), against 8.5 mA a side; at ff_hot codes 10 to 15 pass it, so the datasheet limits the override there to codes 0 to 9; the search's codes over corners and seeds stay under it |
+| C10 the override's stage-1 current against lna_in's drawn paths | bias_dac bench (stage 1's current a side at the 16 codes) at five corners against the drawn paths' rating that layout/draw.py prints | bias_dac (build/x/bias-C): the most at code 15 is 6.79 (tt), 4.58 (ss_cold), 7.12 (ss_hot), 6.86 (ff_cold) and 10.37 mA (ff_hot), against 8.5 mA a side; at ff_hot codes 10 to 15 pass it, so the datasheet limits the override there to codes 0 to 9; the search's codes over the five corners and their seeds stay under it; at ss, 1.08 V, 85 C with best-case passives (range.toml's ss_hot_rlo) the search ends where stage 1 is over it (datasheet, "Trim code, range and mismatch") |
 | C2 the comparator's strobe kicked det and rep | spice/strongarm.spice samples det and rep onto two equal 2 pF caps behind switches that open before the preamp's tail turns on; benches/kick.sp (two detectors, one comparator strobed, one quiet; det - rep of the strobed less the quiet within 1 ns of each of three strobes), project row kick_tran at five corners; benches/det_offset.sp (the comparator's flip points with the detector as its source, a 0.05 dB staircase up and down; `make offset`: eight seeds at tt, ss_hot and ff_cold) | kick on the circuit of cdcfdc5 (build/x/kick-C): 0.060 (tt), 0.053 (ss_cold), 0.073 (ss_hot), 0.085 (ff_cold), 0.075 mV (ff_hot), against 2.34 mV at tt before; det itself moves 1.0 to 1.7 mV common mode. det_offset over eight seeds at tt on the circuit of cdcfdc5 (build/x/offset): -1.55 to +0.75 mV, sigma 0.66 mV (about 0.4 dB at 3 sigma, against the model's Pelgrom 0.57 dB); at samples 0 before vref 0.650 V, -0.14 mV against +0.51 mV on the old comparator; ss_hot and ff_cold not run |
 | C3 stage 2 large-signal at the tone, no term for it | benches/model.py measures the detected level at the tone on the top's own search against the small-signal gain with the detector on (strobe nearest the decision), and predicts it for the model's own search from the stage sweeps at -30 dBm and a detector deck on stage 2's output network (model_det_tone); tests/test_model.py (large_signal_parts, lower_tone) | model at five corners (build/x/model-C): -0.29 (tt), +0.01 (ss_cold), +0.34 (ss_hot), -0.50 (ff_cold), -0.43 dB (ff_hot); over 0.2 dB at four corners. A lower tone was estimated, not run: about -33 dBm brings it under 0.2 dB at every corner, at about +0.25 dB on the offsets term (the detector's slope falls with the amplitude) |
 | C7 the model's own search never set against the transistors' | the model bench runs the top's search on transistors at the corner (rf's sources, tone and tone_tran.inc) and sets the model's code and trimmed Sdd21 against it; rows model_code (within one) and model_gain (within 0.3 dB) | model at five corners: codes 7/7, 11/10, 12/11, 4/4, 4/4 (transistors/model); model_code met at five corners; model_gain 0.002, 0.48, 0.37, 0.003, 0.002 dB: missed at ss_cold and ss_hot (signoff/pending) |
