@@ -41,10 +41,10 @@ ESTIMATE = {}  # cell: estimated series metal resistance, written to build/gds/w
 # DC current ratings of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE): mA/um
 # of width for the metals, mA a cut for the vias
 JMAX = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "via": 0.4}
-# stage 1's current a side that the drawn paths are sized for: above its current at the codes
-# the search finds at the five corners and their seeds (bias_dac bench), under it at the code
-# the search finds at ss, 1.08 V, 85 C with low poly (docs/datasheet.md, "Trim code, range and
-# mismatch"); each drawn path below carries half
+# stage 1's current a side that the drawn paths are sized for: more than stage 1 draws at the
+# codes the search finds at the five corners and their seeds (bias_dac bench), less than it
+# draws at the code the search finds at ss, 1.08 V, 85 C with low poly (docs/datasheet.md,
+# "Trim code, range and mismatch"); each drawn path below carries half
 I_SIDE_MA = 8.5
 DENSITY = []  # (path, rating mA, current mA): the drawn paths of lna_in's DC current
 

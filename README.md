@@ -120,16 +120,16 @@ other end and on a 5 C grid) gives at ss_cold (search at -20 C, code 10) 19.75 d
 (-0.19 dB), at ff_cold (code 4) 19.55 and 20.24 dB at 85 C (+0.69 dB) and at ff_hot (code 4)
 20.24 and 19.55 dB at -20 C (-0.69 dB); on the 5 C grid every one stays within 19.55 to
 20.65 dB. At these corners the top gain at a fixed code moves by at most 0.7 dB over -20 to
-85 C; it rises with temperature, 0.007 dB per degree on average at ff and 0.002 to 0.003 dB
-per degree at ss. So at the five locked corners a search at either end holds the window over
-the whole range, and repeating the search (a reset pulse on rst_n with the calibration tone
-applied) there only takes out the drift itself, about 0.7 dB at most, for instance after the
-die has moved 50 C or more from the temperature of the last search. At slow MOS and 1.08 V
-with best-case passives (signoff/range.toml's ss_hot_rlo, which the drift bench does not run)
-a part searched at 85 C leaves the window, above 21.5 dB, as it cools: there the search must
-be repeated after a large temperature change. With the bias on iref alone the gain at a fixed code
-fell by about 0.022 dB per degree (2.3 to 2.4 dB over the range at ss and ff), and a part that
-searched at one end left 18.5 to 21.5 dB at the other (docs/failures.md).
+85 C; it rises with temperature, 0.007 dB per degree on average at ff and 0.002 to 0.003 dB per
+degree at ss. So at the locked corners (tt, between them, was not run) a search at either end
+holds the window over the whole range, and repeating the search (a reset pulse on rst_n with
+the calibration tone applied) there only takes out the drift itself, about 0.7 dB at most, for
+instance after the die has moved 50 C or more from the temperature of the last search. At slow
+MOS and 1.08 V with best-case passives (signoff/range.toml's ss_hot_rlo, which the drift bench
+does not run) a part searched at 85 C leaves the window, above 21.5 dB, as it cools: there the
+search must be repeated after a large temperature change. With the bias on iref alone the gain
+at a fixed code fell by about 0.022 dB per degree (2.3 to 2.4 dB over the range at ss and ff),
+and a part that searched at one end left 18.5 to 21.5 dB at the other (docs/failures.md).
 
 The power figure leaves out the logic's internal supply current, which the XSPICE gates do
 not draw: the ctrl bench measured 6.3 uW after done at tt for the cells on transistors with
@@ -152,7 +152,9 @@ corners and eight seeds, the powerup, model and package benches are most of it.
 The run before it, on cd5d323, gave the same rf, kick, tone, powerup and package figures and
 failed only where the model bench stopped at ss_cold and ss_hot (docs/failures.md). On
 1ea1e76, with only lna_in and lna_vga drawn and no package bench, the run took 1,665 s (27.8
-minutes).
+minutes). The clean-clone run on 72f3382, which changed documents and comments only, ended
+the same way (exit 0, pytest 280 passed and 3 xfail, the same pending rows and figures) in
+4,352 s (72.5 minutes), alone on 8 cores.
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

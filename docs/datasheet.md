@@ -95,12 +95,13 @@ powerup bench ramps them from 0 V in 1 us, releases rst_n 4.0 us later and finds
 code as a search from a settled start at tt and ss_cold (run powerup); after 2.0 us the code
 at ss_cold was two high. The tone must be applied before rst_n rises.
 
-At the five locked corners the gain at a fixed code moves by at most 0.7 dB over -20 to 85 C
-(drift run), so there a search at either end of the temperature range holds the gain window
-over the whole range, and repeating the search takes out that drift, for instance after the
-die has moved 50 C or more. At slow MOS and 1.08 V with best-case passives (signoff/range.toml's
-ss_hot_rlo; the drift run does not cover it) a part searched at 85 C leaves the window, above
-21.5 dB, as it cools: there the search must be repeated after a large temperature change.
+At the locked corners the gain at a fixed code moves by at most 0.7 dB over -20 to 85 C (drift
+run at ss and ff, a search at each end; tt lies between them and was not run), so there a
+search at either end of the temperature range holds the gain window over the whole range, and
+repeating the search takes out that drift, for instance after the die has moved 50 C or more.
+At slow MOS and 1.08 V with best-case passives (signoff/range.toml's ss_hot_rlo; the drift run
+does not cover it) a part searched at 85 C leaves the window, above 21.5 dB, as it cools: there
+the search must be repeated after a large temperature change.
 
 ## Performance
 

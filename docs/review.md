@@ -58,7 +58,7 @@ runs named in them, on commit 507616a and after.
 | C6 ideal supplies, no decoupling, no package | on-chip decoupling in the top and the package bench: see P5 | differential mode stable with the package, common mode not; open: rows pkg_mu_cc, pkg_step_ring and pkg_step_growth and review-C6 on signoff/pending |
 | C8 Sdd11 not read at codes 0 and 15 | benches/range.sp prints the greatest Sdd11 over 4.2 to 4.8 GHz at the four levels at codes 0 and 15; `make range` runs it at its four corners | range at tt (build/x/range-tt): -9.54 dB at code 0, -10.66 dB at code 15; at ss_cold (build/x/range-ss_cold): -9.16 and -10.05 dB; limit -7 dB |
 | C9 the clock-stop claim and the logic's power after done | benches/ctrl.sp: the clock stops at 215 ns; peak-to-peak of the clk pin's inverter, the clock-enable flip-flop and the gated clock after done with the clock running, and the supply with it stopped; project row gclk_after_done at five corners | ctrl at tt (build/x/ctrl-tt): only the clk pin's inverter toggles after done (1, 0, 0); 6.31 uW with the clock running, 0.043 uW stopped; README and the datasheet say so |
-| C10 the override's stage-1 current against lna_in's drawn paths | bias_dac bench (stage 1's current a side at the 16 codes) at five corners against the drawn paths' rating that layout/draw.py prints | bias_dac (build/x/bias-C): the most at code 15 is 6.79 (tt), 4.58 (ss_cold), 7.12 (ss_hot), 6.86 (ff_cold) and 10.37 mA (ff_hot), against 8.5 mA a side; at ff_hot codes 10 to 15 pass it, so the datasheet limits the override there to codes 0 to 9; the search's codes over the five corners and their seeds stay under it; at ss, 1.08 V, 85 C with best-case passives (range.toml's ss_hot_rlo) the search ends where stage 1 is over it (datasheet, "Trim code, range and mismatch") |
+| C10 the override's stage-1 current against lna_in's drawn paths | bias_dac bench (stage 1's current a side at the 16 codes) at five corners against the drawn paths' rating that layout/draw.py prints | bias_dac (build/x/bias-C): the most at code 15 is 6.79 (tt), 4.58 (ss_cold), 7.12 (ss_hot), 6.86 (ff_cold) and 10.37 mA (ff_hot), against 8.5 mA a side; at ff_hot codes 10 to 15 pass it, so the datasheet limits the override there to codes 0 to 9; the search's codes over the five corners and their seeds stay under it; at ss, 1.08 V, 85 C with best-case passives (range.toml's ss_hot_rlo) the search ends where stage 1 is over it (datasheet, "Trim code, range and mismatch"); open there: review-C10 on signoff/pending |
 | C2 the comparator's strobe kicked det and rep | spice/strongarm.spice samples det and rep onto two equal 2 pF caps behind switches that open before the preamp's tail turns on; benches/kick.sp (two detectors, one comparator strobed, one quiet; det - rep of the strobed less the quiet within 1 ns of each of three strobes), project row kick_tran at five corners; benches/det_offset.sp (the comparator's flip points with the detector as its source, a 0.05 dB staircase up and down; `make offset`: eight seeds at tt, ss_hot and ff_cold) | kick on the circuit of cdcfdc5 (build/x/kick-C): 0.060 (tt), 0.053 (ss_cold), 0.073 (ss_hot), 0.085 (ff_cold), 0.075 mV (ff_hot), against 2.34 mV at tt before; det itself moves 1.0 to 1.7 mV common mode. det_offset over eight seeds at tt on the circuit of cdcfdc5 (build/x/offset): -1.55 to +0.75 mV, sigma 0.66 mV (about 0.4 dB at 3 sigma, against the model's Pelgrom 0.57 dB); at samples 0 before vref 0.650 V, -0.14 mV against +0.51 mV on the old comparator; ss_hot and ff_cold not run |
 | C3 stage 2 large-signal at the tone, no term for it | benches/model.py measures the detected level at the tone on the top's own search against the small-signal gain with the detector on (strobe nearest the decision), and predicts it for the model's own search from the stage sweeps at -30 dBm and a detector deck on stage 2's output network (model_det_tone); tests/test_model.py (large_signal_parts, lower_tone) | model at five corners (build/x/model-C): -0.29 (tt), +0.01 (ss_cold), +0.34 (ss_hot), -0.50 (ff_cold), -0.43 dB (ff_hot); over 0.2 dB at four corners. A lower tone was estimated, not run: about -33 dBm brings it under 0.2 dB at every corner, at about +0.25 dB on the offsets term (the detector's slope falls with the amplitude) |
 | C7 the model's own search never set against the transistors' | the model bench runs the top's search on transistors at the corner (rf's sources, tone and tone_tran.inc) and sets the model's code and trimmed Sdd21 against it; rows model_code (within one) and model_gain (within 0.3 dB) | model at five corners: codes 7/7, 11/10, 12/11, 4/4, 4/4 (transistors/model); model_code met at five corners; model_gain 0.002, 0.48, 0.37, 0.003, 0.002 dB: missed at ss_cold and ss_hot (signoff/pending) |
