@@ -12,7 +12,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
 DRAWN_PHONY = layout-lna layout-peak_det layout-strongarm $(addprefix extracted-,lna_in lna_vga peak_det strongarm)
-.PHONY: $(DRAWN_PHONY) all venv logic layout extracted layout-png gmid demo blocks range offset offset-sigma drift flow datasheet model-params test signoff check clean
+.PHONY: $(DRAWN_PHONY) all venv logic layout extracted layout-png wide-space gmid demo blocks range offset offset-sigma drift flow datasheet model-params test signoff check clean
 
 all: logic
 
@@ -68,6 +68,11 @@ $(addprefix extracted-,$(DRAWN)): extracted-%:
 	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice build/extracted/$*_merged.spice
 	$(PYTHON) scripts/wire_series.py $(or $(ESTIMATE_$*),build/gds/wire_estimate_$*.json) $* \
 	  build/extracted/$*_merged.spice build/extracted/$*_m.spice
+
+# the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn blocks: signoff's drc
+# misses two wide lines side by side (scripts/wide_space.py), so this own check stands in
+wide-space: layout
+	$(PYTHON) scripts/wide_space.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
 # the layout pictures in docs/
 layout-png: venv
@@ -155,7 +160,7 @@ signoff: logic venv extracted
 	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || failed=1; \
 	done; exit $$failed
 
-check: test signoff
+check: test wide-space signoff
 
 clean:
 	rm -rf build

@@ -88,8 +88,11 @@ def strap(c, cx, y0, band, h=2.0, pad=0.77):
 
 
 def dummy(c, x, y0, outer, tie_to):
-    """dummy unit: gate, drain and source on one Metal1 block, tied to the ring at tie_to"""
-    rect(c, "m1", x + 0.02, y0, x + 1.30, y0 + 2.0)
+    """dummy unit: gate, drain and source on one Metal1 block, tied to the ring at tie_to; the
+    block stops 0.2 um inside the strips' ends, 0.38 um from the row's gate lines (Metal1, 0.4
+    um) that pass above and below it (M1.e: 0.22 beside a line wider than 0.3 um over a run of
+    more than 1 um); only the PCell's 0.16 um strips come to 0.18 um of them"""
+    rect(c, "m1", x + 0.02, y0 + 0.2, x + 1.30, y0 + 1.8)
     if outer == "left":
         rect(c, "poly", x - 0.45, y0 + 2.18, x + 0.98, y0 + 2.48)
         rect(c, "poly", x - 0.45, y0 + 0.7, x - 0.15, y0 + 2.48)

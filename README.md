@@ -339,14 +339,16 @@ Two commands do all the set-up on a fresh machine (a virtual environment in `.ve
 the pinned Python packages of requirements.txt, and the logic's cell netlist):
 
     make demo     # the rf bench at typical: power-up search, S-parameters, noise, its figures
-    make check    # build, pytest, then `signoff run` on every configuration in signoff/
+    make check    # build, pytest, the drawn blocks' wide-line spacing, then `signoff run` on every configuration in signoff/
 
 `make blocks` runs each block's bench at typical, `make gmid` writes the gm/ID tables
 used for sizing to build/gmid/, `make layout` draws lna_in and lna_vga (layout/draw.py),
 peak_det (layout/peak_det.py) and strongarm (layout/strongarm.py) into build/gds/, with the
 kit's PCells, via stacks and drawing helpers shared in layout/kit.py (and `make layout-png`
 their pictures in docs/), `make extracted` extracts the four (capacitance only) and adds
-their drawn metal's series resistance, `make offset` runs the comparator's offset with the
+their drawn metal's series resistance, `make wide-space` checks the four drawn blocks against
+the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f; scripts/wide_space.py, since
+signoff's drc does not report two wide lines side by side), `make offset` runs the comparator's offset with the
 detector as its source over 8 seeds at tt, ss_hot and ff_cold and `make offset-sigma` writes
 the model's offset term from it (dryad_step/det_offset.json), `make range` runs Sdd21 at every trim code, the
 power-up search and the bias reference's start-up at ss_hot, ff_cold and the two opposite

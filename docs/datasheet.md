@@ -323,3 +323,7 @@ The design follows the variable-gain UWB LNA of "A CMOS variable gain LNA for UW
 - The top level is not drawn; wire loads are estimates, and the drawn metal's resistance is an
   estimate from the layout script at the typical metal corner.
 - The flow's own LVS (`make lvs`) is not run: it fails as installed.
+- signoff's DRC (the kit's KLayout deck) does not report the wide-line spacing rules M1.e,
+  M1.f, Mn.e and Mn.f where both lines are wide; the project's `make wide-space`
+  (scripts/wide_space.py) checks them on the four drawn blocks and finds none broken
+  (signoff/pending, review-W1).

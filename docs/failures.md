@@ -610,3 +610,11 @@ With strongarm extracted, the model bench stopped at ss_cold and ss_hot ("q is 1
 4.5 ns, 2.5 ns after the edge, while the drawn comparator decides in 2.57 (ss_cold) and 2.69 ns
 (ss_hot) (strongarm_tdec). Fix: the deck strobes 5 ns high, as the top's cmp_clk, and reads q
 at 8 ns, after the strobe has fallen and the SR latch holds the decision.
+## lna_in and lna_vga: the dummies' Metal1 block beside the gate lines (M1.e)
+Each dummy unit's Metal1 block (1.28 um wide) ran the strips' whole 2 um, so its ends came
+0.18 um from the row's 0.4 um Metal1 gate lines: M1.b (0.18) held, M1.e (0.22 beside a line
+wider than 0.3 um over a run of more than 1 um) did not, five places in lna_in and three in
+lna_vga. signoff's drc passed both, since the kit's deck does not report two wide lines side
+by side (scripts/wide_space.py). Fix: the block covers 0.2 to 1.8 um of the strips, 0.38 um
+from the gate lines, with only the 0.16 um strips' ends at 0.18 um; `make wide-space`, run by
+`make check`, holds the rule on the four drawn blocks.

@@ -6,7 +6,8 @@ how the top's benches simulate the logic added M1, the review of the drawn core 
 D5, the review of the bias reference that came with D2 added B1 to B4
 (docs/design_review.rst), the review of the whole specification built added C1 to C10, and
 drawing the calibration path (peak_det and strongarm) with the supply network and the
-package added P1 to P7. This table names, for each, the test or run that covers it in this
+package added P1 to P7, and a check of the drawn blocks against the kit's wide-line spacing
+rules added W1. This table names, for each, the test or run that covers it in this
 project and what that last showed. "Five-corner rf" means `signoff sim
 signoff/dryad_step.toml rf --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out
 build/fin-rf` on commit fb325da (2026-12-24), with lna_in and lna_vga extracted, the drawn
@@ -71,3 +72,4 @@ runs named in them, on commit 507616a and after.
 | P5 ideal supplies, no package (C6) | on-chip decoupling in spice/dryad_step.spice (MIM, 31,200 um2, damped parts behind rppd); benches/package.sp: 1 nH + 0.05 ohm bondwires on vdda, vddd and ground, the board's ground at the far end of the ground wire; rows pkg_mu_dd, pkg_mu_cc (0.5 to 20 GHz, codes 15 and 0, four levels), pkg_step_ring and pkg_step_growth (a 50 mV step on the board's vdda) at five corners (dryad_step/package.py, tests/test_package.py) | package in the clean-clone CI on cd5d323: pkg_mu_dd 1.102 to 1.124, met; pkg_mu_cc -0.53 to -0.62, pkg_step_ring 27 to 112 %, pkg_step_growth 0.28 to 0.64, not met at any corner: a common-mode loop near 4.3 GHz through the ground bondwire (docs/attempts/pkg-1.md to pkg-3.md); open: the three rows on signoff/pending |
 | P6 pictures and area | docs/layout_peak_det.png and docs/layout_strongarm.png (`make layout-png`); the datasheet's area table | peak_det 241.2 x 223.8 um, strongarm 104.8 x 131.0 um, the decoupling 31,200 um2 of MIM; 0.197 mm2 in all with the logic's die |
 | P7 found while drawing and joining the blocks | docs/failures.md: "peak_det's one-shot drawn", "strongarm drawn", "strongarm bench: the decision-time input changed 1 ns before the strobe", "strongarm: the latch inputs drawn as two fingers, written as one", "The model's comparator-offset deck read q before the drawn comparator decided"; kick bench at ss_cold; LVS of strongarm; the model bench at ss_cold and ss_hot | the one-shot: the first whole run with both blocks extracted trimmed ss_cold to 18.21 dB (code 7); with wk 1.5 um from det_en_b and Ck 0.41 pF the kick bench's quiet det - rep at ss_cold before the first strobe is +0.39 mV (+5.0 before) and rf at ss_cold trims to code 11, 20.28 dB (`signoff sim signoff/dryad_step.toml rf --corner ss_cold --samples 0`, 2026-12-25); the strongarm bench's +-1 mV now flips 0.4 ns after a strobe (tdec at tt 1705 to 1693 ps); the latch inputs ng=2 in the schematic, LVS 68 devices matched; the model's offset deck strobes 5 ns high and reads q at 8 ns, and the model bench gives its figures at ss_cold and ss_hot again (`signoff sim signoff/dryad_step.toml model --corner ss_cold,ss_hot`, 2026-12-25) |
+| W1 the kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) in the drawn blocks, which signoff's drc does not judge where both lines are wide | `make wide-space` (scripts/wide_space.py on build/gds, run by `make check`); tests/test_wide_space.py (known-answer cases, the dummy unit of layout/draw.py with its gate lines, and the planted tests/faults/dummy_block_at_gate_line.patch, which it must catch) | the dummies' Metal1 block now stops 0.38 um from the gate lines; `make wide-space`: no violation in lna_in, lna_vga, peak_det or strongarm; signoff/pending review-W1 (tool:) |
