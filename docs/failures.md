@@ -618,3 +618,16 @@ lna_vga. signoff's drc passed both, since the kit's deck does not report two wid
 by side (scripts/wide_space.py). Fix: the block covers 0.2 to 1.8 um of the strips, 0.38 um
 from the gate lines, with only the 0.16 um strips' ends at 0.18 um; `make wide-space`, run by
 `make check`, holds the rule on the four drawn blocks.
+## The powerup bench's ramp deck at ss_cold
+In the clean-clone CI on f5f2c4a the powerup bench at ss_cold had not finished after its 30
+minutes, and row powerup_code had no value there. Outside CI (`signoff sim
+signoff/dryad_step.toml powerup --corner ss_cold --samples 0`, f5f2c4a and dc9eda3 side by
+side, two threads each) it finished in 29 minutes on f5f2c4a (codes 11 and 11; the ramp deck A
+1,331 s) and had not finished after 30 on dc9eda3. A copy of deck A with `rusage` took 236,601
+accepted and 107,518 rejected steps, from 2 us on about 14 ps each, while vb2 stayed within
+1 nV. Over 2.10 to 2.15 us (every node saved) the nodes that went back and forth most were the
+PSP model's internal nodes of lna_vga's input pair (Xm6 and Xm7, gates ip and in), by about
+2 nV, and det, rep and the detector's followers drifted 3.6 to 4.2 mV one way; which of these
+holds the step down was not found. Beside the rest of `signoff run` the settled-start deck (C)
+took 13 minutes against 7 outside it. Change: the bench's time-out is 75 minutes; the deck's
+integration is unchanged, so the bench still takes about half an hour there by itself.
