@@ -154,7 +154,11 @@ failed only where the model bench stopped at ss_cold and ss_hot (docs/failures.m
 1ea1e76, with only lna_in and lna_vga drawn and no package bench, the run took 1,665 s (27.8
 minutes). The clean-clone run on 72f3382, which changed documents and comments only, ended
 the same way (exit 0, pytest 280 passed and 3 xfail, the same pending rows and figures) in
-4,352 s (72.5 minutes), alone on 8 cores.
+4,352 s (72.5 minutes), alone on 8 cores. The clean-clone run on 5b7fd74 (the dummies' Metal1
+moved off the gate lines, `make wide-space`, the powerup bench's time-out at 75 minutes) ended
+with exit 0 in 5,481 s (91.4 minutes), alone on 8 cores: pytest 294 passed and 3 xfail, no
+wide-line spacing violation, the same pending rows and figures; the powerup bench at ss_cold
+took 2,239 s of it (docs/failures.md).
 
 lna_in passes `signoff run signoff/lna_in.toml` (zero DRC errors, LVS match, its
 transconductance row at five corners, the crossed-drain fault caught). lna_vga passes

@@ -630,4 +630,5 @@ PSP model's internal nodes of lna_vga's input pair (Xm6 and Xm7, gates ip and in
 2 nV, and det, rep and the detector's followers drifted 3.6 to 4.2 mV one way; which of these
 holds the step down was not found. Beside the rest of `signoff run` the settled-start deck (C)
 took 13 minutes against 7 outside it. Change: the bench's time-out is 75 minutes; the deck's
-integration is unchanged, so the bench still takes about half an hour there by itself.
+integration is unchanged, so the bench still takes about half an hour there by itself; in the
+clean-clone CI on 5b7fd74 it took 2,239 s (the ramp deck 1,761 s; codes 11 and 11).
